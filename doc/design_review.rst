@@ -1,0 +1,183 @@
+Design review
+=============
+
+The plan of the library was reviewed twice before the cells were drawn, each time by reviewers who had not
+written it and worked concrete cases through it. The table keeps every case that they could show, with its
+severity, the change it led to and the test or run that covers it. A row whose test belongs to a later part of
+the library says so and stays open until that part exists. Open rows that gate sign-off also stand in
+``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - State
+   * - 1
+     - The clocked nfet of the output stage shared by both rails joins Q_T to Q_F through two conducting
+       nfets for the whole hold phase (about 0.9 V on both outputs of a rough dr_xor2_1).
+     - critical
+     - Each rail has its own clocked device in the output stage (clk_T, clk_F in both forms).
+     - The device lists and LVS of every cell. The logic check with both outputs probed in the hold
+       phase comes with characterisation.
+     - open
+   * - 2
+     - The interlock gate trips near half the supply, so a repeated value is not fully reset before
+       evaluation, and the residue grows with load (NED 0.2% at 1 fF, 5.1% at 15 fF).
+     - high
+     - The interlock gate is skewed, NED is gated at one latch and at max_capacitance, and
+       ``etsdr balance`` prints repeat and change cycles apart.
+     - Specification rows ned and ned_max_load of every cell, and the balance study. Both come with
+       characterisation.
+     - open
+   * - 3
+     - A clock-pin limit of 5.4 fF for every cell cannot hold for the two-output cells (8 to 10 fF).
+     - high
+     - The limit is set per output pair (3, 4 and 6 times the CLK of sky130_fd_sc_hd__dfxtp_1 at drives 1,
+       2 and 4).
+     - Specification rows clock_cap. A schematic run of the latches at tt gave 3.16 fF (dr_nlatch_1) and
+       3.41 fF (dr_platch_1) against 5.38 fF. The extracted figure comes with characterisation.
+     - open
+   * - 4
+     - The Z keeper of dr_platch_1 fights the weak pfet stack at ss, so the cell never evaluates within the
+       clock-pin limit.
+     - high
+     - The Z keeper (X keeper in the N form) is cut by ENB (EN) while evaluation is enabled. The P form also
+       has no pull-down keeper on its outputs, because a schematic run showed that any such keeper, even
+       0.42 by 2 um, is stronger at half supply than the reset stack.
+     - Specification rows clock_cap and slow_clock of dr_platch at ss, with characterisation.
+     - open
+   * - 5
+     - mult4 does not hold every row cell, and a cell added with loose outputs is removed by the flow.
+     - high
+     - The generator picks drives by load and keeps dr_and2, dr_xor3 and dr_maj3 in the first row; a unit
+       test holds the netlist's cell set equal to the library.
+     - The routed check and the unit test of the block generator, with mult4.
+     - open
+   * - 6
+     - A planted drain load of 0.42 um on dr_xor2 adds only 0.6 to 0.9 fC to cycles of 46 to 63 fC, so a
+       well balanced cell hides the fault.
+     - high
+     - The planted nfet is as wide as the widest device on X_T, and the balance study budgets the charge
+       per cycle so that it raises NED by at least twice the margin.
+     - The fault entry on ned_dr_xor2_1, with dr_xor2.
+     - open
+   * - 7
+     - A patch that joins the tail to VGND removes the interlock device too, so the named fault (the
+       clocked foot alone) can escape.
+     - high
+     - The patch shorts only the CLK-gated foot device, and the early bench starts from the power-up state.
+     - The fault entry on early_dr_xor2_1, with dr_xor2.
+     - open
+   * - 8
+     - Setup and hold tables of 5 by 5 need about 32,000 transients for the first release.
+     - high
+     - Constraint tables of one dimension, no benches in the characterise step, and a printed transient
+       count.
+     - CI step times, with characterisation.
+     - open
+   * - 9
+     - One bench session per cell takes about 45 minutes per corner for dr_fa_pp.
+     - high
+     - Three benches per cell side by side, recorded input waveforms, one slow-clock visit per value and a
+       2 ns balance clock.
+     - CI step times, with the benches.
+     - open
+   * - 10
+     - A CI budget summed to exactly 60 minutes on 8 cores, with no step named on failure.
+     - high
+     - The whole run is budgeted at 20 minutes on 8 cores, and ``.ci/run`` prints the time of every step
+       and names a step that fails.
+     - The CI report of every run.
+     - closed
+   * - 11
+     - ``etsdr build -o DIR`` outside the repository has no configuration for extraction, and inside it two
+       builds clobber each other.
+     - medium
+     - The layout folder is a [vars] entry set with -D, and extraction writes inside DIR.
+     - Two parallel builds into temporary folders, with characterisation.
+     - open
+   * - 12
+     - In a two-output cell the output that should stand still returns to the spacer, which the arcs check
+       reads as a disturbance.
+     - medium
+     - Those setup and hold items are 'tool:' rows, and the project's own constraint bench stands in.
+     - The constraint bench's tests, with the two-output cells.
+     - open
+   * - 13
+     - The balance fixture of two switched capacitors gives the same figures in the wrong window.
+     - medium
+     - The two capacitors charge on opposite edges, 3.6 and 5.4 fC in the right window and 0 and 9.0 fC in
+       the wrong one.
+     - The fixture test and its deliberate test bug, with characterisation.
+     - open
+
+Second review
+-------------
+
+The second review read the plan and the specification and simulated nothing, so each case was first run on
+its own where the cell exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - State
+   * - 14
+     - The interlock cuts off its own evaluation. When ENB rises (EN falls), the head of the evaluated rail
+       turns off while its Z (X) node may still be moving, and the keeper that ENB (EN) turns on can pull it
+       back, so only the interlock's delay lets evaluation finish.
+     - high
+     - A schematic run of both latches at ss, 1.60 V, 100 C with 0 to 10 fF added on EN and ENB found that
+       evaluation finished in the first plan, but that the evaluated node then floated at 0.96 to 0.98 of
+       the supply and that the cut moved with the interlock's delay. Each rail now has a hold device in
+       parallel with the interlock device, gated through an inverter from its own X (Z) node, so the foot
+       stays on once the node has switched. The X (Z) keeper takes the same inverter and is cut by EN
+       (ENB), so it never acts on the evaluated node. The hold device is not gated by the output, because
+       the output still holds the previous value when evaluation starts and would skip the spacer.
+     - The project's own interlock bench, which is not built yet and stands in ``signoff/pending``.
+     - open
+   * - 15
+     - A network whose rails load its inputs unequally (B_T on two gates, B_F on one) unbalances the latch
+       that drives it, and no row measures it, because the benches drive inputs from ideal sources.
+     - high
+     - The balance bench will integrate the charge of each input source, and the difference between the two
+       rails of an input pair is limited so that the driving latch still meets its NED target. The two
+       inputs of each latch gate one device each, of equal size, in mirror-image halves.
+     - The input-charge figure of the balance bench, not built yet.
+     - open
+   * - 16
+     - dr_nlatch_4 drives broadcast lines whose receivers are all N form, so they can take the old bit at
+       the rising edge.
+     - high
+     - The block generator will reject a connection between two cells of the same form, and each
+       dr_nlatch_4 line feeds a dr_platch for every partial-product cell.
+     - A unit test of the block generator, with mult4.
+     - open
+   * - 17
+     - dr_inlatch is measured as if a dr_nlatch drove its static input, which hides the leak of its
+       inverter, and its setup and hold come from one data slew only.
+     - medium
+     - Its balance bench will drive D with a static waveform that changes only with the value, and its
+       constraints will be characterised over a range of data slews that covers the kit's gates.
+     - The benches of dr_inlatch, not built yet.
+     - open
+   * - 18
+     - mult4 holds one dr_fa1, so the routed check can never see both of its drives.
+     - medium
+     - The last bit-7 sum will use a second dr_fa1 instead of an XOR with crossed rails, and the generator
+       will give one instance drive 1 and the other drive 2.
+     - The routed check and the unit test of the block generator, with the second-wave cells.
+     - open

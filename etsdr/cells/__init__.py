@@ -1,0 +1,93 @@
+# Cell registry
+import importlib
+from dataclasses import dataclass
+
+from ..circuit import check
+
+# every cell and drive of the specification, in the order of the release plan
+SPECIFIED = {
+    "dr_nlatch": (1, 2, 4),
+    "dr_platch": (1, 2),
+    "dr_and2": (1, 2),
+    "dr_nand2": (1, 2),
+    "dr_xor2": (1, 2),
+    "dr_maj3": (1, 2),
+    "dr_xor3": (1, 2),
+    "dr_ha": (1, 2),
+    "dr_fa1": (1, 2),
+    "dr_fa_pp": (1, 2),
+    "dr_inlatch": (1, 2),
+}
+
+MODULES = ("dr_nlatch", "dr_platch")
+
+
+class UnknownCell(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Cell:
+    base: str
+    drive: int
+    module: object
+
+    @property
+    def name(self):
+        return f"{self.base}_{self.drive}"
+
+    @property
+    def form(self):
+        return self.module.FORM
+
+    @property
+    def inputs(self):
+        return self.module.INPUTS
+
+    @property
+    def outputs(self):
+        return self.module.OUTPUTS
+
+    def ports(self):
+        pins = [f"{p}_{r}" for p in self.inputs for r in "TF"]
+        pins.append("CLK")
+        pins += [f"{p}_{r}" for p in self.outputs for r in "TF"]
+        return pins + ["VPWR", "VGND"]
+
+    def devices(self):
+        devices = self.module.devices(self.drive)
+        check(devices, self.ports())
+        return devices
+
+    def placement(self):
+        return self.module.PLACEMENT[self.drive]
+
+
+def drawn(base):
+    """Drives of a cell that the generator can draw now."""
+    if base not in MODULES:
+        return ()
+    module = importlib.import_module(f"{__name__}.{base}")
+    return tuple(sorted(module.PLACEMENT))
+
+
+def get(base, drive):
+    if base not in SPECIFIED:
+        raise UnknownCell(f"unknown cell {base}")
+    if drive not in SPECIFIED[base]:
+        raise UnknownCell(f"{base} has no drive {drive} (drives {', '.join(map(str, SPECIFIED[base]))})")
+    if drive not in drawn(base):
+        raise UnknownCell(f"{base}_{drive} is not drawn yet")
+    return Cell(base, drive, importlib.import_module(f"{__name__}.{base}"))
+
+
+def split(name):
+    """dr_xor2_1 -> ("dr_xor2", 1)"""
+    base, _, drive = name.rpartition("_")
+    if not base or not drive.isdigit():
+        raise UnknownCell(f"unknown cell {name}")
+    return base, int(drive)
+
+
+def every_drawn():
+    return [get(base, drive) for base in SPECIFIED for drive in drawn(base)]

@@ -1,0 +1,206 @@
+# Cell drawing
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from .. import tech
+from ..circuit import swap_net
+from . import template as t
+from .geometry import Rect, Shapes, box, devices_shapes
+from .router import Grid, Router, SPACING
+
+DYNAMIC = {"N": ("X_T", "X_F"), "P": ("Z_T", "Z_F")}
+
+
+@dataclass
+class Drawn:
+    cell: object
+    plan: object
+    shapes: Shapes
+    routes: dict
+
+
+def route(cell, log=None):
+    plan = t.plan(cell)
+    shapes = devices_shapes(plan)
+    grid = Grid(plan, shapes)
+    router = Router(grid, shapes)
+    routes = router.run(log)
+    add_gates(shapes, grid, routes)
+    add_wiring(shapes, grid, routes)
+    add_rails(shapes, plan.width)
+    add_markers(shapes, plan.width)
+    return Drawn(cell, plan, shapes, routes)
+
+
+def add_gates(shapes, grid, routes):
+    """Poly of each gate group, with contacts where the router put them."""
+    for number, group in enumerate(shapes.groups):
+        used = [u for u in grid.pads[number] if u in routes.get(group.net, ())]
+        if not used:
+            raise ValueError(f"gate group of {group.net} has no contact")
+        for rect in group.poly:
+            shapes.add("poly", rect)
+        for u in used:
+            unit = grid.units[u]
+            x, y = grid.xs[unit.key[0]], grid.ys[unit.key[1]]
+            shapes.add("licon1", box(x, y, t.CONTACT // 2, t.CONTACT // 2))
+            for layer, rect in unit.rects:
+                shapes.add(layer, rect, group.net if layer == "li1" else None)
+
+
+def add_wiring(shapes, grid, routes):
+    """Turn the routed units into shapes and fill the gaps between pieces of one net."""
+    owned = {}
+    for net, units in routes.items():
+        for u in units:
+            owned[u] = net
+            for layer, rect in grid.units[u].rects:
+                shapes.add(layer, rect, net)
+    for u, net in owned.items():
+        for v in grid.facing[u]:
+            other = owned.get(v, grid.units[v].net if grid.units[v].kind == "fixed" else None)
+            if other != net:
+                continue
+            for layer_a, a in grid.units[u].rects:
+                for layer_b, b in grid.units[v].rects:
+                    if layer_a == layer_b and layer_a != "mcon":
+                        fill = gap_fill(a, b, SPACING[layer_a])
+                        if fill:
+                            shapes.add(layer_a, fill, net)
+
+
+def gap_fill(a, b, space):
+    gx = max(a.x1, b.x1) - min(a.x2, b.x2)
+    gy = max(a.y1, b.y1) - min(a.y2, b.y2)
+    if gx < 0 and 0 < gy < space:
+        return Rect(max(a.x1, b.x1), min(a.y2, b.y2), min(a.x2, b.x2), max(a.y1, b.y1))
+    if gy < 0 and 0 < gx < space:
+        return Rect(min(a.x2, b.x2), max(a.y1, b.y1), max(a.x1, b.x1), min(a.y2, b.y2))
+    return None
+
+
+def add_rails(shapes, width):
+    """VGND and VPWR on met1 with li1 under them, the VPWR li1 cut where a net crosses."""
+    for y in (0, t.HEIGHT):
+        shapes.add("li1", Rect(0, y - t.LI_HALF, width, y + t.LI_HALF), "VGND")
+    for y, net in ((0, "VGND"), (t.MIDDLE, "VPWR"), (t.HEIGHT, "VGND")):
+        shapes.add("met1", Rect(0, y - t.RAIL_HALF, width, y + t.RAIL_HALF), net)
+
+    rail = db.Region(db.Box(0, t.MIDDLE - t.LI_HALF, width, t.MIDDLE + t.LI_HALF))
+    keep_out = db.Region()
+    space = SPACING["li1"]
+    others = [rect for rect, net in shapes.layers.get("li1", []) if net != "VPWR"]
+    others += [rect for term in shapes.terminals if term.net != "VPWR" for rect in term.rects]
+    band = (t.MIDDLE - t.LI_HALF, t.MIDDLE + t.LI_HALF)
+    for rect in others:
+        if rect.y1 - space < band[1] and rect.y2 + space > band[0]:
+            keep_out.insert(db.Box(rect.x1 - space, band[0], rect.x2 + space, band[1]))
+    rail -= keep_out
+
+    # keep a piece only where a strip meets it or where it is long enough to stand alone, because a
+    # short piece at the edge would meet its mirror image in the next cell and fall under li1's area
+    strips = [rect for term in shapes.terminals if term.net == "VPWR" for rect in term.rects]
+    for segment in rail.each():
+        b = segment.bbox()
+        piece = Rect(b.left, b.bottom, b.right, b.top)
+        touched = any(r.x1 < piece.x2 and piece.x1 < r.x2 and r.y1 <= piece.y2 and piece.y1 <= r.y2 for r in strips)
+        if touched or piece.x2 - piece.x1 >= 2 * t.SITE:
+            shapes.add("li1", piece, "VPWR")
+
+    # contacts on every strip that reaches VPWR, whose li1 may be cut between crossings, then on every
+    # site where the li1 under a rail holds one. VGND contacts stay on the site grid, because the row
+    # above or below shares that rail.
+    cuts = []
+    for term in shapes.terminals:
+        for rect in term.rects:
+            if term.net == "VPWR" and rect.y1 <= t.MIDDLE - 85 and rect.y2 >= t.MIDDLE + 85:
+                cuts.append((Rect(rect.x1, t.MIDDLE - 85, rect.x2, t.MIDDLE + 85), "VPWR"))
+    li = {"VGND": [], "VPWR": []}
+    for rect, net in shapes.layers["li1"]:
+        if net in li:
+            li[net].append(rect)
+    for y, net in ((0, "VGND"), (t.MIDDLE, "VPWR"), (t.HEIGHT, "VGND")):
+        x = t.SITE // 2
+        while x + 85 <= width:
+            cut = Rect(x - 85, y - 85, x + 85, y + 85)
+            inside = any(r.x1 <= cut.x1 and r.x2 >= cut.x2 and r.y1 <= cut.y1 and r.y2 >= cut.y2 for r in li[net])
+            clear = all(abs((c.x1 + c.x2) // 2 - x) >= 170 + 190 or c.y1 != cut.y1 for c, _ in cuts)
+            if inside and clear:
+                cuts.append((cut, net))
+            x += t.SITE
+    for cut, net in cuts:
+        shapes.add("mcon", cut, net)
+
+
+def add_markers(shapes, width):
+    shapes.add("nwell", Rect(-190, t.nm(tech.NWELL[0]), width + 190, t.nm(tech.NWELL[1])))
+    shapes.add("nsdm", Rect(0, -190, width, 1015))
+    shapes.add("nsdm", Rect(0, t.flip(1015), width, t.HEIGHT + 190))
+    shapes.add("psdm", Rect(0, 1355, width, t.flip(1355)))
+    shapes.add("hvtp", Rect(0, 1250, width, t.flip(1250)))
+    npc_bottom = t.NPC_LOW - 85 - 100
+    npc_top = t.NPC_HIGH + 85 + 100
+    shapes.add("npc", Rect(0, npc_bottom, width, npc_top))
+    shapes.add("npc", Rect(0, t.flip(npc_top), width, t.flip(npc_bottom)))
+    shapes.add("areaid.sc", Rect(0, 0, width, t.HEIGHT))
+    shapes.add("prBoundary", Rect(0, 0, width, t.HEIGHT))
+
+
+def net_region(shapes, layer, net):
+    region = db.Region()
+    for rect, owner in shapes.layers.get(layer, []):
+        if owner == net:
+            region.insert(db.Box(rect.x1, rect.y1, rect.x2, rect.y2))
+    for term in shapes.terminals:
+        if layer == "li1" and term.net == net:
+            for rect in term.rects:
+                region.insert(db.Box(rect.x1, rect.y1, rect.x2, rect.y2))
+    return region.merged()
+
+
+def label_point(region):
+    """The centre of the largest rectangle of a net's li1."""
+    pieces = region.decompose_trapezoids_to_region()
+    best = max(pieces.each(), key=lambda p: p.area())
+    return best.bbox().center()
+
+
+def write_layout(drawn, layout, top):
+    """Draw the shapes into a klayout.db cell with labels and pins."""
+    shapes = drawn.shapes
+    index = {name: layout.layer(*numbers) for name, numbers in tech.LAYERS.items()}
+    merged = {}
+    for layer, items in shapes.layers.items():
+        region = merged.setdefault(layer, db.Region())
+        for rect, _ in items:
+            region.insert(db.Box(rect.x1, rect.y1, rect.x2, rect.y2))
+    for term in shapes.terminals:
+        for rect in term.rects:
+            merged.setdefault("li1", db.Region()).insert(db.Box(rect.x1, rect.y1, rect.x2, rect.y2))
+    for layer, region in merged.items():
+        top.shapes(index[layer]).insert(region.merged())
+
+    cell = drawn.cell
+    pins = [p for p in cell.ports() if p not in ("VPWR", "VGND")]
+    for net in pins:
+        region = net_region(shapes, "li1", net)
+        if region.is_empty():
+            raise ValueError(f"{cell.name}: pin {net} has no li1")
+        top.shapes(index["li1.pin"]).insert(region)
+        point = label_point(region)
+        top.shapes(index["li1.label"]).insert(db.Text(net, db.Trans(point)))
+    for net in DYNAMIC[cell.form]:
+        region = net_region(shapes, "li1", net)
+        top.shapes(index["li1.label"]).insert(db.Text(net, db.Trans(label_point(region))))
+    width = drawn.plan.width
+    for y, net in ((0, "VGND"), (t.MIDDLE, "VPWR"), (t.HEIGHT, "VGND")):
+        rail = db.Box(0, y - t.RAIL_HALF, width, y + t.RAIL_HALF)
+        top.shapes(index["met1.pin"]).insert(rail)
+        top.shapes(index["met1.label"]).insert(db.Text(net, db.Trans(db.Point(t.SITE // 2, y))))
+
+
+def new_layout():
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    return layout

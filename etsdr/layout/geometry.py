@@ -1,0 +1,202 @@
+# Device shapes, terminals and gate groups
+from dataclasses import dataclass, field
+
+from ..circuit import swap_net
+from . import template as t
+
+
+@dataclass(frozen=True)
+class Rect:
+    x1: int
+    y1: int
+    x2: int
+    y2: int
+
+    def flipped(self):
+        return Rect(self.x1, t.flip(self.y2), self.x2, t.flip(self.y1))
+
+
+def box(x, y, half_x, half_y):
+    return Rect(x - half_x, y - half_y, x + half_x, y + half_y)
+
+
+@dataclass
+class Terminal:
+    """A diffusion contact strip, fixed on li1."""
+    net: str
+    rects: list
+    lower: bool
+    upper: bool
+
+
+@dataclass
+class Gate:
+    """One transistor gate: its column, row, half and the ends of its poly over the diffusion."""
+    net: str
+    x: int
+    row: str
+    upper: bool
+    half_length: int
+    bottom: int
+    top: int
+
+
+@dataclass
+class GateGroup:
+    """Gates joined by poly, with the poly that joins them."""
+    net: str
+    gates: list
+    poly: list = field(default_factory=list)
+
+    @property
+    def lower(self):
+        return any(not g.upper for g in self.gates)
+
+    @property
+    def upper(self):
+        return any(g.upper for g in self.gates)
+
+
+@dataclass
+class Shapes:
+    layers: dict = field(default_factory=dict)
+    terminals: list = field(default_factory=list)
+    groups: list = field(default_factory=list)
+
+    def add(self, layer, rect, net=None):
+        self.layers.setdefault(layer, []).append((rect, net))
+
+
+def net_count(devices):
+    count = {}
+    for d in devices:
+        for net in d.nets():
+            count[net] = count.get(net, 0) + 1
+    return count
+
+
+def devices_shapes(plan):
+    """Diffusion, gate poly over it, diffusion contacts and gate groups of both halves."""
+    cell = plan.cell
+    ports = set(cell.ports())
+    count = net_count(cell.devices())
+    lower = Shapes()
+
+    # slots: the devices meeting at each contact column
+    slots = {}
+    for item in plan.placed:
+        slots.setdefault((item.row, item.left), []).append((item, item.left_net))
+        slots.setdefault((item.row, item.right), []).append((item, item.right_net))
+
+    # diffusion of each device, stepped where a wider one meets a narrower one
+    for item in plan.placed:
+        bottom, top = t.diff_range(item)
+        if top - bottom > t.row_limit(item.row):
+            raise ValueError(f"{cell.name}: {item.device.name} is wider than its row")
+        ends = []
+        for slot in (item.left, item.right):
+            others = [o for o, _ in slots[(item.row, slot)] if o is not item]
+            wider = any(t.nm(item.device.width) > t.nm(o.device.width) for o in others)
+            ends.append(t.LONG_STEP if wider else t.CONTACT // 2 + t.DIFF_ENCLOSURE)
+        lower.add("diff", Rect(plan.slot_x(item.left) - ends[0], bottom, plan.slot_x(item.right) + ends[1], top))
+
+    # contacts and li1 strips where the net leaves the slot
+    for (row, slot), members in slots.items():
+        net = members[0][1]
+        if net not in ports and net not in ("VPWR", "VGND") and count.get(net, 0) <= len(members):
+            continue
+        ranges = [t.diff_range(item) for item, _ in members]
+        bottom = max(r[0] for r in ranges)
+        top = min(r[1] for r in ranges)
+        x = plan.slot_x(slot)
+        centres = t.contacts(bottom, top)
+        for y in centres:
+            lower.add("licon1", box(x, y, t.CONTACT // 2, t.CONTACT // 2))
+        strip_bottom = centres[0] - t.CONTACT // 2 - t.LI_EXTENSION
+        strip_top = centres[-1] + t.CONTACT // 2 + t.LI_EXTENSION
+        if row == "n" and net == "VGND":
+            strip_bottom = -t.LI_HALF
+        if row == "p" and net == "VPWR":
+            strip_top = t.MIDDLE + t.LI_HALF
+        lower.terminals.append(Terminal(net, [Rect(x - t.LI_HALF, strip_bottom, x + t.LI_HALF, strip_top)],
+                                        True, False))
+
+    # gates
+    gates = []
+    for item in plan.placed:
+        bottom, top = t.diff_range(item)
+        half = t.nm(item.device.length) // 2
+        gates.append(Gate(item.device.gate, plan.half_x(item.gate_slot), item.row, False, half, bottom, top))
+
+    # mirror into the upper half with the rails exchanged
+    shapes = Shapes()
+    for layer, items in lower.layers.items():
+        for rect, net in items:
+            shapes.add(layer, rect, net)
+            shapes.add(layer, rect.flipped(), swap_net(net) if net else None)
+    for term in lower.terminals:
+        shapes.terminals.append(term)
+        shapes.terminals.append(Terminal(swap_net(term.net), [r.flipped() for r in term.rects], False, True))
+    mirrored = [Gate(swap_net(g.net), g.x, g.row, True, g.half_length, g.bottom, g.top) for g in gates]
+    shapes.groups = gate_groups(gates + mirrored)
+    return shapes
+
+
+def gate_groups(gates):
+    """Join gates of one net that share a column, or stand side by side in a row, or face each
+    other across VPWR in the pfet rows, and list where each group may take its contact."""
+    parent = list(range(len(gates)))
+
+    def find(i):
+        while parent[i] != i:
+            parent[i] = parent[parent[i]]
+            i = parent[i]
+        return i
+
+    for i, a in enumerate(gates):
+        for j, b in enumerate(gates):
+            if j <= i or a.net != b.net:
+                continue
+            same_half = a.upper == b.upper
+            joined = (same_half and a.x == b.x) \
+                or (same_half and a.row == b.row and abs(a.x - b.x) == t.SLOT_PITCH) \
+                or (not same_half and a.row == b.row == "p" and a.x == b.x)
+            if joined:
+                parent[find(i)] = find(j)
+    groups = {}
+    for i, g in enumerate(gates):
+        groups.setdefault(find(i), []).append(g)
+
+    result = []
+    for members in groups.values():
+        group = GateGroup(members[0].net, members)
+        for g in members:
+            group.poly.append(placed(Rect(g.x - g.half_length, g.bottom - t.POLY_ENDCAP,
+                                          g.x + g.half_length, g.top + t.POLY_ENDCAP), g.upper))
+            for o in members:
+                if o.upper != g.upper:
+                    if not g.upper and o.x == g.x and g.row == o.row == "p":
+                        top = t.PDIFF_TOP + t.POLY_ENDCAP
+                        group.poly.append(Rect(g.x - g.half_length, top, g.x + g.half_length, t.flip(top)))
+                    continue
+                if o.x == g.x and g.row == "n" and o.row == "p":
+                    group.poly.append(placed(Rect(g.x - 75, g.top, g.x + 75, o.bottom), g.upper))
+                if o.row == g.row and o.x - g.x == t.SLOT_PITCH:
+                    group.poly += [placed(r, g.upper) for r in strap(g, o)]
+        result.append(group)
+    return result
+
+
+def placed(rect, upper):
+    return rect.flipped() if upper else rect
+
+
+def strap(a, b):
+    """Poly between two gates of one net side by side in a row, clear of their diffusion."""
+    if a.row == "n":
+        y = max(a.top, b.top) + 75
+        return [Rect(a.x - 75, a.top, a.x + 75, y + 150), Rect(b.x - 75, b.top, b.x + 75, y + 150),
+                Rect(a.x - 75, y, b.x + 75, y + 150)]
+    y = min(a.bottom, b.bottom) - 75
+    return [Rect(a.x - 75, y - 150, a.x + 75, a.bottom), Rect(b.x - 75, y - 150, b.x + 75, b.bottom),
+            Rect(a.x - 75, y - 150, b.x + 75, y)]
