@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan of the library was reviewed twice before the cells were drawn, each time by reviewers who had not
-written it and worked concrete cases through it. The table keeps every case that they could show, with its
-severity, the change it led to and the test or run that covers it. A row whose test belongs to a later part of
+Two design reviews of the plan came before the cells were drawn, and each worked concrete cases through it.
+The table keeps every case that could be shown, with its severity, the change it led to and the test or run
+that covers it. A row whose test belongs to a later part of
 the library says so and stays open until that part exists. Open rows that gate sign-off also stand in
 ``signoff/pending``.
 
@@ -147,8 +147,11 @@ its own where the cell exists.
        stays on once the node has switched. The X (Z) keeper takes the same inverter and is cut by EN
        (ENB), so it never acts on the evaluated node. The hold device is not gated by the output, because
        the output still holds the previous value when evaluation starts and would skip the spacer.
-     - The project's own interlock bench, which is not built yet and stands in ``signoff/pending``.
-     - open
+     - The rows interlock_swing, interlock_idle and interlock_outputs of both latches in the project's
+       own configuration. Their bench holds a 20 ns evaluation phase on the extracted cell at both corners
+       and reads the evaluated node at its end. The runs with a slowed interlock were schematic only,
+       because an extracted cell has no place to add load on EN.
+     - closed
    * - 15
      - A network whose rails load its inputs unequally (B_T on two gates, B_F on one) unbalances the latch
        that drives it, and no row measures it, because the benches drive inputs from ideal sources.

@@ -12,7 +12,7 @@ LI_RAIL_HALF = 85
 RAILS = (("VGND", 0), ("VPWR", MIDDLE), ("VGND", HEIGHT))
 
 # Only device-level layers must mirror. The li1 and met1 wiring of nets that cross between the halves
-# (CLK, EN, the crossed keeper gates) can differ, and so can poly outside the gates where a gate
+# (CLK, EN and the outputs) can differ, and so can poly outside the gates where a gate
 # group is contacted.
 MIRRORED = {
     "diff": lambda r: r["diff"],

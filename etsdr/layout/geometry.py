@@ -143,8 +143,8 @@ def devices_shapes(plan):
 
 
 def gate_groups(gates):
-    """Join gates of one net that share a column, or stand side by side in a row, or face each
-    other across VPWR in the pfet rows, and list where each group may take its contact."""
+    """Join gates of one net that share a column, stand side by side in a row, or face each other
+    across VPWR in the pfet rows, with the poly that joins them."""
     parent = list(range(len(gates)))
 
     def find(i):
