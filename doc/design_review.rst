@@ -49,9 +49,11 @@ First review
      - The Z keeper of dr_platch_1 fights the weak pfet stack at ss, so the cell never evaluates within the
        clock-pin limit.
      - high
-     - The Z keeper (X keeper in the N form) is cut by ENB (EN) while evaluation is enabled. The P form also
-       has no pull-down keeper on its outputs, because a schematic run showed that any such keeper, even
-       0.42 by 2 um, is stronger at half supply than the reset stack.
+     - The Z keeper (X keeper in the N form) is cut by ENB (EN) while evaluation is enabled. The outputs
+       keep only the level that no reset has to fight: a pfet gated by the other output holds a P-form
+       output high, and an nfet gated by the other output holds an N-form output low. A schematic run
+       showed that a pull-down keeper on a P-form output, even 0.42 by 2 um, is stronger at half supply
+       than the reset stack, and the template allows no longer device for a weak keeper.
      - Specification rows clock_cap and slow_clock of dr_platch at ss, with characterisation.
      - open
    * - 5

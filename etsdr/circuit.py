@@ -52,7 +52,8 @@ def nform_frame(out, sizes):
     The rail's network runs from X_r down to tail_r and comes from the cell. The hold device keeps the
     foot on once X_r has fallen; it is gated from X_r through an inverter, because the output still
     holds the previous value when the evaluation starts. The X keeper takes the same inverter and is
-    cut by EN, so it never fights the network."""
+    cut by EN, so it never fights the network. The output keeps its low level through an nfet gated by
+    the other output; it has no pull-up keeper, because one of minimum length fights the reset."""
     devices = []
     for rail in RAILS:
         o = other(rail)
@@ -71,7 +72,6 @@ def nform_frame(out, sizes):
             Device(f"keepx_{rail}", "p", f"keep_{rail}", f"h_{rail}", "VPWR", sizes["keepx"]),
             Device(f"keepe_{rail}", "p", x, "EN", f"keep_{rail}", sizes["keepx"]),
             Device(f"keepn_{rail}", "n", y, yo, "VGND", sizes["keepn"]),
-            Device(f"keepp_{rail}", "p", y, yo, "VPWR", sizes["keepp"], sizes["keepp_length"]),
             Device(f"norn_{rail}", "n", "EN", y, "VGND", sizes["norn"]),
             Device(f"norpa_{rail}", "p", f"nor_{rail}", yo, "VPWR", sizes["norp"]),
             Device(f"norpb_{rail}", "p", "EN", y, f"nor_{rail}", sizes["norp"]),

@@ -17,10 +17,8 @@ def test_every_width_is_at_least_0_42_um(cell):
     assert not narrow, f"{cell.name}: narrower than 0.42 um: {narrow}"
 
 
-def test_every_length_is_0_15_um_except_a_long_keeper(cell):
+def test_every_length_is_0_15_um(cell):
     for device in cell.devices():
-        if device.name.startswith("keep") and device.length > tech.LENGTH:
-            continue
         assert device.length == pytest.approx(0.15), f"{cell.name}: {device.name} L = {device.length}"
 
 

@@ -9,7 +9,7 @@ FUNCTION = {"Q": "D"}
 
 SIZES = {
     1: {"pre": 0.42, "foot": 0.42, "en": 0.42, "hold": 0.42, "up": 0.64, "down": 0.42,
-        "clk": 0.42, "keepx": 0.42, "keepn": 0.42, "keepp": 0.42, "keepp_length": 1.0,
+        "clk": 0.42, "keepx": 0.42, "keepn": 0.42,
         "norn": 0.42, "norp": 0.42, "hinv": 0.42, "net": 0.42},
 }
 
@@ -24,8 +24,8 @@ def devices(drive):
 # "." is an empty column. The upper half is the mirror image with the rails exchanged.
 PLACEMENT = {
     1: {
-        "n": "norn_T keepn_T~ down_T clk_T hinvn_T~ . en_T hold_T~ foot_T~ net_T~",
-        "p": "norpb_T norpa_T up_T~ keepp_T pre_T~ keepe_T keepx_T hinvp_T~",
-        "seed": 5,
+        "n": "en_T hold_T~ foot_T~ net_T~ . hinvn_T clk_T~ down_T~ keepn_T norn_T~",
+        "p": "keepe_T keepx_T pre_T~ . up_T . hinvp_T norpa_T~ norpb_T~",
+        "seed": 2,
     },
 }

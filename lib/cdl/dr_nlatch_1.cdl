@@ -14,7 +14,6 @@ XMclk_T stack_T CLK VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMkeepx_T keep_T h_T VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMkeepe_T X_T EN keep_T VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMkeepn_T Q_T Q_F VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMkeepp_T Q_T Q_F VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1
 XMnorn_T EN Q_T VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMnorpa_T nor_T Q_F VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMnorpb_T EN Q_T nor_T VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
@@ -30,7 +29,6 @@ XMclk_F stack_F CLK VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMkeepx_F keep_F h_F VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMkeepe_F X_F EN keep_F VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMkeepn_F Q_F Q_T VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMkeepp_F Q_F Q_T VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1
 XMnorn_F EN Q_F VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMnorpa_F nor_F Q_T VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMnorpb_F EN Q_F nor_F VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
