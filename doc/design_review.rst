@@ -42,8 +42,9 @@ First review
      - high
      - The limit is set per output pair (3, 4 and 6 times the CLK of sky130_fd_sc_hd__dfxtp_1 at drives 1,
        2 and 4).
-     - Specification rows clock_cap. A schematic run of the latches at tt gave 3.16 fF (dr_nlatch_1) and
-       3.41 fF (dr_platch_1) against 5.38 fF. The extracted figure comes with characterisation.
+     - Specification rows clock_cap, with characterisation. A schematic simulation of the latches at tt,
+       outside the project's benches, gave 3.16 fF (dr_nlatch_1) and 3.41 fF (dr_platch_1) against
+       5.38 fF.
      - open
    * - 4
      - The Z keeper of dr_platch_1 fights the weak pfet stack at ss, so the cell never evaluates within the
@@ -51,8 +52,8 @@ First review
      - high
      - The Z keeper (X keeper in the N form) is cut by ENB (EN) while evaluation is enabled. The outputs
        keep only the level that no reset has to fight: a pfet gated by the other output holds a P-form
-       output high, and an nfet gated by the other output holds an N-form output low. A schematic run
-       showed that a pull-down keeper on a P-form output, even 0.42 by 2 um, is stronger at half supply
+       output high, and an nfet gated by the other output holds an N-form output low. A schematic
+       simulation outside the project's benches showed that a pull-down keeper on a P-form output, even 0.42 by 2 um, is stronger at half supply
        than the reset stack, and the template allows no longer device for a weak keeper.
      - Specification rows clock_cap and slow_clock of dr_platch at ss, with characterisation.
      - open
@@ -142,7 +143,8 @@ its own where the cell exists.
        turns off while its Z (X) node may still be moving, and the keeper that ENB (EN) turns on can pull it
        back, so only the interlock's delay lets evaluation finish.
      - high
-     - A schematic run of both latches at ss, 1.60 V, 100 C with 0 to 10 fF added on EN and ENB found that
+     - A schematic simulation of both latches at ss, 1.60 V, 100 C with 0 to 10 fF added on EN and ENB,
+       outside the project's benches, found that
        evaluation finished in the first plan, but that the evaluated node then floated at 0.96 to 0.98 of
        the supply and that the cut moved with the interlock's delay. Each rail now has a hold device in
        parallel with the interlock device, gated through an inverter from its own X (Z) node, so the foot
