@@ -188,3 +188,60 @@ its own where the cell exists.
        will give one instance drive 1 and the other drive 2.
      - The routed check and the unit test of the block generator, with the second-wave cells.
      - open
+
+Review of the amended latches
+-----------------------------
+
+The latches changed after the plan (the hold device, the keepers and the output keepers), so the amended
+circuits were reviewed again in the same way, on schematic netlists without layout parasitics. The runs are
+outside the project's benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - State
+   * - 19
+     - Neither latch meets its NED target. At tt with one latch as load NED is 1.95% (dr_nlatch_1) and 2.25%
+       (dr_platch_1) against 1.5%, and with 5 fF on each output 3.77% and 8.09% against 3%. Cycles that
+       repeat a value draw 1.39 fC (N) and 2.57 fC (P) less than cycles that change it, because evaluation
+       starts while the old output is at 0.082 V (N) or 1.538 V (P). The interlock gates are of minimum
+       size and trip at 45% (NOR) and 42% (NAND) of the supply instead of 20% and 80%.
+     - critical
+     - The interlock gates are to be skewed to the planned trip points, with the weak side built from
+       stacks of minimum-length devices (the template allows L = 0.15 um only), and sized together with the
+       keepers and the evaluation time. A trial with longer devices brought NED to 0.12% to 0.17% (N) and
+       1.48% and 3.04% (P), at 52% more charge per cycle.
+     - Specification rows ned and ned_max_load of both latches, with characterisation.
+     - open
+   * - 20
+     - dr_platch_1 does not evaluate within the 1 ns phase of the 2 ns balance clock at ss with 5 fF on each
+       output. At ss, 1.60 V, -40 C both outputs stay at 1.57 and 1.50 V through the hold on every change of
+       value, and at ss, 100 C evaluation takes 915 ps.
+     - high
+     - The unclocked devices of the P path are to be widened, and the clocked ones only moderately. A trial
+       (up, net, en and hold at 1.26 um, clk at 1.0 um, foot at 0.84 um) took 817 ps with a clock pin of
+       4.97 fF.
+     - Specification rows ned_max_load and slow_clock of dr_platch, with characterisation.
+     - open
+   * - 21
+     - With 2 ns clock edges at ff, 1.95 V, 125 C, the rising edge recharges the low output of dr_platch_1 to
+       1.03 V through the clocked pfet of the output stage while Z is discharged, and nothing pulls it back
+       during the hold. At tt and ss it stays at 0.08 and 0.04 V, so the two sign-off corners do not show it.
+     - medium
+     - A low-side half keeper that is on only while CLK is high, budgeted together with case 20 against the
+       clock pin limit, and ff corners added to the slow-clock bench.
+     - The slow-clock bench at ff, not built yet.
+     - open
+   * - 22
+     - The weak pull-up keeper of dr_nlatch_1 had a length of 1 um, which the template does not allow.
+     - low
+     - The keeper is gone. The N-form output keeps only its low level through the nfet gated by the other
+       output, and held its high level through a 1 us hold at ss and ff, 125 C in a schematic simulation.
+     - The device-list test that every length is 0.15 um.
+     - closed

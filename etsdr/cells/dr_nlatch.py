@@ -27,5 +27,6 @@ PLACEMENT = {
         "n": "en_T hold_T~ foot_T~ net_T~ . hinvn_T clk_T~ down_T~ keepn_T norn_T~",
         "p": "keepe_T keepx_T pre_T~ . up_T . hinvp_T norpa_T~ norpb_T~",
         "seed": 2,
+        "columns": 12,
     },
 }

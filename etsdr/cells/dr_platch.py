@@ -26,5 +26,6 @@ PLACEMENT = {
         "n": ". nandna_T nandnb_T . down_T dis_T~ keepe_T keepz_T hinvn_T~",
         "p": "net_T foot_T . nandp_T keepp_T~ up_T clk_T en_T~ hold_T hinvp_T~",
         "seed": 3,
+        "columns": 12,
     },
 }

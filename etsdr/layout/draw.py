@@ -28,6 +28,7 @@ def route(cell, log=None):
     routes = router.run(log)
     add_gates(shapes, grid, routes)
     add_wiring(shapes, grid, routes)
+    close_gaps(shapes)
     add_rails(shapes, plan.width)
     add_markers(shapes, plan.width)
     return Drawn(cell, plan, shapes, routes)
@@ -50,17 +51,22 @@ def add_gates(shapes, grid, routes):
 
 
 def add_wiring(shapes, grid, routes):
-    """Turn the routed units into shapes and fill the gaps between pieces of one net."""
+    """Turn the routed units into shapes, fill the gaps between facing pieces of one net, and leave the
+    pin access places empty."""
     owned = {}
     for net, units in routes.items():
         for u in units:
             owned[u] = net
+            if grid.units[u].kind == "access":
+                continue
             for layer, rect in grid.units[u].rects:
                 shapes.add(layer, rect, net)
     for u, net in owned.items():
+        if grid.units[u].kind == "access":
+            continue
         for v in grid.facing[u]:
             other = owned.get(v, grid.units[v].net if grid.units[v].kind == "fixed" else None)
-            if other != net:
+            if other != net or grid.units[v].kind == "access":
                 continue
             for layer_a, a in grid.units[u].rects:
                 for layer_b, b in grid.units[v].rects:
@@ -68,6 +74,40 @@ def add_wiring(shapes, grid, routes):
                         fill = gap_fill(a, b, SPACING[layer_a])
                         if fill:
                             shapes.add(layer_a, fill, net)
+
+
+def close_gaps(shapes):
+    """Fill holes and notches inside each net's li1 and met1, which the grid can leave where a route
+    turns back on itself, and make sure that no fill comes near another net."""
+    for layer in ("li1", "met1"):
+        space = SPACING[layer]
+        nets = {net for _, net in shapes.layers.get(layer, []) if net}
+        for net in sorted(nets):
+            region = net_region(shapes, layer, net)
+            fill = db.Region()
+            for polygon in region.each():
+                for hole in range(polygon.holes()):
+                    fill.insert(db.Polygon(list(polygon.each_point_hole(hole))))
+            checked = (region + fill).merged().space_check(space, False, db.Metrics.Projection)
+            for pair in checked.each():
+                fill.insert(pair.bbox())
+            fill -= region
+            if fill.is_empty():
+                continue
+            others = db.Region()
+            for rect, owner in shapes.layers[layer]:
+                if owner != net:
+                    others.insert(db.Box(rect.x1, rect.y1, rect.x2, rect.y2))
+            if layer == "li1":
+                for term in shapes.terminals:
+                    if term.net != net:
+                        for rect in term.rects:
+                            others.insert(db.Box(rect.x1, rect.y1, rect.x2, rect.y2))
+            if not fill.separation_check(others, space).is_empty() or not (fill & others).is_empty():
+                raise ValueError(f"filling a gap of {net} on {layer} comes near another net")
+            for piece in fill.merged().decompose_trapezoids_to_region().each():
+                b = piece.bbox()
+                shapes.add(layer, Rect(b.left, b.bottom, b.right, b.top), net)
 
 
 def gap_fill(a, b, space):

@@ -9,8 +9,8 @@ from ..circuit import swap_net
 from . import template as t
 from .geometry import Rect, box
 
-SPACING = {"li1": 170, "met1": 140, "mcon": 190, "poly": 210}
-COST = {"li1": 2.0, "met1": 1.0, "via": 2.0, "pad": 1.0}
+SPACING = {"li1": 170, "met1": 140, "mcon": 190, "poly": 210, "licon1": 170}
+COST = {"li1": 2.0, "met1": 1.0, "via": 2.0, "pad": 1.0, "access": 1.0}
 STEP = 70
 FIRST_LEVEL = 385              # puts levels at both via rows and at the poly contacts nearest the rows
 ATTEMPTS = 6
@@ -96,6 +96,10 @@ class Grid:
                     self.add(Unit("via", "via", (k, j), (("mcon", box(x, y, 85, 85)), ("met1", box(x, y, 145, 115)),
                                                          ("li1", box(x, y, 85, 85)))))
 
+                    # the place where a block's router will drop its contact onto a pin: kept clear, never drawn
+                    self.add(Unit("access", "access", (k, j), (("mcon", box(x, y, 85, 85)),
+                                                               ("met1", box(x, y, 145, 115)))))
+
         # gate contacts: every height in the channel that keeps clear of the diffusion
         diffs = [rect for rect, _ in shapes.layers.get("diff", [])]
         pdiff = [d for d in diffs if t.NWELL_LOW <= d.y1 and d.y2 <= t.flip(t.NWELL_LOW)]
@@ -118,7 +122,8 @@ class Grid:
                     if (k, j) in [self.units[u].key[:2] for u in ids]:
                         continue
                     rects = [("li1", box(gate.x, y, t.LI_HALF, t.PAD_HALF_Y)),
-                             ("poly", box(gate.x, y, t.PAD_HALF_X, t.PAD_HALF_Y))]
+                             ("poly", box(gate.x, y, t.PAD_HALF_X, t.PAD_HALF_Y)),
+                             ("licon1", box(gate.x, y, 85, 85))]
                     rects += [("poly", r) for r in neck(group, gate.x, y)]
                     u = self.add(Unit("pad", "pad", (k, j, number), tuple(rects), group.net))
                     # a contact far from its own gate costs more, to leave the middle of the channel free
@@ -181,7 +186,7 @@ class Grid:
                     if ub == ua:
                         continue
                     self.close[ua].add(ub)
-                    if layer == "mcon":
+                    if layer in ("mcon", "licon1"):
                         self.vias_near[ua].add(ub)
                     elif (gx[b] < 0 < gy[b]) or (gy[b] < 0 < gx[b]):
                         self.facing[ua].add(ub)
@@ -200,7 +205,7 @@ class Grid:
                 if self.units[v].net == swap_net(unit.net):
                     return v
             return None
-        if unit.kind in ("node", "via"):
+        if unit.kind in ("node", "via", "access"):
             k, j = unit.key
             return self.unit(unit.kind, unit.layer, (k, self.mirror_j(j)))
         k1, j1, k2, j2 = unit.key
@@ -208,9 +213,9 @@ class Grid:
         return self.unit("edge", unit.layer, (a[0], a[1], b[0], b[1]))
 
     def moves(self, u, net):
-        """Steps from a node or pad: (edge, via or None, next node or pad)."""
+        """Steps from a node, pad or pin access: (edge, via or None, next node, pad or access)."""
         unit = self.units[u]
-        if unit.kind == "pad":
+        if unit.kind in ("pad", "access"):
             return [(None, self.unit("node", "li1", unit.key[:2]))]
         k, j = unit.key
         layer = unit.layer
@@ -231,6 +236,9 @@ class Grid:
             for pad in self.pads_at.get((k, j), ()):
                 if self.units[pad].net == net:
                     result.append((None, pad))
+            access = self.unit("access", "access", (k, j))
+            if access is not None:
+                result.append((None, access))
         return result
 
 
@@ -274,6 +282,16 @@ class Router:
             self.goals.setdefault(term.net, []).append((self.access_nodes(term), term.lower, term.upper))
         for number, group in enumerate(shapes.groups):
             self.goals.setdefault(group.net, []).append((set(grid.pads[number]), group.lower, group.upper))
+
+        # every pin keeps one place on its li1 where a contact and a met1 pad fit, anywhere the pin's li1
+        # can reach
+        spots = {u for u in range(grid.routable) if grid.units[u].kind == "access"}
+        for pin in grid.plan.cell.ports():
+            if pin in ("VPWR", "VGND") or pin not in self.goals:
+                continue
+            lower = any(lo for _, lo, _ in self.goals[pin])
+            upper = any(up for _, _, up in self.goals[pin])
+            self.goals[pin].append((set(spots), lower, upper))
         self.routes = {}
         self.near_terminals = {}
 
@@ -322,7 +340,7 @@ class Router:
         grid = self.grid
         for v in grid.close[u] | {u}:
             self.influence[v][net] = self.influence[v].get(net, 0) + 1
-        if grid.units[u].kind == "via":
+        if grid.units[u].kind in ("via", "pad"):
             for v in grid.vias_near[u]:
                 self.via_influence[v][net] = self.via_influence[v].get(net, 0) + 1
 
@@ -335,7 +353,7 @@ class Router:
             self.influence[v][net] -= 1
             if not self.influence[v][net]:
                 del self.influence[v][net]
-        if grid.units[u].kind == "via":
+        if grid.units[u].kind in ("via", "pad"):
             for v in grid.vias_near[u]:
                 self.via_influence[v][net] -= 1
                 if not self.via_influence[v][net]:
@@ -350,7 +368,7 @@ class Router:
         if blocked and (len(blocked) > 1 or net not in blocked):
             return None
         count = sum(c for m, c in self.influence[u].items() if m != net)
-        if unit.kind == "via":
+        if unit.kind in ("via", "pad"):
             count += self.via_influence[u].get(net, 0)
         return count
 
@@ -466,7 +484,7 @@ class Router:
                         self.take(u, net)
                 used.update(path)
                 for u in path:
-                    if grid.units[u].kind in ("node", "pad"):
+                    if grid.units[u].kind in ("node", "pad", "access"):
                         tree.add(u)
                         sources[u] = 0.0
                 remaining = [g for g in remaining if not (g & tree)]

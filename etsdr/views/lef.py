@@ -35,10 +35,15 @@ def macro(cell, drawn, layout, top):
              "  SYMMETRY X Y ;",
              f"  SITE {tech.SITE} ;"]
 
+    # a pin is its net's li1, and its met1 where the cell wires it on met1, so that a block's router
+    # can reach it on either
     pin_li = db.Region()
+    pin_met1 = db.Region()
     for pin in pins:
         region = drawn_net(drawn, "li1", pin)
+        metal = drawn_net(drawn, "met1", pin)
         pin_li += region
+        pin_met1 += metal
         direction = "INPUT" if pin in input_pins(cell) else "OUTPUT"
         lines += [f"  PIN {pin}",
                   f"    DIRECTION {direction} ;",
@@ -46,6 +51,9 @@ def macro(cell, drawn, layout, top):
                   "    PORT",
                   "      LAYER li1 ;"]
         lines += [rect_line(b) for b in rectangles(region)]
+        if not metal.is_empty():
+            lines += ["      LAYER met1 ;"]
+            lines += [rect_line(b) for b in rectangles(metal)]
         lines += ["    END", f"  END {pin}"]
 
     rails = db.Region()
@@ -66,7 +74,7 @@ def macro(cell, drawn, layout, top):
     lines += ["  OBS", "      LAYER li1 ;"]
     lines += [rect_line(b) for b in rectangles(li_all - pin_li)]
     lines += ["      LAYER met1 ;"]
-    lines += [rect_line(b) for b in rectangles(met1_all - rails)]
+    lines += [rect_line(b) for b in rectangles(met1_all - rails - pin_met1)]
     lines += ["  END", f"END {cell.name}"]
     return "\n".join(lines) + "\n"
 

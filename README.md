@@ -2,7 +2,9 @@
 
 Etsdr is a SKY130 library of dual-rail precharge cells, clocked by a single clock phase in the manner of true single-phase clocked (TSPC) logic. Every signal travels on two rails, and every clock cycle charges exactly one rail of each pair, so the charge drawn from VPWR does not depend on the data. You use the cells where a masked datapath must not leak its data through the supply current.
 
-Each cell is a double-height KLayout PCell on the kit's unithddbl site (0.46 um by 5.44 um), with VGND at the top and bottom edges and VPWR in the middle. The Python package `etsdr` holds each circuit once, as a device list, and draws the layout, the CDL netlist and the LEF abstract from it.
+Each cell is a double-height KLayout PCell on the kit's unithddbl site (0.46 um by 5.44 um), with VGND at the top and bottom edges and VPWR in the middle. The Python package `etsdr` holds each circuit once, as a device list, and draws the layout, the CDL netlist and the LEF abstract from it. The drawing places the devices of the cell's placement table on four rows (nfets and pfets of rail T below VPWR, their mirror images for rail F above it) and routes every net on li1 and met1.
+
+Signal pins are on li1. Where a pin's net is wired on met1 inside the cell, the LEF gives that met1 as part of the pin, and every pin keeps at least one place on its li1 where a block's router can drop a contact clear of the cell's other met1.
 
 ## Building
 
