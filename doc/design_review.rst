@@ -193,8 +193,8 @@ Review of the amended latches
 -----------------------------
 
 The latches changed after the plan (the hold device, the keepers and the output keepers), so the amended
-circuits were reviewed again in the same way, on schematic netlists without layout parasitics. The runs are
-outside the project's benches.
+circuits went through a design review of the same kind, on schematic netlists without layout parasitics. Its
+runs are outside the project's benches.
 
 .. list-table::
    :header-rows: 1
