@@ -6,7 +6,7 @@ import klayout.db as db
 from .. import tech
 from ..circuit import swap_net
 from . import template as t
-from .geometry import Rect, Shapes, box, devices_shapes
+from .geometry import Rect, Shapes, devices_shapes
 from .router import Grid, Router, SPACING
 
 DYNAMIC = {"N": ("X_T", "X_F"), "P": ("Z_T", "Z_F")}
@@ -43,21 +43,18 @@ def add_gates(shapes, grid, routes):
         for rect in group.poly:
             shapes.add("poly", rect)
         for u in used:
-            unit = grid.units[u]
-            x, y = grid.xs[unit.key[0]], grid.ys[unit.key[1]]
-            shapes.add("licon1", box(x, y, t.CONTACT // 2, t.CONTACT // 2))
-            for layer, rect in unit.rects:
+            for layer, rect in grid.units[u].rects:
                 shapes.add(layer, rect, group.net if layer == "li1" else None)
 
 
 def add_wiring(shapes, grid, routes):
-    """Turn the routed units into shapes, fill the gaps between facing pieces of one net, and leave the
-    pin access places empty."""
+    """Turn the routed units into shapes and fill the gaps between facing pieces of one net. Gate
+    contacts are drawn with their groups, and pin access places stay empty."""
     owned = {}
     for net, units in routes.items():
         for u in units:
             owned[u] = net
-            if grid.units[u].kind == "access":
+            if grid.units[u].kind in ("access", "pad"):
                 continue
             for layer, rect in grid.units[u].rects:
                 shapes.add(layer, rect, net)
