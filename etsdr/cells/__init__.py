@@ -3,6 +3,7 @@ import importlib
 from dataclasses import dataclass
 
 from ..circuit import check
+from ..logic import evaluate
 
 # every cell and drive of the specification, in the order of the release plan
 SPECIFIED = {
@@ -20,6 +21,9 @@ SPECIFIED = {
 }
 
 MODULES = ("dr_nlatch", "dr_platch")
+
+# Liberty max_capacitance of every output rail, which is also the heavy load of the balance bench
+MAX_CAPACITANCE_FF = {1: 5.0, 2: 10.0, 4: 20.0}
 
 
 class UnknownCell(ValueError):
@@ -47,6 +51,30 @@ class Cell:
     @property
     def outputs(self):
         return self.module.OUTPUTS
+
+    @property
+    def function(self):
+        """Output name -> function of the true input rails, in Liberty syntax."""
+        return self.module.FUNCTION
+
+    @property
+    def max_capacitance_ff(self):
+        return MAX_CAPACITANCE_FF[self.drive]
+
+    @property
+    def partner(self):
+        """The drive-1 latch of the other form, which drives this cell in a pipeline and is its load."""
+        return "dr_platch_1" if self.form == "N" else "dr_nlatch_1"
+
+    def values(self):
+        """Every legal input value, as dicts of input name -> 0 or 1, in counting order."""
+        count = len(self.inputs)
+        return [{name: (code >> (count - 1 - k)) & 1 for k, name in enumerate(self.inputs)}
+                for code in range(2 ** count)]
+
+    def outputs_for(self, value):
+        """Output name -> 0 or 1 for one input value."""
+        return {name: evaluate(text, value) for name, text in self.function.items()}
 
     def ports(self):
         pins = [f"{p}_{r}" for p in self.inputs for r in "TF"]
