@@ -1,11 +1,12 @@
 # Etsdr build targets
 PYTHON ?= python3
 JOBS ?= $(shell nproc 2>/dev/null || echo 2)
+OUT ?= build
 
 drive_of = $(lastword $(subst _, ,$(1)))
 base_of = $(patsubst %_$(call drive_of,$(1)),%,$(1))
 
-.PHONY: cells views lib test signoff char block retention
+.PHONY: cells extract char views lib datasheets docs test signoff block retention
 
 # draw every drawn cell into build/, one job per cell
 cells:
@@ -15,17 +16,37 @@ cells:
 	$(MAKE) --no-print-directory --keep-going -j$(JOBS) $$(printf 'cell-%s ' $$cells)
 
 cell-%:
-	@$(PYTHON) -m etsdr build $(call base_of,$*) --drive $(call drive_of,$*) -o build
+	@$(PYTHON) -m etsdr build $(call base_of,$*) --drive $(call drive_of,$*) --layout-only -o $(OUT)
 
+# extract every drawn cell as sign-off does; the netlists land in build/extracted
+extract:
+	signoff extract signoff/etsdr.toml -D out=$(OUT) -j $(JOBS) --out $(OUT)/extract --to $(OUT)/extracted
+
+# characterise every drawn cell at both corners and write Liberty and Verilog
+char:
+	$(PYTHON) -m etsdr char -o $(OUT) -j $(JOBS)
+
+# draw, extract and characterise
 views: cells
+	$(MAKE) --no-print-directory extract char
 
-# copy the built CDL and LEF over the committed ones; sign-off compares the two in CI
-lib: cells
-	@mkdir -p lib/cdl lib/lef
+# copy the built views over the committed ones; sign-off compares the two in CI
+lib: views
+	@mkdir -p lib/cdl lib/lef lib/liberty lib/verilog
 	@for cell in $$($(PYTHON) -m etsdr list --drawn); do \
-	  cp build/cdl/$$cell.cdl lib/cdl/ && cp build/lef/$$cell.lef lib/lef/ || exit 1; \
-	  echo "make lib: copied $$cell.cdl and $$cell.lef into lib"; \
+	  cp $(OUT)/cdl/$$cell.cdl lib/cdl/ && cp $(OUT)/lef/$$cell.lef lib/lef/ && \
+	  cp $(OUT)/verilog/$$cell.v lib/verilog/ || exit 1; \
+	  echo "make lib: copied the CDL, LEF and Verilog of $$cell into lib"; \
 	done
+	cp $(OUT)/liberty/etsdr_*.lib lib/liberty/
+
+# datasheets quote the bench figures of the last sign-off run
+datasheets:
+	$(PYTHON) -m etsdr datasheet -o $(OUT) --signoff $(OUT)/signoff/etsdr
+
+docs: datasheets
+	@mkdir -p doc/datasheets
+	cp $(OUT)/datasheets/*.md doc/datasheets/
 
 test:
 	$(PYTHON) -m pytest -q
@@ -33,11 +54,9 @@ test:
 signoff:
 	signoff run signoff/etsdr.toml
 
-char:
-	@echo "make char: not built yet, characterisation comes in a later release" >&2; exit 1
-
 block:
 	@echo "make block: not built yet, the mult4 flow comes in a later release" >&2; exit 1
 
+# every held node through 500 ns phases at ss, 1.60 V, 125 C; not part of CI
 retention:
-	@echo "make retention: not built yet, the retention bench comes with characterisation" >&2; exit 1
+	$(PYTHON) -m etsdr.bench.retention

@@ -13,8 +13,10 @@ CORNERS = {"tt": "tt_025C_1v80", "ss": "ss_100C_1v60"}
 
 # external programs of each command, checked before anything is written
 TOOLS = {
-    "build": (),
+    "build": ("signoff", "ngspice"),
     "list": (),
+    "char": ("ngspice",),
+    "balance": ("ngspice",),
 }
 
 LIB = Path(__file__).resolve().parent.parent / "lib"
@@ -78,23 +80,153 @@ def find_cell(base, drive):
 def run_build(args):
     # check everything before the output folder is touched
     cell = find_cell(args.cell, args.drive)
-    corners = parse_corners(args.corner)
+    corners = [] if args.layout_only else parse_corners(args.corner)
     check_kit()
-    check_tools("build")
+    if not args.layout_only:
+        check_tools("build")
 
     from .build import build
 
-    say(f"etsdr build {cell.name} into {args.out}")
+    out = Path(args.out)
+    say(f"etsdr build {cell.name} into {out}")
     try:
-        build(cell, args.out, log=say)
+        build(cell, out, log=say)
     except Exception as error:
         traceback.print_exc()
         print(f"etsdr build: {cell.name} was not built: {error}", file=sys.stderr)
         return 1
+    if args.layout_only:
+        return 0
 
-    say(f"{cell.name}: Liberty, Verilog and the datasheet are not made yet, "
-        "because they come with characterisation.")
-    say(f"{cell.name}: corners {', '.join(corners)} are known but not characterised in this release.")
+    from .bench.local import run_all
+    from .char.library import characterise_all, lef_area, write_views
+    from .extract import ExtractError, extract
+    from .views import datasheet
+
+    # The partner latch is drawn too, because the data slew of the constraints is its output slew.
+    partner = cells.get(*cells.split(cell.partner))
+    if partner.name != cell.name:
+        build(partner, out, log=say)
+    try:
+        extract(out, sorted({cell.name, partner.name}), log=say)
+    except ExtractError as error:
+        print(f"etsdr build: {error}", file=sys.stderr)
+        return 1
+    failures = characterise_all([cell.name], corners, out, netlist_folder=out / "extracted",
+                                jobs=len(corners), log=say)
+    if failures:
+        for failure in failures:
+            print(f"etsdr build: {failure}", file=sys.stderr)
+        return 1
+    write_views([cell.name], corners, out, log=say)
+
+    # the datasheet quotes this build's own bench runs
+    benches = run_all(cell.name, corners, out, jobs=os.cpu_count() or 1, log=say)
+    try:
+        path = datasheet.write(cell, out / "liberty", lef_area(out / "lef" / f"{cell.name}.lef", cell.name),
+                               out / "char", benches, out / "datasheets" / f"{cell.name}.md", corners,
+                               source="this build's own runs of the benches")
+    except (datasheet.DatasheetError, OSError, ValueError) as error:
+        print(f"etsdr build: no datasheet for {cell.name}: {error}", file=sys.stderr)
+        return 1
+    say(f"wrote {path}")
+    return 0
+
+
+# char
+
+def named_cells(names):
+    """Cells named as CELL_DRIVE, or every drawn cell."""
+    if not names:
+        return [cell.name for cell in cells.every_drawn()]
+    found = []
+    for name in names:
+        try:
+            base, drive = cells.split(name)
+        except cells.UnknownCell as error:
+            raise Stop(str(error)) from None
+        found.append(find_cell(base, drive).name)
+    return found
+
+
+def run_char(args):
+    names = named_cells(args.cells)
+    corners = parse_corners(args.corner)
+    check_kit()
+    check_tools("char")
+
+    from .char.library import characterise_all, write_views
+
+    out = Path(args.out)
+    failures = characterise_all(names, corners, out, netlist_folder=out / "extracted", jobs=args.jobs, log=say)
+    if failures:
+        print(f"etsdr char: {len(failures)} of {len(names) * len(corners)} runs failed:", file=sys.stderr)
+        for failure in failures:
+            print(f"  {failure}", file=sys.stderr)
+        return 1
+    write_views(names, corners, out, log=say)
+    return 0
+
+
+# balance
+
+def run_balance(args):
+    try:
+        base, drive = cells.split(args.cell)
+    except cells.UnknownCell as error:
+        raise Stop(str(error)) from None
+    cell = find_cell(base, drive)
+    corners = parse_corners(args.corner)
+    loads = ("latch", "max") if args.load == "both" else (args.load,)
+    if args.netlist and not Path(args.netlist).is_file():
+        raise Stop(f"no netlist {args.netlist}")
+    check_kit()
+    check_tools("balance")
+
+    from .bench.balance import report, run_local, target
+    from .bench.context import BenchError
+    from .spice import SpiceError
+
+    missed = failed = 0
+    for corner in corners:
+        for load in loads:
+            title = f"{cell.name} at {corner}, load {'one ' + cell.partner if load == 'latch' else 'max_capacitance'}"
+            say(f"etsdr balance: {title}")
+            try:
+                goal = target(cell.name, load)
+                figures = run_local(cell.name, corner, load, folder=args.out, netlist=args.netlist)
+            except (BenchError, SpiceError) as error:
+                print(f"{title}: no figures: {error}", file=sys.stderr)
+                failed += 1
+                continue
+            say(report(figures, goal))
+            say("")
+            missed += figures["ned_pct"] > goal
+    if failed or missed:
+        say(f"etsdr balance: {missed} below target, {failed} without figures")
+        return 1
+    return 0
+
+
+# datasheet
+
+def run_datasheet(args):
+    names = named_cells(args.cells)
+    check_kit()
+
+    from .char.library import lef_area
+    from .views import datasheet
+
+    out = Path(args.out)
+    for name in names:
+        cell = cells.get(*cells.split(name))
+        try:
+            path = datasheet.write(cell, out / "liberty", lef_area(out / "lef" / f"{name}.lef", name),
+                                   out / "char", Path(args.signoff), out / "datasheets" / f"{name}.md")
+        except (datasheet.DatasheetError, OSError, ValueError) as error:
+            print(f"etsdr datasheet: {name}: {error}", file=sys.stderr)
+            return 1
+        say(f"wrote {path}")
     return 0
 
 
@@ -188,13 +320,32 @@ def parser():
     top.add_argument("--version", action="version", version=f"etsdr {__version__}")
     commands = top.add_subparsers(dest="command", required=True, metavar="COMMAND")
 
-    build = commands.add_parser("build", help="draw a cell and write its GDS, CDL and LEF")
+    build = commands.add_parser("build", help="draw a cell and write every view: GDS, CDL, LEF, Liberty, "
+                                "Verilog and the datasheet")
     build.add_argument("cell", metavar="CELL", help="base name, as in dr_nlatch")
     build.add_argument("--drive", type=int, required=True, metavar="N")
     build.add_argument("--corner", default="tt,ss", metavar="C[,C]",
                        help="corners to characterise: tt, ss or both (default tt,ss)")
+    build.add_argument("--layout-only", action="store_true",
+                       help="write GDS, CDL and LEF only, without extraction and characterisation")
     build.add_argument("-o", "--out", required=True, metavar="DIR", help="output folder")
     build.set_defaults(run=run_build)
+
+    char = commands.add_parser("char", help="characterise cells and write Liberty and Verilog")
+    char.add_argument("cells", nargs="*", metavar="CELL_DRIVE", help="cells, as in dr_nlatch_1 (default: every drawn cell)")
+    char.add_argument("--corner", default="tt,ss", metavar="C[,C]", help="corners (default tt,ss)")
+    char.add_argument("-o", "--out", default="build", metavar="DIR",
+                      help="folder that holds extracted/ and lef/, and receives char/, liberty/ and verilog/")
+    char.add_argument("-j", "--jobs", type=int, default=None, metavar="N", help="parallel ngspice runs (default: cores)")
+    char.set_defaults(run=run_char)
+
+    sheet = commands.add_parser("datasheet", help="write the one-page datasheet of each cell")
+    sheet.add_argument("cells", nargs="*", metavar="CELL_DRIVE", help="cells (default: every drawn cell)")
+    sheet.add_argument("-o", "--out", default="build", metavar="DIR",
+                       help="folder that holds liberty/, lef/ and char/, and receives datasheets/")
+    sheet.add_argument("--signoff", default="build/signoff/etsdr", metavar="DIR",
+                       help="folder of the sign-off run whose bench figures are quoted")
+    sheet.set_defaults(run=run_datasheet)
 
     listing = commands.add_parser("list", help="every cell and drive of the specification")
     listing.add_argument("--lib", default=str(LIB), metavar="DIR",
@@ -202,10 +353,16 @@ def parser():
     listing.add_argument("--drawn", action="store_true", help="print only the names of drawn cells")
     listing.set_defaults(run=run_list)
 
-    balance = commands.add_parser("balance", help="charge balance of a cell (not built yet)")
-    balance.add_argument("cell", nargs="?", metavar="CELL_DRIVE")
-    balance.add_argument("--corner", metavar="C")
-    balance.set_defaults(run=not_built("balance", "it comes with the balance benches"))
+    balance = commands.add_parser("balance", help="per-cycle VPWR charge of a cell: NED and NSD against the target")
+    balance.add_argument("cell", metavar="CELL_DRIVE", help="as in dr_nlatch_1")
+    balance.add_argument("--corner", default="tt,ss", metavar="C[,C]", help="corners (default tt,ss)")
+    balance.add_argument("--load", choices=("latch", "max", "both"), default="both",
+                         help="one partner latch, max_capacitance, or both (default)")
+    balance.add_argument("--netlist", metavar="FILE",
+                         help="a netlist of the cell to use instead of build/extracted/CELL.spice")
+    balance.add_argument("-o", "--out", default=None, metavar="DIR",
+                         help="folder for the runs (default build/balance)")
+    balance.set_defaults(run=run_balance)
 
     block = commands.add_parser("block", help="the multiplier block (not built yet)")
     block.add_argument("name", nargs="?", metavar="NAME")

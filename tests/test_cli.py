@@ -72,11 +72,29 @@ def test_build_refuses_a_missing_tool(monkeypatch, capsys, out):
     assert not out.exists()
 
 
-@pytest.mark.parametrize("command", [["balance", "dr_nlatch_1"], ["block", "mult4"]])
-def test_later_commands_say_not_built_yet(etsdr, tmp_path, command):
-    result = etsdr(*command, cwd=tmp_path)
+def test_block_says_not_built_yet(etsdr, tmp_path):
+    result = etsdr("block", "mult4", cwd=tmp_path)
     assert result.returncode != 0
     assert "not built yet" in result.stderr
+
+
+@pytest.mark.parametrize("arguments, word", [
+    (["balance", "nocell_1"], "nocell"),
+    (["balance", "dr_nlatch_3"], "drive 3"),
+    (["balance", "dr_nlatch_1", "--corner", "nocorner"], "nocorner"),
+    (["char", "dr_nlatch_9"], "drive 9"),
+    (["char", "dr_nlatch_1", "--corner", "tt,nocorner"], "nocorner"),
+])
+def test_balance_and_char_refuse_unknown_names(etsdr, tmp_path, arguments, word):
+    result = etsdr(*arguments, cwd=tmp_path)
+    assert result.returncode == 2, result.stdout + result.stderr
+    assert word in result.stderr
+
+
+def test_balance_refuses_pdk_nokit(etsdr, tmp_path):
+    result = etsdr("balance", "dr_nlatch_1", cwd=tmp_path, PDK="nokit")
+    assert result.returncode == 2
+    assert "nokit" in result.stderr
 
 
 def listed(result):
