@@ -25,17 +25,20 @@ First review
        nfets for the whole hold phase (about 0.9 V on both outputs of a rough dr_xor2_1).
      - critical
      - Each rail has its own clocked device in the output stage (clk_T, clk_F in both forms).
-     - The device lists and LVS of every cell. The logic check with both outputs probed in the hold
-       phase comes with characterisation.
-     - open
+     - The device lists and LVS of every cell, and sign-off's logic check of dr_nlatch_1 and dr_platch_1
+       at tt and ss, which holds Q_T and Q_F within 10% of the rails that the Verilog model and the
+       Liberty function give at each of its 19 steps, at both levels of CLK.
+     - closed
    * - 2
      - The interlock gate trips near half the supply, so a repeated value is not fully reset before
        evaluation, and the residue grows with load (NED 0.2% at 1 fF, 5.1% at 15 fF).
      - high
      - The interlock gate is skewed, NED is gated at one latch and at max_capacitance, and
        ``etsdr balance`` prints repeat and change cycles apart.
-     - Specification rows ned and ned_max_load of every cell, and the balance study. Both come with
-       characterisation.
+     - Specification rows ned and ned_max_load of every cell, and the balance study. After extraction at tt
+       NED is 2.49% and 2.18% for dr_nlatch_1 (one latch, 5 fF) and 1.82% for dr_platch_1 (one latch;
+       with 5 fF the cell is late), and at ss neither latch finishes within the 1 ns phase, so the rows
+       stay pending (review row 19).
      - open
    * - 3
      - A clock-pin limit of 5.4 fF for every cell cannot hold for the two-output cells (8 to 10 fF).
@@ -55,7 +58,8 @@ First review
        output high, and an nfet gated by the other output holds an N-form output low. A schematic
        simulation outside the project's benches showed that a pull-down keeper on a P-form output, even 0.42 by 2 um, is stronger at half supply
        than the reset stack, and the template allows no longer device for a weak keeper.
-     - Specification rows clock_cap and slow_clock of dr_platch at ss, with characterisation.
+     - Specification rows clock_cap and slow_clock of dr_platch at ss. The margins bench gives no figure at
+       ss yet, because dr_platch_1 does not finish evaluating within the 1 ns phase there (review row 20).
      - open
    * - 5
      - mult4 does not hold every row cell, and a cell added with loose outputs is removed by the flow.
@@ -84,14 +88,18 @@ First review
      - high
      - Constraint tables of one dimension, no benches in the characterise step, and a printed transient
        count.
-     - CI step times, with characterisation.
-     - open
+     - CI step times. The characteriser runs 386 transients for each latch and corner and prints the
+       count, and the characterise step is timed in every CI run.
+     - closed
    * - 9
      - One bench session per cell takes about 45 minutes per corner for dr_fa_pp.
      - high
      - Three benches per cell side by side, recorded input waveforms, one slow-clock visit per value and a
        2 ns balance clock.
-     - CI step times, with the benches.
+     - CI step times. Each latch has its three benches, each one ngspice session per corner with the
+       partner latch recorded once, and the whole sign-off run with them is timed in every CI run. The
+       long sequences of the three-input and two-output cells are not run yet, because those cells are
+       not drawn.
      - open
    * - 10
      - A CI budget summed to exactly 60 minutes on 8 cores, with no step named on failure.
@@ -105,8 +113,9 @@ First review
        builds clobber each other.
      - medium
      - The layout folder is a [vars] entry set with -D, and extraction writes inside DIR.
-     - Two parallel builds into temporary folders, with characterisation.
-     - open
+     - The test of two extractions side by side into temporary folders outside the repository, each
+       netlist holding its own cell's devices, with build/signoff left untouched.
+     - closed
    * - 12
      - In a two-output cell the output that should stand still returns to the spacer, which the arcs check
        reads as a disturbance.
@@ -119,8 +128,9 @@ First review
      - medium
      - The two capacitors charge on opposite edges, 3.6 and 5.4 fC in the right window and 0 and 9.0 fC in
        the wrong one.
-     - The fixture test and its deliberate test bug, with characterisation.
-     - open
+     - The balance bench's fixture test (3.6 and 5.4 fC, NED 33.3%) and its deliberate test bug, which
+       moves the window to the falling edge and is caught.
+     - closed
 
 Second review
 -------------
@@ -217,7 +227,8 @@ runs are outside the project's benches.
        stacks of minimum-length devices (the template allows L = 0.15 um only), and sized together with the
        keepers and the evaluation time. A trial with longer devices brought NED to 0.12% to 0.17% (N) and
        1.48% and 3.04% (P), at 52% more charge per cycle.
-     - Specification rows ned and ned_max_load of both latches, with characterisation.
+     - Specification rows ned and ned_max_load of both latches and the balance study. After extraction at tt
+       NED is 2.49% (dr_nlatch_1) and 1.82% (dr_platch_1) with one latch as load.
      - open
    * - 20
      - dr_platch_1 does not evaluate within the 1 ns phase of the 2 ns balance clock at ss with 5 fF on each
@@ -227,7 +238,9 @@ runs are outside the project's benches.
      - The unclocked devices of the P path are to be widened, and the clocked ones only moderately. A trial
        (up, net, en and hold at 1.26 um, clk at 1.0 um, foot at 0.84 um) took 817 ps with a clock pin of
        4.97 fF.
-     - Specification rows ned_max_load and slow_clock of dr_platch, with characterisation.
+     - Specification rows ned_max_load and slow_clock of dr_platch. After extraction dr_platch_1 is late
+       with 5 fF per output at tt, its CLK-to-output delay at ss is 1.31 to 1.36 ns in its Liberty, and the
+       balance and margins benches give no figure at ss.
      - open
    * - 21
      - With 2 ns clock edges at ff, 1.95 V, 125 C, the rising edge recharges the low output of dr_platch_1 to

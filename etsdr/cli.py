@@ -8,6 +8,7 @@ import traceback
 from pathlib import Path
 
 from . import __version__, cells, tech
+from .views import liberty
 
 CORNERS = {"tt": "tt_025C_1v80", "ss": "ss_100C_1v60"}
 
@@ -245,22 +246,6 @@ def lef_area(path, name):
     return float(size.group(1)) * float(size.group(2))
 
 
-def liberty_group(text, kind, name):
-    """Body of the first group `kind (name) { ... }`, or None."""
-    head = re.search(rf'\b{kind}\s*\(\s*"?{re.escape(name)}"?\s*\)\s*\{{', text)
-    if not head:
-        return None
-    depth = 0
-    for index in range(head.end() - 1, len(text)):
-        if text[index] == "{":
-            depth += 1
-        elif text[index] == "}":
-            depth -= 1
-            if depth == 0:
-                return text[head.end():index]
-    raise Stop(f"unbalanced braces in the Liberty group {kind} ({name})")
-
-
 def clock_capacitance(path, name):
     """CLK pin capacitance in fF from the typical Liberty, or None without one."""
     if not path.exists():
@@ -270,10 +255,13 @@ def clock_capacitance(path, name):
     if not unit or unit.group(2).lower() not in ("pf", "ff"):
         raise Stop(f"{path} has no capacitive_load_unit in pf or ff")
     scale = float(unit.group(1)) * (1000.0 if unit.group(2).lower() == "pf" else 1.0)
-    cell = liberty_group(text, "cell", name)
+    try:
+        cell = liberty.group(text, "cell", name)
+        pin = cell and liberty.group(cell, "pin", "CLK")
+    except ValueError as error:
+        raise Stop(f"{path}: {error}") from None
     if cell is None:
         return "not in Liberty"
-    pin = liberty_group(cell, "pin", "CLK")
     value = pin and re.search(r"^\s*capacitance\s*:\s*([-\d.eE+]+)\s*;", pin, re.MULTILINE)
     if not value:
         raise Stop(f"{path}: {name} has no capacitance on CLK")

@@ -28,8 +28,9 @@ def ideal(tmp_path_factory):
     """Extracted-netlist folder holding the ideal stand-ins of both latches."""
     folder = tmp_path_factory.mktemp("ideal") / "extracted"
     folder.mkdir()
-    (folder / "dr_nlatch_1.spice").write_text((CASES / "char_ideal_latches.spice").read_text())
-    (folder / "dr_platch_1.spice").write_text("* defined beside dr_nlatch_1\n")
+    # each deck reads one of the two files, so both hold both stand-ins
+    for name in ("dr_nlatch_1", "dr_platch_1"):
+        (folder / f"{name}.spice").write_text((CASES / "char_ideal_latches.spice").read_text())
     return folder
 
 
@@ -68,9 +69,10 @@ def test_arcs_of_an_ideal_latch_follow_the_hand_figures(ideal, tmp_path, name):
 
 def test_energy_and_pin_capacitance_of_the_ideal_n_latch(ideal, tmp_path):
     run = characteriser("dr_nlatch_1", ideal, tmp_path)
-    with Session(run.deck(), run.folder) as session:
-        nominal = run.arc_run(session, 0.1e-9, (2.0, 2.0))
+    with Session(run.deck("partner"), run.folder) as session:
         data_slew = run.partner_slew(session)
+        session.load(run.deck("cell"), "cell")
+        nominal = run.arc_run(session, 0.1e-9, (2.0, 2.0))
     capacitance = run.pin_capacitance(nominal)
     for pin, value in (("D_T", 1.0), ("D_F", 1.0), ("CLK", 4.0)):
         assert capacitance[pin] == pytest.approx([value] * len(capacitance[pin]), rel=0.01), pin
@@ -126,6 +128,23 @@ def test_bisection_returns_the_passing_end_within_its_step(boundary):
     step = (high - low) / 2 ** ch.BISECTIONS
     assert boundary <= found < boundary + step
     assert search.runs == ch.BISECTIONS + 2
+
+
+def test_narrow_search_falls_back_to_the_whole_bracket():
+    # the neighbour's figure lies 0.5 ns away, outside the narrow bracket
+    search = FakeSearch(0.2e-9)
+    found = search.constraint(None, "setup", 1, 0.1e-9, 0.1e-9, around=-0.3e-9)
+    assert 0.2e-9 <= found < 0.2e-9 + 1e-12
+    # one try of the narrow bracket, whose passing end fails, then the whole search
+    assert search.runs == 1 + ch.BISECTIONS + 2
+
+
+def test_narrow_search_keeps_its_resolution():
+    search = FakeSearch(0.2123e-9)
+    found = search.constraint(None, "setup", 1, 0.1e-9, 0.1e-9, around=0.25e-9)
+    step = 2 * ch.NARROW / 2 ** ch.NARROW_BISECTIONS
+    assert 0.2123e-9 <= found < 0.2123e-9 + step
+    assert search.runs == 2 + ch.NARROW_BISECTIONS
 
 
 def test_bisection_without_a_failing_end_fails():

@@ -9,7 +9,7 @@ import numpy as np
 
 from .. import cells, spice
 from . import stimulus
-from .context import BenchError, local
+from .context import BenchError, local, subckt_ports
 from .stimulus import DROPPED, EDGE, PERIOD, Timeline
 
 LOADS = {"latch": "ned_{cell}", "max": "ned_max_load_{cell}"}
@@ -29,24 +29,6 @@ class DataError(BenchError):
 
 
 # netlists
-
-def subckt_ports(netlists, name):
-    """Port names of a subcircuit, as written in the netlist."""
-    lines = []
-    for line in netlists.splitlines():
-        if lines:
-            if not line.startswith("+"):
-                break
-            lines.append(line[1:])
-            continue
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
-            lines.append(line)
-    if not lines:
-        raise BenchError(f"the netlists hold no subcircuit {name}")
-    words = " ".join(lines).split()[2:]
-    return [word for word in words if "=" not in word and word.lower() != "params:"]
-
 
 def instance(label, name, nets, netlists):
     """An instance line of a subcircuit, with nets given by port name."""

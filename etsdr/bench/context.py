@@ -61,3 +61,21 @@ def local(cell_name, corner_name, folder, netlist_folder=None, netlist=None):
         raise BenchError(str(error)) from None
     _check_subckts(own, [cell.name], netlist or cell.name)
     return Context(cell, corner, spice.header(corner.name), own + "\n" + partner, Path(folder))
+
+
+def subckt_ports(netlists, name):
+    """Port names of a subcircuit, as written in the netlist."""
+    lines = []
+    for line in netlists.splitlines():
+        if lines:
+            if not line.startswith("+"):
+                break
+            lines.append(line[1:])
+            continue
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
+            lines.append(line)
+    if not lines:
+        raise BenchError(f"the netlists hold no subcircuit {name}")
+    words = " ".join(lines).split()[2:]
+    return [word for word in words if "=" not in word and word.lower() != "params:"]

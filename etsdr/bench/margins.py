@@ -6,7 +6,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import cells, spice
-from .context import BenchError, local
+from . import stimulus
+from .context import BenchError, local, subckt_ports
 
 # clock of the clock-pin and early benches
 PERIOD = 2e-9
@@ -97,24 +98,8 @@ def pwl(points):
 
 def de_bruijn(count):
     """A sequence over range(count) in which every ordered pair occurs once, as a line, not a ring."""
-    if count == 1:
-        return [0, 0]
-    sequence = []
-    word = [0] * 3
-
-    def extend(t, p):
-        if t > 2:
-            if 2 % p == 0:
-                sequence.extend(word[1:p + 1])
-        else:
-            word[t] = word[t - p]
-            extend(t + 1, p)
-            for symbol in range(word[t - p] + 1, count):
-                word[t] = symbol
-                extend(t + 1, t)
-
-    extend(1, 1)
-    return sequence + sequence[:1]
+    ring = stimulus.de_bruijn(count)
+    return ring + ring[:1]
 
 
 # Cell nodes and levels
@@ -174,20 +159,6 @@ def value_text(cell, value):
     return " ".join(f"{name}={value[name]}" for name in cell.inputs)
 
 
-def subckt_ports(text, name):
-    """Port names of a subcircuit, upper case, in their order."""
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
-            ports = []
-            for word in words[2:]:
-                if word.lower() == "params:" or "=" in word:
-                    break
-                ports.append(word.upper())
-            return ports
-    raise BenchError(f"the netlists hold no subcircuit {name}")
-
-
 def partner_cell(cell):
     try:
         return cells.get(*cells.split(cell.partner))
@@ -224,7 +195,7 @@ class Deck:
 
     def instance(self, name, subckt, nodes):
         """One subcircuit instance, with nodes given by port name."""
-        ports = subckt_ports(self.netlists, subckt)
+        ports = [port.upper() for port in subckt_ports(self.netlists, subckt)]
         missing = [port for port in ports if port not in nodes]
         if missing:
             raise BenchError(f"{subckt}: no node for port {', '.join(missing)}")

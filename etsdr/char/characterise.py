@@ -29,11 +29,14 @@ RAMP = 1 / 0.6
 PHASE = 2.5e-9
 FIRST_EDGE = 1e-9
 STEP = 5e-12
-MAXIMUM_STEP = 25e-12
+MAXIMUM_STEP = 100e-12
 
-# Bisection: a bracket of 3 ns in 12 halvings leaves 0.73 ps. The constraint is the passing end.
+# Bisection: a bracket of 3 ns in 12 halvings leaves 0.73 ps, and the narrow bracket around the figure of
+# the neighbouring CLK transition, 0.32 ns in 9 halvings, 0.63 ps. The constraint is the passing end.
 BISECTIONS = 12
 SETUP_BRACKET = (-2.0e-9, 1.0e-9)
+NARROW = 0.16e-9
+NARROW_BISECTIONS = 9
 HOLD_BRACKET = (-1.0e-9, 2.0e-9)
 
 # data transition of the delay runs, whose inputs change a whole phase before the edge
@@ -98,37 +101,37 @@ class Characteriser:
 
     # deck
 
-    def deck(self):
-        own = spice.extracted(self.cell.name, self.netlist_folder).read_text()
-        partner = spice.extracted(self.cell.partner, self.netlist_folder).read_text()
+    def deck(self, which="cell"):
+        """The deck of the cell under test, or of its partner latch alone."""
         idle = 0 if self.active_high else self.vdd
-        lines = [
-            f"* {self.cell.name} characterisation at {self.corner.name}",
-            self.header or spice.header(self.corner.name),
-            spice.OPTIONS,
-            own,
-            partner,
-            f"vvpwr vpwr 0 {self.vdd:g}",
-            f"vclk clk 0 pwl(0 {idle:g} 1 {idle:g})",
-            f"vd_t d_t 0 pwl(0 0 1 0)",
-            f"vd_f d_f 0 pwl(0 {self.vdd:g} 1 {self.vdd:g})",
-            f"xdut d_t d_f clk q_t q_f vpwr 0 {self.cell.name}",
-            "cq_t q_t 0 1f",
-            "cq_f q_f 0 1f",
-            "* charge meters: each source's current integrated by the simulator into 1 pF",
-            *[line for source, node in METERS.items() for line in (
-                f"f{node} {node} 0 {source} 1", f"c{node} {node} 0 1p", f"r{node} {node} 0 1e15")],
-            "* the partner latch, whose output slew drives this cell's constraint runs",
-            f"vpvpwr pvpwr 0 {self.vdd:g}",
-            f"vpclk pclk 0 pwl(0 {self.vdd - idle:g} 1 {self.vdd - idle:g})",
-            f"vpd_t pd_t 0 pwl(0 0 1 0)",
-            f"vpd_f pd_f 0 pwl(0 {self.vdd:g} 1 {self.vdd:g})",
-            f"xpartner pd_t pd_f pclk pq_t pq_f pvpwr 0 {self.cell.partner}",
-            "cpq_t pq_t 0 1f",
-            "cpq_f pq_f 0 1f",
-            ".end",
-        ]
-        return "\n".join(lines) + "\n"
+        lines = [f"* {self.cell.name} characterisation at {self.corner.name}" + (", partner" if which == "partner" else ""),
+                 self.header or spice.header(self.corner.name), spice.OPTIONS]
+        if which == "partner":
+            lines += [
+                spice.extracted(self.cell.partner, self.netlist_folder).read_text(),
+                f"vpvpwr pvpwr 0 {self.vdd:g}",
+                f"vpclk pclk 0 pwl(0 {self.vdd - idle:g} 1 {self.vdd - idle:g})",
+                "vpd_t pd_t 0 pwl(0 0 1 0)",
+                f"vpd_f pd_f 0 pwl(0 {self.vdd:g} 1 {self.vdd:g})",
+                f"xpartner pd_t pd_f pclk pq_t pq_f pvpwr 0 {self.cell.partner}",
+                "cpq_t pq_t 0 1f",
+                "cpq_f pq_f 0 1f",
+            ]
+        else:
+            lines += [
+                spice.extracted(self.cell.name, self.netlist_folder).read_text(),
+                f"vvpwr vpwr 0 {self.vdd:g}",
+                f"vclk clk 0 pwl(0 {idle:g} 1 {idle:g})",
+                "vd_t d_t 0 pwl(0 0 1 0)",
+                f"vd_f d_f 0 pwl(0 {self.vdd:g} 1 {self.vdd:g})",
+                f"xdut d_t d_f clk q_t q_f vpwr 0 {self.cell.name}",
+                "cq_t q_t 0 1f",
+                "cq_f q_f 0 1f",
+                "* charge meters: each source's current integrated by the simulator into 1 pF",
+                *[line for source, node in METERS.items() for line in (
+                    f"f{node} {node} 0 {source} 1", f"c{node} {node} 0 1p", f"r{node} {node} 0 1e15")],
+            ]
+        return "\n".join(lines + [".end"]) + "\n"
 
     # stimulus
 
@@ -260,17 +263,29 @@ class Characteriser:
         start = edges[1] - transition * RAMP / 2
         return self.stores({"t": t, "q_t": q_t, "q_f": q_f}, value, start, check)
 
-    def constraint(self, session, kind, value, transition, data_transition):
-        """Least setup (or hold) at which the cell still stores `value`, by bisection."""
-        low, high = SETUP_BRACKET if kind == "setup" else HOLD_BRACKET
+    def constraint(self, session, kind, value, transition, data_transition, around=None):
+        """Least setup (or hold) at which the cell still stores `value`, by bisection.
+
+        With `around` (the figure at the neighbouring CLK transition) the search starts in a narrow
+        bracket and falls back to the whole one when the boundary lies outside it."""
         where = (f"{self.cell.name} {self.corner.name}: {kind} of value {value} at CLK "
                  f"{transition * 1e9:g} ns")
+        if around is not None:
+            low, high = around - NARROW, around + NARROW
+            if (self.constraint_run(session, kind, value, transition, high, data_transition)
+                    and not self.constraint_run(session, kind, value, transition, low, data_transition)):
+                return self.bisect(session, kind, value, transition, data_transition, low, high,
+                                   NARROW_BISECTIONS)
+        low, high = SETUP_BRACKET if kind == "setup" else HOLD_BRACKET
         if not self.constraint_run(session, kind, value, transition, high, data_transition):
             raise CharError(f"{where}: the cell does not store the value at {high * 1e12:.0f} ps")
         if self.constraint_run(session, kind, value, transition, low, data_transition):
             raise CharError(f"{where}: the cell stores the value even at {low * 1e12:.0f} ps, so the "
                             "search has no boundary")
-        for _ in range(BISECTIONS):
+        return self.bisect(session, kind, value, transition, data_transition, low, high, BISECTIONS)
+
+    def bisect(self, session, kind, value, transition, data_transition, low, high, count):
+        for _ in range(count):
             middle = (low + high) / 2
             if self.constraint_run(session, kind, value, transition, middle, data_transition):
                 high = middle
@@ -297,9 +312,6 @@ class Characteriser:
             except WaveError as error:
                 raise CharError(f"{self.cell.partner} at {self.corner.name}: {error}") from None
 
-        # park the partner again, so its switching stays out of this cell's supply
-        idle = self.vdd if self.active_high else 0.0
-        self.apply(session, [(0.0, idle)], [(0.0, 0.0)], [(0.0, self.vdd)], (load, load), 1e-9, prefix="p")
         return float(np.mean(slews))
 
     def pin_capacitance(self, run):
@@ -357,8 +369,10 @@ class Characteriser:
         started = time.monotonic()
         name = f"{self.cell.name} {self.corner.name}"
         self.log(f"{name}: loading models and netlists")
-        with Session(self.deck(), self.folder, "char") as session:
+        # The partner is a circuit of its own in the same session, so the cell's runs do not carry it.
+        with Session(self.deck("partner"), self.folder, "partner") as session:
             data_transition = self.partner_slew(session)
+            session.load(self.deck("cell"), "char")
             self.log(f"{name}: data slew {data_transition * 1e12:.1f} ps from {self.cell.partner}")
 
             # delay, slew and energy tables
@@ -383,7 +397,8 @@ class Characteriser:
                 for value in (0, 1):
                     row = []
                     for slew in SLEWS_NS:
-                        row.append(self.constraint(session, kind, value, slew * 1e-9, data_transition))
+                        around = row[-1] if row else None
+                        row.append(self.constraint(session, kind, value, slew * 1e-9, data_transition, around))
                     constraints[f"{kind}_{value}"] = row
                     self.log(f"{name}: {kind} of value {value} done ({session.transients} transients)")
             transients = session.transients

@@ -53,6 +53,11 @@ class Session:
             raise SpiceError(f"{self.name}: `{text.splitlines()[0]}`: {trouble[0].strip()}")
         return lines
 
+    def load(self, deck, name):
+        """Read another deck into the same process; it becomes the circuit that later runs use."""
+        (self.folder / f"{name}.sp").write_text(deck)
+        self.command(f"source {name}.sp")
+
     def transient(self, step, stop, vectors, maximum_step):
         """Run one transient and return its time column and the wanted vectors as arrays."""
         self.transients += 1

@@ -48,17 +48,17 @@ library ("etsdr_ss_100C_1v60") {
     index_1 ("0.02, 0.05, 0.1, 0.2, 0.4");
     index_2 ("0.0005, 0.001, 0.002, 0.0035, 0.005");
   }
-  lu_table_template (constraint_data_0p1807) {
+  lu_table_template (constraint_data_0p1822) {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
     index_1 ("0.02, 0.05, 0.1, 0.2, 0.4");
-    index_2 ("0.1807");
+    index_2 ("0.1822");
   }
-  lu_table_template (constraint_data_0p3109) {
+  lu_table_template (constraint_data_0p3130) {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
     index_1 ("0.02, 0.05, 0.1, 0.2, 0.4");
-    index_2 ("0.3109");
+    index_2 ("0.313");
   }
   power_lut_template (clock_power) {
     variable_1 : input_transition_time;
@@ -66,22 +66,22 @@ library ("etsdr_ss_100C_1v60") {
   }
   cell ("dr_nlatch_1") {
     area : 35.0336;
-    cell_leakage_power : 0.0552115;
+    cell_leakage_power : 0.0552283;
     leakage_power () {
       when : "!CLK & !D_T & D_F";
-      value : 0.0540719;
+      value : 0.0541239;
     }
     leakage_power () {
       when : "!CLK & D_T & !D_F";
-      value : 0.0531211;
+      value : 0.0531361;
     }
     leakage_power () {
       when : "CLK & !D_T & D_F";
-      value : 0.0568261;
+      value : 0.0568266;
     }
     leakage_power () {
       when : "CLK & D_T & !D_F";
-      value : 0.0568269;
+      value : 0.0568267;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -100,12 +100,12 @@ library ("etsdr_ss_100C_1v60") {
       clock : true;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00548788;
-      rise_capacitance : 0.00556632;
-      fall_capacitance : 0.00540943;
+      capacitance : 0.00548797;
+      rise_capacitance : 0.00556575;
+      fall_capacitance : 0.0054102;
       internal_power () {
         fall_power (clock_power) {
-          values ("0.02, 0.01976, 0.01976, 0.01928, 0.01928");
+          values ("0.0200798, 0.0198399, 0.0196, 0.01936, 0.0192");
         }
         rise_power (clock_power) {
           values ("0, 0, 0, 0, 0");
@@ -116,43 +116,43 @@ library ("etsdr_ss_100C_1v60") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.000557581;
-      rise_capacitance : 0.000534624;
-      fall_capacitance : 0.000580538;
+      capacitance : 0.000557492;
+      rise_capacitance : 0.00053449;
+      fall_capacitance : 0.000580494;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_data_0p3109) {
-          values ("-0.864746",\
-            "-0.87793",\
-            "-0.896973",\
-            "-0.933594",\
-            "-0.995117");
+        rise_constraint (constraint_data_0p3130) {
+          values ("-0.861816",\
+            "-0.875566",\
+            "-0.894941",\
+            "-0.929941",\
+            "-0.989941");
         }
-        fall_constraint (constraint_data_0p3109) {
-          values ("-0.880859",\
-            "-0.894775",\
-            "-0.913086",\
-            "-0.949707",\
-            "-1.01196");
+        fall_constraint (constraint_data_0p3130) {
+          values ("-0.878662",\
+            "-0.891787",\
+            "-0.909912",\
+            "-0.946787",\
+            "-1.00741");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (constraint_data_0p3109) {
-          values ("0.918945",\
-            "0.932861",\
-            "0.951904",\
-            "0.989258",\
-            "1.05518");
+        rise_constraint (constraint_data_0p3130) {
+          values ("0.916748",\
+            "0.931123",\
+            "0.951123",\
+            "0.987998",\
+            "1.05175");
         }
-        fall_constraint (constraint_data_0p3109) {
-          values ("0.908691",\
-            "0.921875",\
-            "0.94165",\
-            "0.979736",\
-            "1.04419");
+        fall_constraint (constraint_data_0p3130) {
+          values ("0.907227",\
+            "0.919727",\
+            "0.941602",\
+            "0.977227",\
+            "1.0416");
         }
       }
     }
@@ -160,43 +160,43 @@ library ("etsdr_ss_100C_1v60") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.000557577;
-      rise_capacitance : 0.000534617;
-      fall_capacitance : 0.000580536;
+      capacitance : 0.000557506;
+      rise_capacitance : 0.000534519;
+      fall_capacitance : 0.000580492;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_data_0p3109) {
-          values ("-0.880859",\
-            "-0.894775",\
-            "-0.913086",\
-            "-0.949707",\
-            "-1.01196");
+        rise_constraint (constraint_data_0p3130) {
+          values ("-0.878662",\
+            "-0.891787",\
+            "-0.909912",\
+            "-0.946787",\
+            "-1.00741");
         }
-        fall_constraint (constraint_data_0p3109) {
-          values ("-0.864746",\
-            "-0.87793",\
-            "-0.896973",\
-            "-0.933594",\
-            "-0.995117");
+        fall_constraint (constraint_data_0p3130) {
+          values ("-0.861816",\
+            "-0.875566",\
+            "-0.894941",\
+            "-0.929941",\
+            "-0.989941");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (constraint_data_0p3109) {
-          values ("0.908691",\
-            "0.921875",\
-            "0.94165",\
-            "0.979736",\
-            "1.04419");
+        rise_constraint (constraint_data_0p3130) {
+          values ("0.907227",\
+            "0.919727",\
+            "0.941602",\
+            "0.977227",\
+            "1.0416");
         }
-        fall_constraint (constraint_data_0p3109) {
-          values ("0.918945",\
-            "0.932861",\
-            "0.951904",\
-            "0.989258",\
-            "1.05518");
+        fall_constraint (constraint_data_0p3130) {
+          values ("0.916748",\
+            "0.931123",\
+            "0.951123",\
+            "0.987998",\
+            "1.05175");
         }
       }
     }
@@ -210,32 +210,32 @@ library ("etsdr_ss_100C_1v60") {
         related_pin : "CLK";
         timing_type : rising_edge;
         cell_rise (delay_0p5_1_2_3p5_5) {
-          values ("0.912651, 0.922176, 0.941241, 0.968708, 0.995685",\
-            "0.925935, 0.935636, 0.954751, 0.982635, 1.00912",\
-            "0.94542, 0.954794, 0.974228, 1.00169, 1.02865",\
-            "0.983226, 0.992945, 1.01224, 1.03976, 1.06683",\
-            "1.04817, 1.05791, 1.07701, 1.10462, 1.13153");
+          values ("0.912882, 0.923888, 0.942861, 0.969972, 0.99734",\
+            "0.928506, 0.937805, 0.95732, 0.983503, 1.01055",\
+            "0.947904, 0.958311, 0.976476, 1.00369, 1.03126",\
+            "0.984087, 0.994213, 1.01213, 1.04147, 1.06776",\
+            "1.04793, 1.05791, 1.07664, 1.10387, 1.13222");
         }
         rise_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.179901, 0.190813, 0.213863, 0.248706, 0.283223",\
-            "0.179887, 0.191153, 0.214098, 0.24852, 0.283044",\
-            "0.179747, 0.191059, 0.214214, 0.248822, 0.283234",\
-            "0.180059, 0.191545, 0.214383, 0.248782, 0.283234",\
-            "0.179879, 0.191516, 0.214061, 0.248774, 0.283074");
+          values ("0.18368, 0.193097, 0.217075, 0.251978, 0.287172",\
+            "0.186212, 0.192554, 0.21711, 0.252051, 0.285151",\
+            "0.1866, 0.194152, 0.217811, 0.251502, 0.286987",\
+            "0.183623, 0.194851, 0.21681, 0.251089, 0.287119",\
+            "0.183679, 0.192469, 0.216254, 0.251814, 0.286551");
         }
         cell_fall (delay_0p5_1_2_3p5_5) {
-          values ("0.10041, 0.108179, 0.123574, 0.146703, 0.169929",\
-            "0.114443, 0.122197, 0.137933, 0.161268, 0.184665",\
-            "0.135005, 0.142647, 0.158669, 0.182105, 0.205802",\
-            "0.173821, 0.181781, 0.197818, 0.22152, 0.245321",\
-            "0.236804, 0.246869, 0.265888, 0.292872, 0.318359");
+          values ("0.100374, 0.108535, 0.123935, 0.147083, 0.170399",\
+            "0.114756, 0.12248, 0.138278, 0.161523, 0.184939",\
+            "0.134969, 0.143245, 0.158778, 0.182954, 0.206155",\
+            "0.173097, 0.181489, 0.197108, 0.221589, 0.244922",\
+            "0.235775, 0.245793, 0.2654, 0.29284, 0.318593");
         }
         fall_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.120877, 0.131794, 0.152872, 0.184808, 0.216867",\
-            "0.122397, 0.132577, 0.153789, 0.18638, 0.217977",\
-            "0.123412, 0.13354, 0.155089, 0.187506, 0.219415",\
-            "0.132791, 0.142455, 0.162097, 0.191673, 0.222393",\
-            "0.161261, 0.16969, 0.185485, 0.211452, 0.239135");
+          values ("0.121384, 0.132022, 0.153709, 0.18584, 0.21809",\
+            "0.122226, 0.133315, 0.155064, 0.186905, 0.219953",\
+            "0.123514, 0.134013, 0.155933, 0.188892, 0.220727",\
+            "0.133522, 0.142373, 0.161785, 0.193236, 0.223679",\
+            "0.168084, 0.175589, 0.192089, 0.21609, 0.242809");
         }
       }
       internal_power () {
@@ -243,16 +243,16 @@ library ("etsdr_ss_100C_1v60") {
         rise_power (energy_0p5_1_2_3p5_5) {
           values ("0.04512, 0.04544, 0.04448, 0.04544, 0.0448",\
             "0.04512, 0.04544, 0.04448, 0.04544, 0.0448",\
-            "0.04512, 0.04384, 0.04448, 0.04544, 0.0448",\
+            "0.04672, 0.04704, 0.04608, 0.04704, 0.0464",\
             "0.04512, 0.04544, 0.04608, 0.04544, 0.0464",\
             "0.04512, 0.04544, 0.04448, 0.04544, 0.0448");
         }
         fall_power (energy_0p5_1_2_3p5_5) {
-          values ("0.0464, 0.0448, 0.0448, 0.0448, 0.0464",\
-            "0.0448, 0.0464, 0.0448, 0.0464, 0.0448",\
-            "0.0464, 0.0464, 0.0448, 0.0464, 0.0448",\
-            "0.0464, 0.0448, 0.0432, 0.0464, 0.0448",\
-            "0.0448, 0.0464, 0.0448, 0.0464, 0.0448");
+          values ("0.0448, 0.0448, 0.0448021, 0.0448, 0.0448022",\
+            "0.0448, 0.0464, 0.0464, 0.0464, 0.0464",\
+            "0.0464, 0.0464, 0.0464, 0.0464, 0.0448",\
+            "0.0464, 0.0448, 0.0464, 0.0464, 0.0464",\
+            "0.0464, 0.0464, 0.0448, 0.0464, 0.0448");
         }
       }
     }
@@ -266,71 +266,71 @@ library ("etsdr_ss_100C_1v60") {
         related_pin : "CLK";
         timing_type : rising_edge;
         cell_rise (delay_0p5_1_2_3p5_5) {
-          values ("0.920421, 0.929974, 0.94918, 0.977064, 1.00401",\
-            "0.933943, 0.943987, 0.96306, 0.990729, 1.01794",\
-            "0.953588, 0.963169, 0.982466, 1.01026, 1.03736",\
-            "0.991, 1.00097, 1.02019, 1.04797, 1.07504",\
-            "1.05656, 1.06644, 1.08575, 1.1136, 1.14075");
+          values ("0.920777, 0.931071, 0.951596, 0.978327, 1.00536",\
+            "0.934225, 0.945511, 0.964775, 0.992159, 1.01912",\
+            "0.956241, 0.965217, 0.984062, 1.01191, 1.03909",\
+            "0.991371, 1.0029, 1.02146, 1.04966, 1.076",\
+            "1.05755, 1.06637, 1.0862, 1.11357, 1.14182");
         }
         rise_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.171641, 0.183104, 0.205932, 0.239796, 0.274044",\
-            "0.171908, 0.183169, 0.205937, 0.240096, 0.274206",\
-            "0.171956, 0.182986, 0.205931, 0.240106, 0.274329",\
-            "0.171452, 0.183047, 0.205884, 0.23963, 0.273939",\
-            "0.171756, 0.183007, 0.205446, 0.240127, 0.274413");
+          values ("0.174037, 0.186424, 0.208454, 0.243074, 0.277843",\
+            "0.174783, 0.185438, 0.208727, 0.242881, 0.277798",\
+            "0.177736, 0.185956, 0.207152, 0.244136, 0.278306",\
+            "0.174852, 0.185993, 0.209236, 0.243399, 0.277541",\
+            "0.177318, 0.18695, 0.208626, 0.243019, 0.277658");
         }
         cell_fall (delay_0p5_1_2_3p5_5) {
-          values ("0.095139, 0.102895, 0.118222, 0.141499, 0.164521",\
-            "0.10883, 0.116991, 0.132341, 0.155668, 0.178961",\
-            "0.12942, 0.137327, 0.153012, 0.176601, 0.200097",\
-            "0.168506, 0.176353, 0.192315, 0.216115, 0.239805",\
-            "0.229815, 0.240024, 0.259477, 0.28678, 0.312539");
+          values ("0.0952129, 0.103099, 0.118504, 0.141731, 0.164909",\
+            "0.109126, 0.117313, 0.132729, 0.155897, 0.179193",\
+            "0.129541, 0.137454, 0.153309, 0.176878, 0.200144",\
+            "0.16724, 0.176018, 0.191915, 0.215578, 0.239316",\
+            "0.227375, 0.237813, 0.257795, 0.284098, 0.31223");
         }
         fall_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.11479, 0.125478, 0.146672, 0.178562, 0.210468",\
-            "0.115704, 0.126601, 0.147514, 0.179763, 0.211384",\
-            "0.117352, 0.127764, 0.148911, 0.180824, 0.212764",\
-            "0.127217, 0.136729, 0.155623, 0.18627, 0.216179",\
-            "0.157314, 0.165154, 0.181294, 0.206269, 0.2338");
+          values ("0.115403, 0.125835, 0.147265, 0.179379, 0.211751",\
+            "0.116226, 0.126645, 0.14844, 0.180599, 0.21249",\
+            "0.117837, 0.127786, 0.149381, 0.181909, 0.214292",\
+            "0.128677, 0.137301, 0.156971, 0.18677, 0.218074",\
+            "0.161076, 0.170511, 0.187283, 0.21269, 0.237036");
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (energy_0p5_1_2_3p5_5) {
-          values ("0.04512, 0.04544, 0.04448, 0.04544, 0.0448",\
-            "0.04352, 0.04544, 0.04448, 0.04544, 0.0448",\
+          values ("0.04512, 0.0438445, 0.04448, 0.04544, 0.0448",\
+            "0.0435221, 0.04544, 0.04448, 0.04544, 0.0448",\
             "0.04512, 0.04544, 0.04608, 0.04384, 0.0448",\
             "0.04512, 0.04384, 0.04448, 0.04544, 0.0448",\
             "0.04512, 0.04384, 0.04608, 0.04384, 0.0448");
         }
         fall_power (energy_0p5_1_2_3p5_5) {
-          values ("0.0448, 0.0464, 0.0464, 0.0464, 0.0448009",\
-            "0.0448, 0.048, 0.0448, 0.0448, 0.0464",\
-            "0.0464, 0.0464, 0.0448, 0.0448, 0.0448",\
-            "0.0464, 0.0464, 0.0464, 0.0448, 0.0464",\
-            "0.0464, 0.0464, 0.0464, 0.0464, 0.0464");
+          values ("0.0464, 0.0464, 0.0448002, 0.0464, 0.0464",\
+            "0.0464, 0.048, 0.0448, 0.0464, 0.0448",\
+            "0.0464, 0.0464, 0.0464, 0.0448, 0.0448",\
+            "0.0464, 0.0448, 0.048, 0.0464, 0.0448",\
+            "0.0464, 0.0448, 0.0464, 0.0464, 0.0464");
         }
       }
     }
   }
   cell ("dr_platch_1") {
     area : 35.0336;
-    cell_leakage_power : 0.0556591;
+    cell_leakage_power : 0.0556464;
     leakage_power () {
       when : "!CLK & !D_T & D_F";
-      value : 0.0550803;
+      value : 0.0550805;
     }
     leakage_power () {
       when : "!CLK & D_T & !D_F";
-      value : 0.055115;
+      value : 0.0551152;
     }
     leakage_power () {
       when : "CLK & !D_T & D_F";
-      value : 0.0524847;
+      value : 0.0524963;
     }
     leakage_power () {
       when : "CLK & D_T & !D_F";
-      value : 0.0599566;
+      value : 0.0598936;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -349,12 +349,12 @@ library ("etsdr_ss_100C_1v60") {
       clock : true;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00619945;
-      rise_capacitance : 0.00571792;
-      fall_capacitance : 0.00668099;
+      capacitance : 0.00619994;
+      rise_capacitance : 0.00571819;
+      fall_capacitance : 0.00668169;
       internal_power () {
         rise_power (clock_power) {
-          values ("0.00430537, 0.00416855, 0.004064, 0.0039681, 0.00462269");
+          values ("0.00430472, 0.00420353, 0.004048, 0.00394405, 0.00472002");
         }
         fall_power (clock_power) {
           values ("0, 0, 0, 0, 0");
@@ -365,43 +365,43 @@ library ("etsdr_ss_100C_1v60") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.000620392;
-      rise_capacitance : 0.000622018;
-      fall_capacitance : 0.000618765;
+      capacitance : 0.000620509;
+      rise_capacitance : 0.000621915;
+      fall_capacitance : 0.000619104;
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
-        rise_constraint (constraint_data_0p1807) {
-          values ("-1.16211",\
-            "-1.18115",\
-            "-1.20386",\
-            "-1.23828",\
-            "-1.29175");
+        rise_constraint (constraint_data_0p1822) {
+          values ("-1.15991",\
+            "-1.17991",\
+            "-1.20241",\
+            "-1.23491",\
+            "-1.28991");
         }
-        fall_constraint (constraint_data_0p1807) {
-          values ("-1.04199",\
-            "-1.06104",\
-            "-1.08521",\
-            "-1.12622",\
-            "-1.19873");
+        fall_constraint (constraint_data_0p1822) {
+          values ("-1.04053",\
+            "-1.06115",\
+            "-1.0849",\
+            "-1.12303",\
+            "-1.19553");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_falling;
-        rise_constraint (constraint_data_0p1807) {
-          values ("1.20605",\
-            "1.2251",\
-            "1.24854",\
-            "1.29028",\
-            "1.36499");
+        rise_constraint (constraint_data_0p1822) {
+          values ("1.20459",\
+            "1.22396",\
+            "1.24771",\
+            "1.28834",\
+            "1.36271");
         }
-        fall_constraint (constraint_data_0p1807) {
-          values ("1.25806",\
-            "1.2771",\
-            "1.2998",\
-            "1.34082",\
-            "1.41479");
+        fall_constraint (constraint_data_0p1822) {
+          values ("1.25732",\
+            "1.27607",\
+            "1.29857",\
+            "1.3392",\
+            "1.41357");
         }
       }
     }
@@ -409,43 +409,43 @@ library ("etsdr_ss_100C_1v60") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.000619129;
-      rise_capacitance : 0.000620575;
-      fall_capacitance : 0.000617683;
+      capacitance : 0.000619278;
+      rise_capacitance : 0.000620472;
+      fall_capacitance : 0.000618084;
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
-        rise_constraint (constraint_data_0p1807) {
-          values ("-1.04199",\
-            "-1.06104",\
-            "-1.08521",\
-            "-1.12622",\
-            "-1.19873");
+        rise_constraint (constraint_data_0p1822) {
+          values ("-1.04053",\
+            "-1.06115",\
+            "-1.0849",\
+            "-1.12303",\
+            "-1.19553");
         }
-        fall_constraint (constraint_data_0p1807) {
-          values ("-1.16211",\
-            "-1.18115",\
-            "-1.20386",\
-            "-1.23828",\
-            "-1.29175");
+        fall_constraint (constraint_data_0p1822) {
+          values ("-1.15991",\
+            "-1.17991",\
+            "-1.20241",\
+            "-1.23491",\
+            "-1.28991");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_falling;
-        rise_constraint (constraint_data_0p1807) {
-          values ("1.25806",\
-            "1.2771",\
-            "1.2998",\
-            "1.34082",\
-            "1.41479");
+        rise_constraint (constraint_data_0p1822) {
+          values ("1.25732",\
+            "1.27607",\
+            "1.29857",\
+            "1.3392",\
+            "1.41357");
         }
-        fall_constraint (constraint_data_0p1807) {
-          values ("1.20605",\
-            "1.2251",\
-            "1.24854",\
-            "1.29028",\
-            "1.36499");
+        fall_constraint (constraint_data_0p1822) {
+          values ("1.20459",\
+            "1.22396",\
+            "1.24771",\
+            "1.28834",\
+            "1.36271");
         }
       }
     }
@@ -459,49 +459,49 @@ library ("etsdr_ss_100C_1v60") {
         related_pin : "CLK";
         timing_type : falling_edge;
         cell_rise (delay_0p5_1_2_3p5_5) {
-          values ("0.307813, 0.325937, 0.362313, 0.416179, 0.469804",\
-            "0.325545, 0.343934, 0.380356, 0.434682, 0.488566",\
-            "0.348329, 0.366778, 0.403347, 0.457833, 0.512042",\
-            "0.388969, 0.407365, 0.444142, 0.498802, 0.553116",\
-            "0.464736, 0.483278, 0.520022, 0.574964, 0.629559");
+          values ("0.30803, 0.326548, 0.36294, 0.416784, 0.470452",\
+            "0.325951, 0.344432, 0.381244, 0.435508, 0.489641",\
+            "0.34907, 0.367467, 0.403993, 0.458995, 0.512728",\
+            "0.388753, 0.40731, 0.443724, 0.499222, 0.553042",\
+            "0.464497, 0.481808, 0.519341, 0.575025, 0.630193");
         }
         rise_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.374215, 0.398501, 0.446488, 0.517599, 0.587848",\
-            "0.374246, 0.398585, 0.44649, 0.517562, 0.588043",\
-            "0.37432, 0.39854, 0.446668, 0.517577, 0.58809",\
-            "0.373884, 0.39823, 0.446453, 0.517627, 0.588072",\
-            "0.375466, 0.398927, 0.445663, 0.516711, 0.58771");
+          values ("0.374263, 0.398851, 0.446796, 0.518048, 0.5882",\
+            "0.374495, 0.398986, 0.447142, 0.51801, 0.588317",\
+            "0.374651, 0.398933, 0.446835, 0.517895, 0.588339",\
+            "0.374399, 0.398448, 0.446645, 0.518132, 0.588431",\
+            "0.376332, 0.399297, 0.446115, 0.517068, 0.587907");
         }
         cell_fall (delay_0p5_1_2_3p5_5) {
-          values ("1.23604, 1.24582, 1.2643, 1.28945, 1.31231",\
-            "1.25507, 1.26509, 1.28342, 1.3087, 1.33182",\
-            "1.2794, 1.28928, 1.30772, 1.33301, 1.35634",\
-            "1.32095, 1.33106, 1.34976, 1.37511, 1.39815",\
-            "1.39604, 1.40615, 1.42474, 1.45021, 1.47336");
+          values ("1.23494, 1.24541, 1.2634, 1.28811, 1.3115",\
+            "1.2544, 1.26434, 1.28223, 1.30744, 1.33122",\
+            "1.27847, 1.2886, 1.30671, 1.33238, 1.35554",\
+            "1.31963, 1.32948, 1.34815, 1.37364, 1.39655",\
+            "1.39356, 1.40487, 1.4223, 1.44864, 1.472");
         }
         fall_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.218842, 0.224716, 0.235128, 0.250324, 0.264666",\
-            "0.218959, 0.22465, 0.235082, 0.25007, 0.264874",\
-            "0.219113, 0.224756, 0.235106, 0.250401, 0.264794",\
-            "0.21897, 0.224463, 0.235007, 0.250436, 0.264756",\
-            "0.219229, 0.224227, 0.235107, 0.250122, 0.264951");
+          values ("0.222727, 0.227178, 0.238188, 0.254238, 0.269031",\
+            "0.222606, 0.226473, 0.237098, 0.254201, 0.267236",\
+            "0.221857, 0.227888, 0.237357, 0.253176, 0.269084",\
+            "0.220976, 0.226759, 0.237594, 0.253958, 0.267174",\
+            "0.220625, 0.227896, 0.237018, 0.253175, 0.269065");
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (energy_0p5_1_2_3p5_5) {
-          values ("0.0641598, 0.0641599, 0.0643197, 0.0643199, 0.0644799",\
-            "0.0641599, 0.0643199, 0.0644799, 0.0646397, 0.06448",\
-            "0.06432, 0.06432, 0.06432, 0.06448, 0.06464",\
-            "0.06416, 0.06432, 0.06416, 0.06432, 0.06416",\
-            "0.06352, 0.06352, 0.06304, 0.06256, 0.06128");
+          values ("0.0643198, 0.0641599, 0.0643198, 0.0646394, 0.0646398",\
+            "0.06432, 0.06432, 0.06448, 0.0646399, 0.06464",\
+            "0.06448, 0.06448, 0.06464, 0.0648, 0.06464",\
+            "0.06432, 0.06448, 0.06432, 0.06448, 0.06448",\
+            "0.06352, 0.06352, 0.06336, 0.06256, 0.06144");
         }
         fall_power (energy_0p5_1_2_3p5_5) {
-          values ("0.0663953, 0.0664, 0.0664, 0.0665569, 0.0665587",\
-            "0.0665594, 0.06656, 0.0665596, 0.0667196, 0.0667197",\
-            "0.06656, 0.06672, 0.06672, 0.06672, 0.06672",\
-            "0.0667196, 0.0667196, 0.0667198, 0.0667198, 0.06672",\
-            "0.0660799, 0.0660799, 0.06592, 0.0657599, 0.0656");
+          values ("0.0665576, 0.0664, 0.0665584, 0.0665592, 0.0665595",\
+            "0.0667197, 0.0667193, 0.0667193, 0.0667193, 0.06672",\
+            "0.06672, 0.06672, 0.06672, 0.06688, 0.06688",\
+            "0.0667199, 0.0667199, 0.0667199, 0.0668798, 0.0668799",\
+            "0.06608, 0.06608, 0.06592, 0.06576, 0.0656");
         }
       }
     }
@@ -515,49 +515,49 @@ library ("etsdr_ss_100C_1v60") {
         related_pin : "CLK";
         timing_type : falling_edge;
         cell_rise (delay_0p5_1_2_3p5_5) {
-          values ("0.226328, 0.244457, 0.280492, 0.33399, 0.387248",\
-            "0.243942, 0.262236, 0.298292, 0.352316, 0.405721",\
-            "0.267194, 0.285374, 0.321639, 0.375699, 0.429502",\
-            "0.308182, 0.32647, 0.362805, 0.416891, 0.470893",\
-            "0.385719, 0.403833, 0.440043, 0.494225, 0.548292");
+          values ("0.226405, 0.244563, 0.280736, 0.334379, 0.387593",\
+            "0.244228, 0.262395, 0.298518, 0.352927, 0.406575",\
+            "0.267393, 0.28597, 0.321979, 0.376335, 0.429874",\
+            "0.307748, 0.326113, 0.362327, 0.417157, 0.470966",\
+            "0.384576, 0.403077, 0.440086, 0.494309, 0.54841");
         }
         rise_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.282986, 0.308066, 0.357752, 0.431246, 0.504589",\
-            "0.283457, 0.308241, 0.357976, 0.431432, 0.504553",\
-            "0.283419, 0.308248, 0.357878, 0.431382, 0.504644",\
-            "0.283078, 0.307871, 0.357585, 0.431261, 0.50455",\
-            "0.292902, 0.315596, 0.362336, 0.43257, 0.503961");
+          values ("0.283541, 0.307824, 0.357664, 0.431925, 0.504997",\
+            "0.284087, 0.308277, 0.358108, 0.432208, 0.505171",\
+            "0.284205, 0.308431, 0.358175, 0.431948, 0.504947",\
+            "0.283001, 0.307768, 0.357709, 0.431908, 0.505083",\
+            "0.294616, 0.317827, 0.363328, 0.433853, 0.504277");
         }
         cell_fall (delay_0p5_1_2_3p5_5) {
-          values ("1.28043, 1.29157, 1.31278, 1.34121, 1.36651",\
-            "1.2992, 1.31082, 1.33202, 1.36083, 1.38596",\
-            "1.32255, 1.33416, 1.35544, 1.3841, 1.40959",\
-            "1.36358, 1.3751, 1.39649, 1.42519, 1.45075",\
-            "1.43805, 1.44971, 1.47108, 1.49988, 1.52546");
+          values ("1.27955, 1.29096, 1.31166, 1.34004, 1.36567",\
+            "1.29841, 1.30953, 1.33091, 1.35956, 1.38463",\
+            "1.3219, 1.33341, 1.35405, 1.3827, 1.40721",\
+            "1.36127, 1.37292, 1.39425, 1.42256, 1.44845",\
+            "1.43523, 1.4458, 1.46781, 1.49642, 1.52233");
         }
         fall_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.187272, 0.19364, 0.206022, 0.223347, 0.238641",\
-            "0.187156, 0.194223, 0.206491, 0.222679, 0.238755",\
-            "0.187239, 0.194255, 0.206428, 0.222942, 0.23862",\
-            "0.187294, 0.19406, 0.206185, 0.223258, 0.23851",\
-            "0.187226, 0.194255, 0.206459, 0.222866, 0.23869");
+          values ("0.190177, 0.196532, 0.210565, 0.226326, 0.242088",\
+            "0.190168, 0.196867, 0.209349, 0.226275, 0.242298",\
+            "0.190101, 0.197003, 0.209258, 0.226275, 0.242463",\
+            "0.190579, 0.197007, 0.209439, 0.225859, 0.242244",\
+            "0.190209, 0.197208, 0.210634, 0.226059, 0.242336");
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (energy_0p5_1_2_3p5_5) {
-          values ("0.0651153, 0.0651175, 0.0652792, 0.0654372, 0.065597",\
-            "0.0652794, 0.0652793, 0.0654396, 0.065599, 0.0657587",\
-            "0.06528, 0.06544, 0.0656, 0.06576, 0.0656",\
-            "0.06528, 0.06528, 0.0655988, 0.06544, 0.0654398",\
-            "0.0647999, 0.06464, 0.06448, 0.06384, 0.0630399");
+          values ("0.0651192, 0.0652785, 0.065439, 0.065599, 0.0655993",\
+            "0.0654397, 0.0654395, 0.0654397, 0.0657595, 0.06576",\
+            "0.06544, 0.0656, 0.0656, 0.06576, 0.06576",\
+            "0.06544, 0.0655996, 0.0656, 0.0657599, 0.0655999",\
+            "0.0648, 0.0648, 0.06464, 0.06384, 0.0630399");
         }
         fall_power (energy_0p5_1_2_3p5_5) {
-          values ("0.0652799, 0.06528, 0.06544, 0.0654397, 0.0654397",\
-            "0.0655999, 0.06544, 0.0655999, 0.0655999, 0.0655999",\
-            "0.0656, 0.0656, 0.0656, 0.0656, 0.06576",\
-            "0.06544, 0.06544, 0.0656, 0.0656, 0.06544",\
-            "0.0648, 0.06464, 0.06464, 0.06448, 0.06416");
+          values ("0.0655998, 0.0654398, 0.0655998, 0.06544, 0.0654399",\
+            "0.0655999, 0.0657599, 0.0656, 0.0656, 0.0657599",\
+            "0.06576, 0.06576, 0.0656, 0.06576, 0.06576",\
+            "0.0656, 0.0656, 0.0656, 0.06576, 0.0656",\
+            "0.0648, 0.0648, 0.06464, 0.06448, 0.06416");
         }
       }
     }

@@ -48,11 +48,11 @@ library ("etsdr_tt_025C_1v80") {
     index_1 ("0.02, 0.05, 0.1, 0.2, 0.4");
     index_2 ("0.0005, 0.001, 0.002, 0.0035, 0.005");
   }
-  lu_table_template (constraint_data_0p1160) {
+  lu_table_template (constraint_data_0p1162) {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
     index_1 ("0.02, 0.05, 0.1, 0.2, 0.4");
-    index_2 ("0.116");
+    index_2 ("0.1162");
   }
   lu_table_template (constraint_data_0p2077) {
     variable_1 : related_pin_transition;
@@ -66,14 +66,14 @@ library ("etsdr_tt_025C_1v80") {
   }
   cell ("dr_nlatch_1") {
     area : 35.0336;
-    cell_leakage_power : 0.0528505;
+    cell_leakage_power : 0.0528491;
     leakage_power () {
       when : "!CLK & !D_T & D_F";
-      value : 0.0487245;
+      value : 0.0487247;
     }
     leakage_power () {
       when : "!CLK & D_T & !D_F";
-      value : 0.0487653;
+      value : 0.048759;
     }
     leakage_power () {
       when : "CLK & !D_T & D_F";
@@ -81,7 +81,7 @@ library ("etsdr_tt_025C_1v80") {
     }
     leakage_power () {
       when : "CLK & D_T & !D_F";
-      value : 0.0569508;
+      value : 0.0569516;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -100,12 +100,12 @@ library ("etsdr_tt_025C_1v80") {
       clock : true;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00558904;
-      rise_capacitance : 0.0056235;
-      fall_capacitance : 0.00555457;
+      capacitance : 0.00558949;
+      rise_capacitance : 0.00562391;
+      fall_capacitance : 0.00555507;
       internal_power () {
         fall_power (clock_power) {
-          values ("0.0254424, 0.0251811, 0.0248682, 0.024543, 0.024228");
+          values ("0.0254512, 0.0251687, 0.024876, 0.024516, 0.0243573");
         }
         rise_power (clock_power) {
           values ("0, 0, 0, 0, 0");
@@ -116,43 +116,43 @@ library ("etsdr_tt_025C_1v80") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.000550661;
-      rise_capacitance : 0.000523484;
-      fall_capacitance : 0.000577839;
+      capacitance : 0.000550721;
+      rise_capacitance : 0.000523644;
+      fall_capacitance : 0.000577799;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (constraint_data_0p2077) {
-          values ("-0.479492",\
-            "-0.489014",\
-            "-0.50293",\
-            "-0.526367",\
-            "-0.565186");
+          values ("-0.478027",\
+            "-0.488027",\
+            "-0.503027",\
+            "-0.524902",\
+            "-0.562402");
         }
         fall_constraint (constraint_data_0p2077) {
-          values ("-0.488281",\
-            "-0.497803",\
-            "-0.511719",\
-            "-0.535156",\
-            "-0.575439");
+          values ("-0.487549",\
+            "-0.496924",\
+            "-0.511924",\
+            "-0.533799",\
+            "-0.571299");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (constraint_data_0p2077) {
-          values ("0.512451",\
-            "0.522705",\
-            "0.537354",\
-            "0.562256",\
-            "0.604004");
+          values ("0.511719",\
+            "0.522344",\
+            "0.537344",\
+            "0.561719",\
+            "0.601094");
         }
         fall_constraint (constraint_data_0p2077) {
-          values ("0.507324",\
-            "0.516846",\
-            "0.532227",\
-            "0.557129",\
-            "0.597412");
+          values ("0.506592",\
+            "0.517217",\
+            "0.532217",\
+            "0.556592",\
+            "0.594717");
         }
       }
     }
@@ -160,43 +160,43 @@ library ("etsdr_tt_025C_1v80") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.000550653;
-      rise_capacitance : 0.000523472;
-      fall_capacitance : 0.000577834;
+      capacitance : 0.00055061;
+      rise_capacitance : 0.000523441;
+      fall_capacitance : 0.00057778;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (constraint_data_0p2077) {
-          values ("-0.488281",\
-            "-0.497803",\
-            "-0.511719",\
-            "-0.535156",\
-            "-0.575439");
+          values ("-0.487549",\
+            "-0.496924",\
+            "-0.511924",\
+            "-0.533799",\
+            "-0.571299");
         }
         fall_constraint (constraint_data_0p2077) {
-          values ("-0.479492",\
-            "-0.489014",\
-            "-0.50293",\
-            "-0.526367",\
-            "-0.565186");
+          values ("-0.478027",\
+            "-0.488027",\
+            "-0.503027",\
+            "-0.524902",\
+            "-0.562402");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (constraint_data_0p2077) {
-          values ("0.507324",\
-            "0.516846",\
-            "0.532227",\
-            "0.557129",\
-            "0.597412");
+          values ("0.506592",\
+            "0.517217",\
+            "0.532217",\
+            "0.556592",\
+            "0.594717");
         }
         fall_constraint (constraint_data_0p2077) {
-          values ("0.512451",\
-            "0.522705",\
-            "0.537354",\
-            "0.562256",\
-            "0.604004");
+          values ("0.511719",\
+            "0.522344",\
+            "0.537344",\
+            "0.561719",\
+            "0.601094");
         }
       }
     }
@@ -210,49 +210,49 @@ library ("etsdr_tt_025C_1v80") {
         related_pin : "CLK";
         timing_type : rising_edge;
         cell_rise (delay_0p5_1_2_3p5_5) {
-          values ("0.516189, 0.521854, 0.534802, 0.553136, 0.571105",\
-            "0.525959, 0.532152, 0.544645, 0.562799, 0.58107",\
-            "0.541048, 0.547161, 0.559544, 0.577796, 0.596419",\
-            "0.56515, 0.571549, 0.584452, 0.602581, 0.620689",\
-            "0.605903, 0.612054, 0.625215, 0.643281, 0.661314");
+          values ("0.515753, 0.521423, 0.533942, 0.552604, 0.571259",\
+            "0.525672, 0.53208, 0.544355, 0.56267, 0.581128",\
+            "0.54077, 0.54693, 0.559828, 0.577843, 0.595429",\
+            "0.564099, 0.570668, 0.582988, 0.601745, 0.619969",\
+            "0.602688, 0.609478, 0.621518, 0.639913, 0.658918");
         }
         rise_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.1237, 0.13078, 0.146689, 0.1718, 0.196278",\
-            "0.122457, 0.131147, 0.146861, 0.171777, 0.196316",\
-            "0.123767, 0.131075, 0.146889, 0.17181, 0.196096",\
-            "0.123204, 0.13133, 0.146903, 0.171788, 0.196031",\
-            "0.122999, 0.130624, 0.147172, 0.171564, 0.196364");
+          values ("0.122592, 0.131058, 0.147166, 0.171634, 0.196461",\
+            "0.122594, 0.13044, 0.147324, 0.171503, 0.196233",\
+            "0.12367, 0.130886, 0.146836, 0.171782, 0.19622",\
+            "0.122553, 0.130951, 0.146696, 0.171606, 0.195915",\
+            "0.12233, 0.130986, 0.147129, 0.171338, 0.196237");
         }
         cell_fall (delay_0p5_1_2_3p5_5) {
-          values ("0.0595804, 0.0639604, 0.0725627, 0.0853992, 0.0982287",\
-            "0.0703578, 0.07479, 0.0835327, 0.0963695, 0.109391",\
-            "0.0864842, 0.0908052, 0.0995282, 0.112529, 0.125831",\
-            "0.110644, 0.116193, 0.126897, 0.141791, 0.15597",\
-            "0.143218, 0.150772, 0.164446, 0.183662, 0.201447");
+          values ("0.0596057, 0.0639433, 0.072589, 0.0853146, 0.0982092",\
+            "0.0703067, 0.0745976, 0.0833872, 0.0963394, 0.109323",\
+            "0.0863833, 0.0907584, 0.0996342, 0.112499, 0.125639",\
+            "0.110234, 0.116003, 0.126606, 0.141841, 0.155681",\
+            "0.140614, 0.147914, 0.162263, 0.18124, 0.199793");
         }
         fall_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.0680536, 0.0740141, 0.0863071, 0.103969, 0.121516",\
-            "0.0687085, 0.07477, 0.0868264, 0.104454, 0.122501",\
-            "0.0735823, 0.0790802, 0.0898799, 0.106992, 0.12372",\
-            "0.0914497, 0.0960833, 0.104421, 0.118807, 0.133758",\
-            "0.121843, 0.126959, 0.136631, 0.150598, 0.164158");
+          values ("0.0680909, 0.0739447, 0.0862503, 0.103932, 0.121493",\
+            "0.0688226, 0.0744961, 0.0867656, 0.104693, 0.122605",\
+            "0.0736131, 0.0790349, 0.0898237, 0.106552, 0.123704",\
+            "0.0915325, 0.0961371, 0.105438, 0.119077, 0.134148",\
+            "0.126606, 0.130451, 0.138334, 0.153401, 0.16958");
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (energy_0p5_1_2_3p5_5) {
-          values ("0.0567001, 0.05688, 0.05706, 0.0570603, 0.0572401",\
-            "0.0567, 0.0567, 0.05688, 0.05706, 0.0570601",\
-            "0.05634, 0.05652, 0.0567, 0.05688, 0.05688",\
-            "0.05634, 0.05634, 0.05652, 0.0567, 0.0567",\
+          values ("0.0567001, 0.0567003, 0.0568801, 0.0570601, 0.0572401",\
+            "0.0567, 0.0567, 0.0568801, 0.05688, 0.05706",\
+            "0.05652, 0.05652, 0.0567, 0.05688, 0.05688",\
+            "0.05616, 0.05634, 0.05652, 0.05652, 0.0567",\
             "0.05598, 0.05598, 0.05616, 0.05634, 0.05634");
         }
         fall_power (energy_0p5_1_2_3p5_5) {
-          values ("0.0576, 0.0576, 0.0558023, 0.0558011, 0.0558054",\
-            "0.0558, 0.0558008, 0.0558004, 0.0574209, 0.0558003",\
-            "0.05562, 0.0558, 0.05562, 0.05742, 0.05742",\
-            "0.05724, 0.0570602, 0.0570602, 0.05742, 0.05562",\
-            "0.05688, 0.05508, 0.05688, 0.05688, 0.05706");
+          values ("0.0574232, 0.0576005, 0.0574215, 0.0574222, 0.0558007",\
+            "0.0576, 0.0558, 0.0558003, 0.0576, 0.0558006",\
+            "0.05742, 0.05562, 0.05742, 0.05742, 0.0558",\
+            "0.05706, 0.05562, 0.05724, 0.05562, 0.0572402",\
+            "0.05508, 0.05508, 0.05688, 0.05526, 0.05706");
         }
       }
     }
@@ -266,71 +266,71 @@ library ("etsdr_tt_025C_1v80") {
         related_pin : "CLK";
         timing_type : rising_edge;
         cell_rise (delay_0p5_1_2_3p5_5) {
-          values ("0.519535, 0.525502, 0.53832, 0.556655, 0.574819",\
-            "0.529679, 0.535642, 0.548617, 0.56704, 0.585201",\
-            "0.544725, 0.550872, 0.563555, 0.582165, 0.600078",\
-            "0.569731, 0.576019, 0.588986, 0.607284, 0.625434",\
-            "0.611273, 0.617595, 0.630539, 0.648948, 0.667058");
+          values ("0.519169, 0.525179, 0.538342, 0.556192, 0.574977",\
+            "0.529395, 0.535558, 0.548224, 0.56657, 0.58488",\
+            "0.544212, 0.551184, 0.563038, 0.58138, 0.599907",\
+            "0.568742, 0.5755, 0.588015, 0.60702, 0.625268",\
+            "0.60748, 0.61515, 0.628024, 0.646926, 0.664476");
         }
         rise_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.116446, 0.124607, 0.140339, 0.165083, 0.189266",\
-            "0.117114, 0.124661, 0.140218, 0.165295, 0.189311",\
-            "0.11758, 0.124821, 0.140316, 0.165096, 0.189191",\
-            "0.11648, 0.124613, 0.140387, 0.164687, 0.18924",\
-            "0.116557, 0.124365, 0.140263, 0.164592, 0.189184");
+          values ("0.116431, 0.124244, 0.140421, 0.164699, 0.189201",\
+            "0.1164, 0.123628, 0.140793, 0.164594, 0.189734",\
+            "0.116829, 0.12407, 0.140506, 0.164678, 0.189445",\
+            "0.115955, 0.124244, 0.140836, 0.164587, 0.189365",\
+            "0.115504, 0.12564, 0.140517, 0.164611, 0.189356");
         }
         cell_fall (delay_0p5_1_2_3p5_5) {
-          values ("0.0567015, 0.0610157, 0.0695104, 0.0824084, 0.0953015",\
-            "0.0671753, 0.0714373, 0.0802313, 0.0931508, 0.10617",\
-            "0.0833842, 0.0874321, 0.0960578, 0.109521, 0.122115",\
-            "0.10655, 0.112395, 0.123018, 0.138371, 0.152506",\
-            "0.137807, 0.145678, 0.159779, 0.179518, 0.197576");
+          values ("0.0567393, 0.0610696, 0.0695524, 0.0824749, 0.0952696",\
+            "0.0671162, 0.0714673, 0.0802095, 0.0931963, 0.106155",\
+            "0.0835383, 0.0872744, 0.0965133, 0.109046, 0.122115",\
+            "0.106367, 0.111336, 0.12213, 0.137529, 0.152415",\
+            "0.135882, 0.143461, 0.157226, 0.176848, 0.194413");
         }
         fall_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.0646017, 0.0705222, 0.0822771, 0.100049, 0.117759",\
-            "0.0654374, 0.0711235, 0.0830876, 0.100692, 0.118582",\
-            "0.0709769, 0.0759954, 0.087247, 0.103793, 0.120458",\
-            "0.088989, 0.0936797, 0.102607, 0.116226, 0.130954",\
-            "0.119737, 0.12481, 0.134573, 0.148322, 0.162739");
+          values ("0.0646183, 0.0705825, 0.0825062, 0.100444, 0.118128",\
+            "0.0654666, 0.0710386, 0.0830917, 0.100647, 0.118888",\
+            "0.0708508, 0.0762177, 0.0870361, 0.103776, 0.120529",\
+            "0.0888673, 0.094487, 0.102627, 0.117316, 0.131992",\
+            "0.122892, 0.128047, 0.137938, 0.151503, 0.166129");
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (energy_0p5_1_2_3p5_5) {
-          values ("0.05598, 0.05598, 0.0561609, 0.0563416, 0.0563417",\
-            "0.0558041, 0.05598, 0.0561605, 0.05634, 0.0563411",\
-            "0.05562, 0.0558, 0.05598, 0.05616, 0.05616",\
-            "0.05562, 0.05562, 0.0558, 0.05598, 0.05598",\
-            "0.05526, 0.05526, 0.05544, 0.05562, 0.05562");
+          values ("0.0558032, 0.0561606, 0.0561612, 0.0563407, 0.0565211",\
+            "0.05598, 0.0559805, 0.0559818, 0.05634, 0.0563417",\
+            "0.0558, 0.0558, 0.05598, 0.05616, 0.05634",\
+            "0.05544, 0.0556201, 0.0558, 0.05598, 0.05598",\
+            "0.05526, 0.05526, 0.05562, 0.0558, 0.05562");
         }
         fall_power (energy_0p5_1_2_3p5_5) {
-          values ("0.0583201, 0.0583203, 0.0583203, 0.0583202, 0.0567",\
-            "0.05832, 0.05832, 0.0567, 0.05652, 0.0583201",\
-            "0.05652, 0.05652, 0.05652, 0.05634, 0.05652",\
-            "0.05796, 0.05616, 0.05796, 0.05634, 0.05814",\
-            "0.0576, 0.0576, 0.05778, 0.05778, 0.05598");
+          values ("0.0583201, 0.0567001, 0.0583201, 0.0583201, 0.0583201",\
+            "0.05832, 0.0581401, 0.05832, 0.05652, 0.05832",\
+            "0.05634, 0.05814, 0.05832, 0.05832, 0.05814",\
+            "0.05616, 0.05796, 0.05634, 0.05634, 0.05634",\
+            "0.05598, 0.0576, 0.0576, 0.05598, 0.05616");
         }
       }
     }
   }
   cell ("dr_platch_1") {
     area : 35.0336;
-    cell_leakage_power : 0.0506133;
+    cell_leakage_power : 0.0506136;
     leakage_power () {
       when : "!CLK & !D_T & D_F";
-      value : 0.0558001;
+      value : 0.0558019;
     }
     leakage_power () {
       when : "!CLK & D_T & !D_F";
-      value : 0.0559002;
+      value : 0.0559012;
     }
     leakage_power () {
       when : "CLK & !D_T & D_F";
-      value : 0.0433752;
+      value : 0.0433865;
     }
     leakage_power () {
       when : "CLK & D_T & !D_F";
-      value : 0.0473779;
+      value : 0.0473649;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -349,12 +349,12 @@ library ("etsdr_tt_025C_1v80") {
       clock : true;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.0065684;
-      rise_capacitance : 0.0063128;
-      fall_capacitance : 0.006824;
+      capacitance : 0.00656867;
+      rise_capacitance : 0.00631345;
+      fall_capacitance : 0.00682389;
       internal_power () {
         rise_power (clock_power) {
-          values ("0.00505862, 0.0047883, 0.004581, 0.00420312, 0.003834");
+          values ("0.00513196, 0.0051302, 0.00459, 0.00459029, 0.00405");
         }
         fall_power (clock_power) {
           values ("0, 0, 0, 0, 0");
@@ -365,43 +365,43 @@ library ("etsdr_tt_025C_1v80") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.000610995;
-      rise_capacitance : 0.000616702;
-      fall_capacitance : 0.000605288;
+      capacitance : 0.000611072;
+      rise_capacitance : 0.000616598;
+      fall_capacitance : 0.000605546;
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
-        rise_constraint (constraint_data_0p1160) {
-          values ("-0.697021",\
-            "-0.710938",\
-            "-0.72998",\
-            "-0.755615",\
-            "-0.814941");
+        rise_constraint (constraint_data_0p1162) {
+          values ("-0.696289",\
+            "-0.710664",\
+            "-0.730664",\
+            "-0.756289",\
+            "-0.815664");
         }
-        fall_constraint (constraint_data_0p1160) {
+        fall_constraint (constraint_data_0p1162) {
           values ("-0.629639",\
-            "-0.64502",\
-            "-0.664062",\
-            "-0.698486",\
-            "-0.763672");
+            "-0.645264",\
+            "-0.664639",\
+            "-0.698389",\
+            "-0.762764");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_falling;
-        rise_constraint (constraint_data_0p1160) {
-          values ("0.726318",\
-            "0.740967",\
-            "0.760742",\
-            "0.796631",\
-            "0.864014");
+        rise_constraint (constraint_data_0p1162) {
+          values ("0.725586",\
+            "0.740586",\
+            "0.759961",\
+            "0.796211",\
+            "0.863086");
         }
-        fall_constraint (constraint_data_0p1160) {
+        fall_constraint (constraint_data_0p1162) {
           values ("0.758545",\
-            "0.773193",\
-            "0.792236",\
-            "0.827393",\
-            "0.89624");
+            "0.773545",\
+            "0.792295",\
+            "0.827295",\
+            "0.89667");
         }
       }
     }
@@ -409,43 +409,43 @@ library ("etsdr_tt_025C_1v80") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.000609745;
-      rise_capacitance : 0.000615256;
-      fall_capacitance : 0.000604234;
+      capacitance : 0.000609821;
+      rise_capacitance : 0.000615147;
+      fall_capacitance : 0.000604494;
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
-        rise_constraint (constraint_data_0p1160) {
+        rise_constraint (constraint_data_0p1162) {
           values ("-0.629639",\
-            "-0.64502",\
-            "-0.664062",\
-            "-0.698486",\
-            "-0.763672");
+            "-0.645264",\
+            "-0.664639",\
+            "-0.698389",\
+            "-0.762764");
         }
-        fall_constraint (constraint_data_0p1160) {
-          values ("-0.697021",\
-            "-0.710938",\
-            "-0.72998",\
-            "-0.755615",\
-            "-0.814941");
+        fall_constraint (constraint_data_0p1162) {
+          values ("-0.696289",\
+            "-0.710664",\
+            "-0.730664",\
+            "-0.756289",\
+            "-0.815664");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_falling;
-        rise_constraint (constraint_data_0p1160) {
+        rise_constraint (constraint_data_0p1162) {
           values ("0.758545",\
-            "0.773193",\
-            "0.792236",\
-            "0.827393",\
-            "0.89624");
+            "0.773545",\
+            "0.792295",\
+            "0.827295",\
+            "0.89667");
         }
-        fall_constraint (constraint_data_0p1160) {
-          values ("0.726318",\
-            "0.740967",\
-            "0.760742",\
-            "0.796631",\
-            "0.864014");
+        fall_constraint (constraint_data_0p1162) {
+          values ("0.725586",\
+            "0.740586",\
+            "0.759961",\
+            "0.796211",\
+            "0.863086");
         }
       }
     }
@@ -459,49 +459,49 @@ library ("etsdr_tt_025C_1v80") {
         related_pin : "CLK";
         timing_type : falling_edge;
         cell_rise (delay_0p5_1_2_3p5_5) {
-          values ("0.212613, 0.225047, 0.249614, 0.286062, 0.322158",\
-            "0.226999, 0.239326, 0.26401, 0.300606, 0.336972",\
-            "0.245671, 0.258098, 0.282891, 0.31956, 0.355869",\
-            "0.280899, 0.293668, 0.31807, 0.355266, 0.391814",\
-            "0.352689, 0.364967, 0.389602, 0.426525, 0.463255");
+          values ("0.212943, 0.225005, 0.249635, 0.28632, 0.322457",\
+            "0.227121, 0.239428, 0.264062, 0.300776, 0.33694",\
+            "0.245828, 0.258014, 0.28283, 0.319608, 0.356046",\
+            "0.280651, 0.293158, 0.318112, 0.354858, 0.39154",\
+            "0.353371, 0.365424, 0.389863, 0.427845, 0.464501");
         }
         rise_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.258707, 0.274548, 0.306093, 0.352724, 0.398901",\
-            "0.258698, 0.274477, 0.306134, 0.352717, 0.398924",\
-            "0.258508, 0.274479, 0.306099, 0.352747, 0.39886",\
-            "0.257737, 0.273852, 0.305643, 0.352542, 0.39883",\
-            "0.271746, 0.286152, 0.315108, 0.358632, 0.402576");
+          values ("0.258734, 0.274574, 0.306107, 0.352739, 0.398867",\
+            "0.258751, 0.274669, 0.306147, 0.352812, 0.398886",\
+            "0.258482, 0.274504, 0.30607, 0.352728, 0.398936",\
+            "0.257734, 0.273774, 0.305671, 0.352481, 0.398849",\
+            "0.273686, 0.28789, 0.317226, 0.359646, 0.404233");
         }
         cell_fall (delay_0p5_1_2_3p5_5) {
-          values ("0.744287, 0.750536, 0.761866, 0.777644, 0.791933",\
-            "0.759243, 0.765773, 0.776935, 0.792903, 0.806947",\
-            "0.77916, 0.785547, 0.796867, 0.812591, 0.827063",\
-            "0.815, 0.82135, 0.832626, 0.848408, 0.86291",\
-            "0.88192, 0.888225, 0.899558, 0.915389, 0.929911");
+          values ("0.743627, 0.749944, 0.7612, 0.776758, 0.791152",\
+            "0.759106, 0.765005, 0.776959, 0.792474, 0.806889",\
+            "0.779011, 0.785225, 0.796567, 0.812717, 0.827241",\
+            "0.814471, 0.820865, 0.832313, 0.848127, 0.862775",\
+            "0.879768, 0.886695, 0.898382, 0.914073, 0.928673");
         }
         fall_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.136552, 0.139494, 0.146284, 0.155222, 0.163845",\
-            "0.136549, 0.139509, 0.146284, 0.155222, 0.16384",\
-            "0.136554, 0.139489, 0.146291, 0.155222, 0.163845",\
-            "0.136315, 0.139604, 0.146331, 0.155314, 0.163869",\
-            "0.136578, 0.139527, 0.146341, 0.155303, 0.163951");
+          values ("0.13656, 0.139889, 0.146736, 0.155496, 0.165093",\
+            "0.136705, 0.140275, 0.146372, 0.155492, 0.165064",\
+            "0.136607, 0.139668, 0.146789, 0.155254, 0.164568",\
+            "0.136719, 0.140002, 0.146736, 0.156071, 0.165091",\
+            "0.136609, 0.139835, 0.146535, 0.156279, 0.165139");
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (energy_0p5_1_2_3p5_5) {
-          values ("0.0817199, 0.08172, 0.0820797, 0.0822596, 0.0822598",\
-            "0.0818999, 0.0818999, 0.08208, 0.08226, 0.08262",\
-            "0.0819, 0.0819, 0.08226, 0.08226, 0.08244",\
-            "0.08172, 0.0819, 0.08208, 0.08226, 0.08226",\
-            "0.08154, 0.08154, 0.08172, 0.0819, 0.08208");
+          values ("0.08118, 0.08136, 0.08172, 0.08226, 0.081",\
+            "0.08118, 0.08136, 0.08172, 0.08226, 0.0828",\
+            "0.08298, 0.08316, 0.08352, 0.08226, 0.0828",\
+            "0.08118, 0.08136, 0.08172, 0.08226, 0.081",\
+            "0.08118, 0.08136, 0.08172, 0.08226, 0.0828");
         }
         fall_power (energy_0p5_1_2_3p5_5) {
-          values ("0.0847771, 0.0847789, 0.0847784, 0.0849575, 0.0851376",\
-            "0.0847797, 0.08496, 0.08514, 0.08514, 0.0853179",\
-            "0.08496, 0.08514, 0.08514, 0.08532, 0.08532",\
-            "0.0849598, 0.0849598, 0.0851395, 0.0851394, 0.08532",\
-            "0.0846, 0.0846, 0.08478, 0.08478, 0.08478");
+          values ("0.0846, 0.0863912, 0.0863893, 0.0846, 0.0863949",\
+            "0.0846, 0.0846, 0.0846, 0.0846, 0.086396",\
+            "0.0846, 0.0846, 0.0846, 0.0846, 0.0846",\
+            "0.0846, 0.0846, 0.0846, 0.0846, 0.0863942",\
+            "0.0846, 0.0846, 0.0846, 0.0846, 0.0846");
         }
       }
     }
@@ -515,49 +515,49 @@ library ("etsdr_tt_025C_1v80") {
         related_pin : "CLK";
         timing_type : falling_edge;
         cell_rise (delay_0p5_1_2_3p5_5) {
-          values ("0.157683, 0.170087, 0.194443, 0.230759, 0.266619",\
-            "0.17224, 0.184269, 0.208803, 0.245181, 0.281198",\
-            "0.191523, 0.203715, 0.228175, 0.264648, 0.300888",\
-            "0.227723, 0.239932, 0.264383, 0.301031, 0.337242",\
-            "0.297942, 0.311438, 0.337079, 0.373241, 0.409553");
+          values ("0.157718, 0.169983, 0.194392, 0.230748, 0.26666",\
+            "0.172236, 0.184326, 0.208685, 0.245114, 0.281269",\
+            "0.19138, 0.203767, 0.228192, 0.264708, 0.300866",\
+            "0.22774, 0.239691, 0.264304, 0.300736, 0.337017",\
+            "0.297934, 0.311083, 0.33746, 0.374, 0.410853");
         }
         rise_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.200066, 0.217332, 0.251402, 0.301114, 0.349363",\
-            "0.20017, 0.217448, 0.251304, 0.301269, 0.34939",\
-            "0.199746, 0.217093, 0.251296, 0.301156, 0.349441",\
-            "0.202609, 0.218583, 0.251406, 0.300659, 0.349088",\
-            "0.223913, 0.23868, 0.267952, 0.312835, 0.357325");
+          values ("0.200158, 0.217321, 0.251385, 0.30116, 0.349396",\
+            "0.199927, 0.217343, 0.251267, 0.301263, 0.349434",\
+            "0.199805, 0.217059, 0.251192, 0.301128, 0.349364",\
+            "0.202548, 0.218727, 0.251322, 0.300676, 0.349027",\
+            "0.22608, 0.239486, 0.269631, 0.314914, 0.359384");
         }
         cell_fall (delay_0p5_1_2_3p5_5) {
-          values ("0.770772, 0.777766, 0.790798, 0.808331, 0.824159",\
-            "0.785766, 0.792748, 0.805788, 0.823327, 0.839147",\
-            "0.804704, 0.81172, 0.824779, 0.842452, 0.858384",\
-            "0.839473, 0.84652, 0.859635, 0.877288, 0.893243",\
-            "0.908798, 0.915823, 0.928913, 0.946528, 0.962476");
+          values ("0.770376, 0.777674, 0.790367, 0.807548, 0.823787",\
+            "0.784945, 0.791902, 0.804977, 0.822483, 0.838945",\
+            "0.804111, 0.811044, 0.824301, 0.841878, 0.857633",\
+            "0.838627, 0.84612, 0.859729, 0.876821, 0.892826",\
+            "0.908476, 0.91543, 0.928509, 0.946098, 0.961463");
         }
         fall_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.115986, 0.120891, 0.128241, 0.138022, 0.147706",\
-            "0.11592, 0.120742, 0.128247, 0.138014, 0.147675",\
-            "0.116062, 0.120761, 0.128142, 0.138017, 0.147722",\
-            "0.115958, 0.120834, 0.128122, 0.137887, 0.147758",\
-            "0.115945, 0.120794, 0.128124, 0.137889, 0.147796");
+          values ("0.117513, 0.121284, 0.128899, 0.138874, 0.148434",\
+            "0.117237, 0.121547, 0.128057, 0.138894, 0.148232",\
+            "0.116791, 0.121355, 0.12819, 0.138881, 0.148247",\
+            "0.117238, 0.121511, 0.129059, 0.139328, 0.148258",\
+            "0.117241, 0.120669, 0.128649, 0.13868, 0.148528");
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (energy_0p5_1_2_3p5_5) {
-          values ("0.08298, 0.0831575, 0.0835171, 0.0836975, 0.0836992",\
-            "0.0833396, 0.083339, 0.08352, 0.0838785, 0.0840596",\
-            "0.08334, 0.08352, 0.08352, 0.08406, 0.08406",\
-            "0.0833398, 0.08334, 0.0836995, 0.0837, 0.0840598",\
-            "0.08298, 0.08298, 0.08316, 0.08352, 0.0837");
+          values ("0.08298, 0.08316, 0.08352, 0.08406, 0.0846",\
+            "0.08298, 0.08316, 0.08352, 0.08406, 0.0846",\
+            "0.08298, 0.08316, 0.08352, 0.08406, 0.0828",\
+            "0.08298, 0.08316, 0.08352, 0.08406, 0.0846",\
+            "0.08298, 0.08316, 0.08352, 0.08226, 0.0828");
         }
         fall_power (energy_0p5_1_2_3p5_5) {
-          values ("0.0833397, 0.0833397, 0.08334, 0.0835197, 0.08352",\
-            "0.08352, 0.08352, 0.0836999, 0.0837, 0.0837",\
-            "0.08352, 0.0837, 0.08352, 0.0837, 0.0837",\
-            "0.08334, 0.08352, 0.08334, 0.08352, 0.08352",\
-            "0.08316, 0.08316, 0.08316, 0.08334, 0.08334");
+          values ("0.0828, 0.0828, 0.0828, 0.0828, 0.0828",\
+            "0.0828, 0.0828, 0.0828, 0.0828, 0.0828",\
+            "0.0846, 0.0846, 0.0846, 0.0846, 0.0846",\
+            "0.0828, 0.0828, 0.0828, 0.0828, 0.0828",\
+            "0.0828, 0.0828, 0.0828, 0.0828, 0.0828");
         }
       }
     }

@@ -18,12 +18,12 @@ module dr_platch_1 (D_T, D_F, CLK, Q_T, Q_F);
   assign Q_F = ~q;
 
   specify
-    (negedge CLK => (Q_T : D_T)) = (0.2829, 0.7969);
-    (negedge CLK => (Q_F : D_T)) = (0.2282, 0.8248);
-    $setuphold(negedge CLK, posedge D_T, -0.7300, 0.7607, notifier);
-    $setuphold(negedge CLK, negedge D_T, -0.6641, 0.7922, notifier);
-    $setuphold(negedge CLK, posedge D_F, -0.6641, 0.7922, notifier);
-    $setuphold(negedge CLK, negedge D_F, -0.7300, 0.7607, notifier);
+    (negedge CLK => (Q_T : D_T)) = (0.2828, 0.7966);
+    (negedge CLK => (Q_F : D_T)) = (0.2282, 0.8243);
+    $setuphold(negedge CLK, posedge D_T, -0.7307, 0.7600, notifier);
+    $setuphold(negedge CLK, negedge D_T, -0.6646, 0.7923, notifier);
+    $setuphold(negedge CLK, posedge D_F, -0.6646, 0.7923, notifier);
+    $setuphold(negedge CLK, negedge D_F, -0.7307, 0.7600, notifier);
   endspecify
 endmodule
 `endcelldefine

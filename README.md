@@ -8,13 +8,15 @@ Signal pins are on li1. Where a pin's net is wired on met1 inside the cell, the 
 
 ## Building
 
-You need Python 3.11 or later and a SKY130 PDK (sky130A) under `PDK_ROOT`. To install the package and build the views of every drawn cell, run this from the top of the repository:
+You need Python 3.11 or later, a SKY130 PDK (sky130A) under `PDK_ROOT` and the tools listed below. To install the package and build every view of every drawn cell, run this from the top of the repository:
 
 ```
 pip install -e ".[test]" && make views
 ```
 
-`make views` draws each cell into `build/` (GDS, CDL and LEF, one job per cell). The CDL and LEF are also committed in `lib/cdl` and `lib/lef`, and sign-off holds the committed files equal to the ones just built. After a change to a cell, `make lib` copies the new views into `lib/`. The GDS stays in `build/gds` and is never committed.
+`make views` draws each cell into `build/` (GDS, CDL and LEF, one job per cell), extracts the layouts with `signoff extract` into `build/extracted`, and characterises each cell at tt_025C_1v80 and ss_100C_1v60 with ngspice on those netlists, one process per cell and corner. The characterisation writes `build/liberty/etsdr_CORNER.lib` and a Verilog model per cell in `build/verilog`. CDL, LEF, Liberty and Verilog are also committed in `lib/`, and sign-off holds the committed files equal to the ones just built. After a change to a cell, `make lib` copies the new views into `lib/`. The GDS stays in `build/gds` and is never committed.
+
+The datasheets in `doc/datasheets` quote the Liberty files and the bench figures of the last sign-off run. After `make signoff`, `make docs` writes them again.
 
 To run the tests:
 
@@ -24,24 +26,29 @@ make test
 
 ## Cells
 
-The table lists the cells that are drawn so far. `etsdr list` prints every cell and drive of the specification, with its state and its area from the committed LEF.
+The table lists the cells that are drawn so far. `etsdr list` prints every cell and drive of the specification, with its state, its area from the committed LEF and its CLK capacitance from the committed typical Liberty.
 
 | Cell | Form | Inputs | Outputs | Function of the true rail |
 |---|---|---|---|---|
 | dr_nlatch_1 | N (evaluates while CLK is high) | D_T, D_F | Q_T, Q_F | Q = D |
 | dr_platch_1 | P (evaluates while CLK is low) | D_T, D_F | Q_T, Q_F | Q = D |
 
-Every cell also has CLK, VPWR and VGND. Liberty, Verilog models and datasheets are not made yet, because they come with characterisation.
+Every cell also has CLK, VPWR and VGND. Liberty and Verilog model an N-form cell as a flip-flop on the rising edge of CLK and a P-form cell as one on the falling edge, with Q_T as IQ and Q_F as IQN. Each output returns to the spacer in every cycle, which neither model shows.
+
+The delay tables are indexed by the CLK transition (20% to 80%) and the load on the output. They hold the delay with the other rail of the pair at the lightest load, as sign-off compares them. Both rails of a pair are reset before either evaluates, so with equal loads on both rails a cell is slower than its table says: at tt with 5 fF on both outputs dr_nlatch_1 rises 662 ps after CLK, against 595 ps in its table. Leave that margin in a block's timing. Setup and hold tables have one dimension, the CLK transition, and a data transition fixed at the output slew of the partner latch that drives the cell in a pipeline. Setup is negative and hold positive, because evaluation starts only once the reset interlock has fired and ends only once an output has switched.
 
 ## Command line
 
 | Command | What it does |
 |---|---|
-| `etsdr build CELL --drive N -o DIR` | draws one cell and writes DIR/gds, DIR/cdl and DIR/lef |
-| `etsdr list` | every cell and drive, drawn or not, with its area |
-| `etsdr balance`, `etsdr block` | not built yet |
+| `etsdr build CELL --drive N [--corner tt,ss] -o DIR` | draws the cell and its partner latch, extracts them with `signoff extract` inside DIR, characterises the cell and writes GDS, CDL, LEF, Liberty, Verilog and the datasheet into DIR; `--layout-only` stops after GDS, CDL and LEF |
+| `etsdr char [CELL_DRIVE ...] [--corner tt,ss] [-o DIR]` | characterises cells on DIR/extracted and writes DIR/liberty and DIR/verilog (default: every drawn cell into build) |
+| `etsdr balance CELL_DRIVE [--corner tt,ss] [--load latch,max,both]` | runs the balance bench and prints Q min, Q max, the mean charge of repeat and change cycles, NED, NSD, the target and the verdict; it exits with 1 when a target is missed or a run fails |
+| `etsdr datasheet [CELL_DRIVE ...]` | writes the datasheets into build/datasheets |
+| `etsdr list` | every cell and drive, drawn or not, with its area and CLK capacitance |
+| `etsdr block` | not built yet |
 
-CELL is the base name, as in `etsdr build dr_nlatch --drive 1 -o build`. An unknown cell, drive or corner, a drive that is not drawn yet, a missing `PDK_ROOT` or a `PDK` other than sky130A stops the command with exit code 2, and nothing is written into DIR.
+CELL is the base name, as in `etsdr build dr_nlatch --drive 1 -o build`, and CELL_DRIVE the full name, as in `dr_nlatch_1`. An unknown cell, drive or corner, a drive that is not drawn yet, a missing tool, a missing `PDK_ROOT` or a `PDK` other than sky130A stops the command with exit code 2, and nothing is written into DIR. Builds into different folders do not touch each other, because extraction writes only inside DIR.
 
 From Python, `etsdr.Library()` is the KLayout library named etsdr:
 
@@ -60,11 +67,13 @@ Besides the Python packages, the project needs these programs on `PATH`:
 
 | Tool | Used for |
 |---|---|
-| signoff | judges the library (DRC, LVS, LEF, abutment and the specification's figures) |
+| signoff | judges the library (DRC, LVS, LEF, abutment, Liberty and Verilog against fresh simulation, and the specification's figures), and extracts the layouts |
 | magic, netgen | extraction and LVS, run by signoff |
 | klayout | the kit's DRC deck, run by signoff |
-| ngspice | the benches of the specification, run by signoff |
+| ngspice | characterisation, the benches and the retention run |
 
 `make signoff` runs `signoff run signoff/etsdr.toml`. The library is signed off only when the last line of that run is `SIGNOFF PASS`. A last line of `SIGNOFF OPEN` means that every check that failed is on the pending list in `signoff/pending`, which is not a sign-off.
 
-`.ci/run` installs the package, checks the tools, builds every cell from source, runs `make test` and then the whole sign-off, and prints the pending list and the time of each step.
+Sign-off runs three benches of the project on every cell at both corners: `balance_CELL` and `balance_max_CELL` (the charge of every input transition with one partner latch or max_capacitance as the load) and `margins_CELL` (clock load, early evaluation from power-up, keeper upsets and a slow triangular clock). `make retention` holds every held node through 500 ns phases at ss, 1.60 V and 125 C and writes `build/retention/report.md`; it is not part of CI.
+
+`.ci/run` installs the package, checks the tools, draws, extracts and characterises every cell from source, runs `make test`, then the whole sign-off, compares the committed datasheets with the ones written from that run, and prints the pending list and the time of each step.
