@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from etsdr import cells, spice
+from etsdr import cells, spice, tech
 from etsdr.bench import margins
 from etsdr.bench.context import BenchError, Context
 
@@ -27,8 +27,7 @@ KEEPER = RON * (20e3 + RON) / (RON + 20e3 + RON)
 # The bench's calibration against the kit's flip-flop. The bench counts all the charge of each half period
 # on a Magic extraction, while the Liberty figure comes from the kit's own extraction and characterisation,
 # so the two need not agree closely. 25% each way allows for that and still fails at a factor of 2.
-LIBERTY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib" \
-    / "sky130_fd_sc_hd__tt_025C_1v80.lib"
+LIBERTY = Path("libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib")
 CALIBRATION_TOLERANCE = 0.25
 
 
@@ -245,8 +244,9 @@ def liberty_clock_pin(path, cell):
 def test_clock_pin_of_dfxtp_1_against_liberty(tmp_path):
     for tool in ("signoff", "ngspice"):
         assert shutil.which(tool), f"{tool} is not on PATH"
-    assert LIBERTY.is_file(), f"no Liberty file {LIBERTY}"
-    expected = liberty_clock_pin(LIBERTY, "sky130_fd_sc_hd__dfxtp_1")
+    kit_liberty = tech.pdk_root() / LIBERTY
+    assert kit_liberty.is_file(), f"no Liberty file {kit_liberty}"
+    expected = liberty_clock_pin(kit_liberty, "sky130_fd_sc_hd__dfxtp_1")
     assert expected == pytest.approx(1.794)
 
     print("extracting sky130_fd_sc_hd__dfxtp_1")

@@ -39,16 +39,16 @@ NARROW = 0.16e-9
 NARROW_BISECTIONS = 9
 HOLD_BRACKET = (-1.0e-9, 2.0e-9)
 
-# data transition of the delay runs, whose inputs change a whole phase before the edge
+# data transition of the delay runs, whose inputs change in the middle of the idle phase
 DATA_SLEW = 0.1e-9
 
-# leakage: each state is held for 1 us, and the last 10% is averaged
+# leakage: each state is held for 100 us, and the last 10% is averaged
 LEAKAGE_HOLD = 100e-6
 LEAKAGE_STEP = 2e-6
 
 # Leakage currents are tens of pA, so their holds solve to 1 fA instead of the runs' usual 100 pA.
 LEAKAGE_ABSTOL = 1e-15
-ABSTOL = 1e-10
+ABSTOL = 1e-10                   # as in spice.OPTIONS
 
 # an output is settled within 10% of the supply from its rail
 SETTLED = 0.1
