@@ -6,7 +6,7 @@ OUT ?= build
 drive_of = $(lastword $(subst _, ,$(1)))
 base_of = $(patsubst %_$(call drive_of,$(1)),%,$(1))
 
-.PHONY: cells extract char views lib datasheets docs test signoff block retention
+.PHONY: cells extract char views lib datasheets docs layout-doc test signoff block retention cases
 
 # draw every drawn cell into build/, one job per cell
 cells:
@@ -47,6 +47,14 @@ datasheets:
 docs: datasheets
 	@mkdir -p doc/datasheets
 	cp $(OUT)/datasheets/*.md doc/datasheets/
+
+# write the pair wiring-capacitance tables into doc/layout.rst from the route records and netlists in $(OUT)
+layout-doc:
+	$(PYTHON) -m etsdr.layout.pairs --build $(OUT) -o doc/layout.rst
+
+# draw the changed circuits in tests/cases/generator and judge them with drc and lvs; not part of CI
+cases: cells
+	$(PYTHON) tests/generator_cases.py -o $(OUT)/cases -j 4 -r doc/generator_cases.rst
 
 test:
 	$(PYTHON) -m pytest -q

@@ -92,6 +92,45 @@ Results
 The NED targets of the specification are 1.5% with one latch as load and 3% with max_capacitance (5 fF on each
 output rail). Charges are in fC.
 
+The extracted rows of this study were run on the layout drawn before the upper half became the turned image of
+the lower half, when the two rails of a pair carried different wiring. The turned layout gives both nets of
+every pair the same extracted wiring (see the layout guide), and the sign-off run of that layout
+(``signoff run signoff/etsdr.toml``) gives these figures at tt. At ss no bench gives a figure, as before.
+
+.. list-table:: Sign-off benches on the turned layout, tt
+   :header-rows: 1
+
+   * - Cell
+     - Load
+     - NED
+     - NSD
+     - Mean, repeat / change cycles
+     - CLK pin
+   * - dr_nlatch_1
+     - one latch
+     - 1.49%
+     - 0.74%
+     - 47.09 / 47.80
+     - 8.09 fF
+   * - dr_nlatch_1
+     - 5 fF
+     - 1.42%
+     - 0.71%
+     - 55.02 / 55.81
+     -
+   * - dr_platch_1
+     - one latch
+     - 0.13%
+     - 0.049%
+     - 48.57 / 48.61
+     - 5.02 fF
+   * - dr_platch_1
+     - 5 fF
+     - no figure, Q_T at 0.72 V at the end of evaluation
+     -
+     -
+     -
+
 .. list-table:: dr_nlatch_1
    :header-rows: 1
    :widths: 11 7 7 9 9 8 8 41

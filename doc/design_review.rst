@@ -258,3 +258,53 @@ runs are outside the project's benches.
        output, and held its high level through a 1 us hold at ss and ff, 125 C in a schematic simulation.
      - The device-list test that every length is 0.15 um.
      - closed
+
+Review of the amended layout and block plan
+-------------------------------------------
+
+The layout generator was amended to draw the upper half of every cell as the lower half turned by 180
+degrees, and the cases of this review were worked on that plan. Rows 23 to 25 are its findings 14, 15 and 17
+in the design review of the architecture, section "Review of the amended layout and block plan".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - State
+   * - 23
+     - A turn that exchanges every _T and _F net gives rail F the network f(!x), which is !f(x) only for
+       self-dual functions. dr_xor2 would compute A ^ B on both rails, and dr_and2 would stick at the spacer
+       when A and B differ.
+     - critical
+     - The turn carries the cell's net map (``Cell.image``): _T and _F are exchanged unless the cell's module
+       maps an input otherwise in ``IMAGE``. A device is drawn turned only where the device list holds its
+       image under that map, with the same size. Both latches exchange every pair. The maps of dr_xor2 and
+       dr_ha, and the matched wiring of networks with no symmetry, come with those cells.
+     - LVS and sign-off's logic check of both latches, and the image tests of the generator, which turn
+       each drawn layout by 180 degrees and compare every drawn layer and the labels of each pair.
+     - open until the cells without a symmetric network are drawn
+   * - 24
+     - The planted faults on one rail of dr_xor2 (an extra drain nfet, a shorted foot) cannot be drawn by a
+       generator that draws every route again for the twin.
+     - high
+     - A device without a turned image in the device list is placed by the table once, with a diffusion of
+       its own, and wired after the image, from the routes of its nets.
+     - The generator case of dr_nlatch_1 with one extra nfet on X_T, drawn by ``etsdr build`` and passed
+       through sign-off's drc and lvs, and the generator test that counts its gate once. The [[fault]]
+       entries on dr_xor2 come with that cell.
+     - open until the faults of dr_xor2 exist
+   * - 25
+     - Turned pins put the two pins of a pair at x and W - x. With pins near the cell's edges, one rail of
+       every routed pair is longer by about two cell widths.
+     - high
+     - The router charges a pin's access place by its distance from the centre column, so the pins of a
+       pair sit as near the centre as access allows. The wiring capacitance of every pair is measured on the
+       extracted netlist and a pair that differs by more than 1% is listed as open.
+     - The pair table of the layout guide, written by ``make layout-doc``, and the block balance study
+       after the first release.
+     - open

@@ -1,4 +1,5 @@
 # Cell views
+import json
 import os
 import shutil
 import tempfile
@@ -6,10 +7,13 @@ from pathlib import Path
 
 import klayout.db as db
 
+from . import __version__, cells
 from .layout import draw
 from .views import cdl, lef
 
 VIEWS = ("gds", "cdl", "lef")
+BUILD_CANDIDATES = 2           # orders of each width that a build without a fitting table routes at most
+BUILD_WIDENING = 2             # columns that such a build may add to the library cell's width
 
 
 def gds_options():
@@ -22,8 +26,63 @@ def gds_options():
     return options
 
 
-def build(cell, out_dir, log=print):
-    """Draw one cell and write out_dir/gds, cdl and lef; returns {view: path}."""
+def provenance(circuit=None):
+    source = f"the circuit in {Path(circuit).name}" if circuit else "the cell's device list"
+    return f"Written by etsdr {__version__} (etsdr build) from {source} and placement table."
+
+
+def drawing(cell, log):
+    """Route the cell with its placement table, or search one where the table is missing, names other
+    devices than the device list or does not route a changed circuit. A cell of the library never
+    searches, because its committed table must route."""
+    from .layout import place, template
+    from .layout.router import RoutingError
+
+    if cell.placement() is not None:
+        try:
+            template.plan(cell)
+        except ValueError as error:
+            log(f"the placement table does not fit the circuit ({error}); searching one")
+        else:
+            try:
+                return draw.route(cell, log=log)
+            except RoutingError as error:
+                if cell.table is None and cell.module.__name__.startswith(__package__ + ".cells"):
+                    raise
+                log(f"the placement table does not route the circuit ({error}); searching one")
+    else:
+        log("no placement table; searching one")
+
+    # start from the width of the library cell's own table, because a changed circuit seldom fits in less,
+    # and widen by a column after each width whose best orders do not route
+    try:
+        own = cells.get(cell.base, cell.drive).placement() or {}
+    except cells.UnknownCell:
+        own = {}
+    columns = own.get("columns", 0)
+    failures = []
+    for _ in range(BUILD_WIDENING + 1):
+        candidates = [c for c in place.search(cell, columns=columns, log=log) if not c.blocked]
+        if not candidates:
+            failures.append(f"no order of {columns} columns leaves a way across the centre line")
+            columns += 1
+            continue
+        try:
+            chosen, drawn = place.route_candidates(cell.with_placement(None), candidates[:BUILD_CANDIDATES],
+                                                   log=log)
+        except place.NoRoute as error:
+            failures.append(str(error))
+            columns = candidates[0].columns + 1
+            continue
+        log(f"placement found: n \"{chosen.table['n']}\", p \"{chosen.table['p']}\", "
+            f"{chosen.table['columns']} columns")
+        return drawn
+    raise place.NoRoute(f"{cell.name}: no placement routed; " + "; ".join(failures))
+
+
+def build(cell, out_dir, log=print, circuit=None):
+    """Draw one cell and write out_dir/gds, cdl and lef, and the routing record in out_dir/layout;
+    returns {view: path}."""
     out_dir = Path(out_dir)
 
     def say(text):
@@ -31,10 +90,10 @@ def build(cell, out_dir, log=print):
 
     # draw and route before anything is written
     say("drawing")
-    drawn = draw.route(cell, log=say)
+    drawn = drawing(cell, say)
     layout = draw.new_layout()
     top = layout.create_cell(cell.name)
-    draw.write_layout(drawn, layout, top)
+    draw.write_layout(drawn, layout, top, provenance(circuit))
 
     # write beside out_dir, so that a failed write leaves out_dir as it was
     parent = out_dir.resolve().parent
@@ -56,6 +115,14 @@ def build(cell, out_dir, log=print):
             written[view] = target
     finally:
         shutil.rmtree(scratch, ignore_errors=True)
+
+    # record how the routing went, for the layout guide
+    record = out_dir / "layout" / f"{cell.name}.json"
+    record.parent.mkdir(parents=True, exist_ok=True)
+    command = f"etsdr build {cell.base} --drive {cell.drive}" + (f" --circuit {circuit}" if circuit else "")
+    record.write_text(json.dumps({"cell": cell.name, "seed": drawn.seed, "tries": drawn.tries,
+                                  "route_seconds": round(drawn.route_seconds, 2), "command": command},
+                                 indent=1) + "\n")
 
     for view, path in written.items():
         say(f"wrote {path}")

@@ -80,7 +80,17 @@ def find_cell(base, drive):
 
 def run_build(args):
     # check everything before the output folder is touched
-    cell = find_cell(args.cell, args.drive)
+    if args.circuit:
+        if not args.layout_only:
+            raise Stop("--circuit draws a changed circuit and needs --layout-only")
+        try:
+            cell = cells.from_file(args.circuit, args.drive)
+        except (cells.UnknownCell, OSError, SyntaxError) as error:
+            raise Stop(str(error)) from None
+        if cell.base != args.cell:
+            raise Stop(f"{args.circuit} is a circuit of {cell.base}, not of {args.cell}")
+    else:
+        cell = find_cell(args.cell, args.drive)
     corners = [] if args.layout_only else parse_corners(args.corner)
     check_kit()
     if not args.layout_only:
@@ -91,7 +101,7 @@ def run_build(args):
     out = Path(args.out)
     say(f"etsdr build {cell.name} into {out}")
     try:
-        build(cell, out, log=say)
+        build(cell, out, log=say, circuit=args.circuit)
     except Exception as error:
         traceback.print_exc()
         print(f"etsdr build: {cell.name} was not built: {error}", file=sys.stderr)
@@ -294,6 +304,98 @@ def run_list(args):
     return 0
 
 
+# place
+
+def placing_cell(args):
+    """The cell whose table is searched and the file that receives it."""
+    if args.circuit:
+        try:
+            cell = cells.from_file(args.circuit, args.drive)
+        except (cells.UnknownCell, OSError) as error:
+            raise Stop(str(error)) from None
+        if cell.base != args.cell:
+            raise Stop(f"{args.circuit} is a circuit of {cell.base}, not of {args.cell}")
+    elif args.cell in cells.MODULES and args.drive in cells.SPECIFIED[args.cell]:
+        # a drive without a table yet is placed too, because this is how it gets one
+        import importlib
+        cell = cells.Cell(args.cell, args.drive, importlib.import_module(f"{cells.__name__}.{args.cell}"))
+    else:
+        cell = find_cell(args.cell, args.drive)
+    try:
+        cell.devices()
+    except KeyError:
+        raise Stop(f"{cell.name} has no device sizes yet") from None
+    except ValueError as error:
+        raise Stop(f"{cell.name} has no usable device list: {error}") from None
+    return cell, Path(cell.module.__file__)
+
+
+def run_place(args):
+    from .layout import place
+
+    args.candidates = place.CANDIDATES if args.candidates is None else args.candidates
+    args.orders = place.ORDERS if args.orders is None else args.orders
+    if args.candidates < 1 or args.orders < args.candidates:
+        raise Stop("--candidates must be at least 1 and --orders at least --candidates")
+    cell, path = placing_cell(args)
+
+    from .layout import place
+
+    # score orders without routing
+    say(f"etsdr place {cell.name}: {args.orders} orders from {args.candidates} starts, seed {args.seed}")
+    try:
+        candidates = place.search(cell, orders=args.orders, starts=args.candidates, seed=args.seed,
+                                  columns=args.columns, log=say)
+    except ValueError as error:
+        raise Stop(str(error)) from None
+    if not candidates:
+        raise Stop(f"plan() accepted none of the {args.orders} orders")
+
+    # route the best ones in turn, leaving out orders that the router would refuse at once
+    open_orders = [candidate for candidate in candidates if not candidate.blocked]
+    if not open_orders:
+        print(f"etsdr place: {cell.name}: no order leaves a way across the centre line; the best "
+              f"({candidates[0].describe()}) might find one with a wider --columns", file=sys.stderr)
+        return 1
+    try:
+        chosen, _ = place.route_candidates(cell, open_orders[:args.candidates], log=say)
+    except place.NoRoute as error:
+        print(f"etsdr place: {cell.name}: {error}; {path} is unchanged", file=sys.stderr)
+        return 1
+
+    text = f"    {cell.drive}: {place.entry_text(chosen.table, 4)},"
+    if args.dry_run:
+        say(f"placement of {cell.name}, not written:")
+        say(text)
+        return 0
+    try:
+        place.write_table(cell, path, chosen.table)
+    except (ValueError, OSError, SyntaxError) as error:
+        print(f"etsdr place: {cell.name}: the table was not written: {error}", file=sys.stderr)
+        return 1
+    say(f"wrote the placement of {cell.name} into {path}:")
+    say(text)
+    return 0
+
+
+def add_place(commands):
+    place = commands.add_parser("place", help="search the device order of a cell's rows and write its "
+                                "placement table")
+    place.add_argument("cell", metavar="CELL", help="base name, as in dr_platch")
+    place.add_argument("--drive", type=int, required=True, metavar="N")
+    place.add_argument("--circuit", metavar="FILE",
+                       help="a changed circuit, which also receives the table (default: the cell's module)")
+    place.add_argument("--candidates", type=int, default=None, metavar="K",
+                       help="orders routed at most, best first (default 8)")
+    place.add_argument("--orders", type=int, default=None, metavar="M",
+                       help="orders scored without routing (default 4000)")
+    place.add_argument("--seed", type=int, default=1, metavar="S", help="seed of the search (default 1)")
+    place.add_argument("--columns", type=int, default=0, metavar="C",
+                       help="least width in contact columns (default: the longest row)")
+    place.add_argument("--dry-run", action="store_true", help="print the table and write nothing")
+    place.set_defaults(run=run_place)
+
+
 # commands of later releases
 
 def not_built(command, reason):
@@ -316,6 +418,8 @@ def parser():
                        help="corners to characterise: tt, ss or both (default tt,ss)")
     build.add_argument("--layout-only", action="store_true",
                        help="write GDS, CDL and LEF only, without extraction and characterisation")
+    build.add_argument("--circuit", metavar="FILE",
+                       help="draw a changed circuit of the cell from this Python file (with --layout-only)")
     build.add_argument("-o", "--out", required=True, metavar="DIR", help="output folder")
     build.set_defaults(run=run_build)
 
@@ -351,6 +455,8 @@ def parser():
     balance.add_argument("-o", "--out", default=None, metavar="DIR",
                          help="folder for the runs (default build/balance)")
     balance.set_defaults(run=run_balance)
+
+    add_place(commands)
 
     block = commands.add_parser("block", help="the multiplier block (not built yet)")
     block.add_argument("name", nargs="?", metavar="NAME")

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from etsdr import cells
+from etsdr import cells, tech
 from etsdr.extract import ExtractError, extract
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -90,3 +90,11 @@ def test_device_reader_counts_a_planted_extra_device(tmp_path):
                        "X1 a b c d sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n.ends\n")
     assert devices_of(netlist, "dr_nlatch_1") == Counter({("sky130_fd_pr__nfet_01v8", 0.42): 2})
     assert devices_of(netlist, "dr_nlatch_1") != expected("dr_nlatch_1")
+
+
+def test_gds_names_the_command_that_wrote_it(layouts):
+    for name, (layout, top) in layouts.items():
+        boundary = list(top.shapes(layout.layer(*tech.LAYERS["prBoundary"])).each())
+        texts = [shape.property(1) for shape in boundary]
+        print(f"{name}: {texts}")
+        assert any(text and "(etsdr build)" in text for text in texts), f"{name}: no provenance"

@@ -46,14 +46,12 @@ def read(name):
 def has_contact_place(li, blocked):
     """Is there a contact on the li1 whose met1 pad keeps 0.14 um from the blocked met1?"""
     keep_out = blocked.sized(MET1_SPACE - 1)
-    for box in li.merged().decompose_trapezoids_to_region().each():
-        b = box.bbox()
-        for x in range(b.left + 85, b.right - 84, 5):
-            for y in range(b.bottom + 85, b.top - 84, 5):
-                for half_x, half_y in PADS:
-                    pad = db.Region(db.Box(x - half_x, y - half_y, x + half_x, y + half_y))
-                    if (pad & keep_out).is_empty():
-                        return True
+
+    # centres where a 0.17 um contact lies inside the li1, less those whose pad would reach the keep-out
+    centres = li.merged().sized(-84)
+    for half_x, half_y in PADS:
+        if not (centres - keep_out.sized(half_x - 1, half_y - 1)).is_empty():
+            return True
     return False
 
 

@@ -11,19 +11,6 @@ RAIL_HALF = 240
 LI_RAIL_HALF = 85
 RAILS = (("VGND", 0), ("VPWR", MIDDLE), ("VGND", HEIGHT))
 
-# Only device-level layers must mirror. The li1 and met1 wiring of nets that cross between the halves
-# (CLK, EN and the outputs) can differ, and so can poly outside the gates where a gate
-# group is contacted.
-MIRRORED = {
-    "diff": lambda r: r["diff"],
-    "gates": lambda r: r["poly"] & r["diff"],
-    "diff contacts": lambda r: r["licon1"] & r["diff"],
-    "nwell": lambda r: r["nwell"],
-    "nsdm": lambda r: r["nsdm"],
-    "psdm": lambda r: r["psdm"],
-    "hvtp": lambda r: r["hvtp"],
-}
-
 
 def regions(layout, top):
     return {name: db.Region(top.begin_shapes_rec(layout.layer(*numbers))).merged()
@@ -108,13 +95,3 @@ def test_nwell_spans_1_305_to_4_135_um(drawn):
     assert not well.is_empty(), f"{name}: no nwell"
     assert (well.bbox().bottom, well.bbox().top) == (1305, 4135), f"{name}: nwell {well.bbox()}"
     assert (db.Region(db.Box(0, 1305, width, 4135)) - well).is_empty(), f"{name}: nwell has gaps"
-
-
-@pytest.mark.parametrize("layer", MIRRORED)
-def test_halves_mirror_about_vpwr(drawn, layer):
-    name, _, _, shapes, _ = drawn
-    region = MIRRORED[layer](shapes)
-    assert not region.is_empty(), f"{name}: no {layer}"
-    mirror = region.transformed(db.Trans(db.Trans.M0, 0, HEIGHT))
-    difference = region ^ mirror
-    assert difference.is_empty(), f"{name}: {layer} differs between the halves near {difference.bbox()}"

@@ -1,8 +1,10 @@
 # Cell registry
 import importlib
-from dataclasses import dataclass
+import importlib.util
+from dataclasses import dataclass, field, replace
+from pathlib import Path
 
-from ..circuit import check
+from ..circuit import check, swap_net
 from ..logic import evaluate
 
 # every cell and drive of the specification, in the order of the release plan
@@ -35,6 +37,7 @@ class Cell:
     base: str
     drive: int
     module: object
+    table: dict = field(default=None, compare=False)
 
     @property
     def name(self):
@@ -76,6 +79,12 @@ class Cell:
         """Output name -> 0 or 1 for one input value."""
         return {name: evaluate(text, value) for name, text in self.function.items()}
 
+    def image(self, net):
+        """The net that the turn of the cell puts in place of net: _T and _F exchanged, unless the
+        cell's function asks for another map of its inputs."""
+        fixed = getattr(self.module, "IMAGE", {})
+        return fixed.get(net, swap_net(net))
+
     def ports(self):
         pins = [f"{p}_{r}" for p in self.inputs for r in "TF"]
         pins.append("CLK")
@@ -88,7 +97,13 @@ class Cell:
         return devices
 
     def placement(self):
-        return self.module.PLACEMENT[self.drive]
+        """The placement table: the one given to this cell, else the module's, else None."""
+        if self.table is not None:
+            return self.table
+        return getattr(self.module, "PLACEMENT", {}).get(self.drive)
+
+    def with_placement(self, table):
+        return replace(self, table=table)
 
 
 def drawn(base):
@@ -107,6 +122,22 @@ def get(base, drive):
     if drive not in drawn(base):
         raise UnknownCell(f"{base}_{drive} is not drawn yet")
     return Cell(base, drive, importlib.import_module(f"{__name__}.{base}"))
+
+
+def from_file(path, drive):
+    """A changed circuit of a cell: a module file that names its base in CELL and defines devices()."""
+    path = Path(path)
+    spec = importlib.util.spec_from_file_location(f"etsdr_circuit_{path.stem}", path)
+    if spec is None or not path.is_file():
+        raise UnknownCell(f"no circuit file {path}")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    base = getattr(module, "CELL", None)
+    if base not in SPECIFIED:
+        raise UnknownCell(f"{path}: CELL names no cell of the library ({base!r})")
+    if drive not in SPECIFIED[base]:
+        raise UnknownCell(f"{base} has no drive {drive}")
+    return Cell(base, drive, module)
 
 
 def split(name):

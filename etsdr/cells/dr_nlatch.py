@@ -21,12 +21,12 @@ def devices(drive):
 
 
 # Rows of the lower half, left to right. A name with "~" is drawn with drain and source exchanged,
-# "." is an empty column. The upper half is the mirror image with the rails exchanged.
+# "." is an empty column. The upper half is the lower half turned about the centre, with _T and _F
+# exchanged.
 PLACEMENT = {
     1: {
-        "n": "en_T hold_T~ foot_T~ net_T~ . hinvn_T clk_T~ down_T~ keepn_T norn_T~",
-        "p": "keepe_T keepx_T pre_T~ . up_T . hinvp_T norpa_T~ norpb_T~",
-        "seed": 2,
-        "columns": 12,
+        "n": "hinvn_T hold_T~ foot_T~ net_T~ . en_T keepn_T~ down_T clk_T norn_T~",
+        "p": "hinvp_T keepx_T~ keepe_T~ pre_T . norpb_T norpa_T up_T~",
+        "columns": 14,
     },
 }

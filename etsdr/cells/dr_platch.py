@@ -23,9 +23,8 @@ def devices(drive):
 
 PLACEMENT = {
     1: {
-        "n": ". nandna_T nandnb_T . down_T dis_T~ keepe_T keepz_T hinvn_T~",
-        "p": "net_T foot_T . nandp_T keepp_T~ up_T clk_T en_T~ hold_T hinvp_T~",
-        "seed": 3,
-        "columns": 12,
+        "n": "hinvn_T keepz_T~ keepe_T~ . dis_T~ . down_T nandnb_T~ nandna_T~",
+        "p": "hinvp_T hold_T~ . net_T foot_T en_T clk_T~ up_T~ keepp_T nandp_T~",
+        "columns": 13,
     },
 }

@@ -1,15 +1,16 @@
 # Cell drawing
+import time
 from dataclasses import dataclass
 
 import klayout.db as db
 
 from .. import tech
-from ..circuit import swap_net
 from . import template as t
-from .geometry import Rect, Shapes, devices_shapes
-from .router import Grid, Router, SPACING
+from .geometry import Rect, Shapes, centre_crossings, devices_shapes
+from .router import Grid, Router, RoutingError, SPACING
 
 DYNAMIC = {"N": ("X_T", "X_F"), "P": ("Z_T", "Z_F")}
+PROVENANCE_ATTRIBUTE = 1
 
 
 @dataclass
@@ -18,10 +19,18 @@ class Drawn:
     plan: object
     shapes: Shapes
     routes: dict
+    seed: int = None
+    tries: int = 0
+    route_seconds: float = 0.0
 
 
 def route(cell, log=None):
+    start = time.perf_counter()
     plan = t.plan(cell)
+    missing = centre_crossings(plan)
+    if missing:
+        raise RoutingError(f"{cell.name}: the placement leaves no way across the centre line for "
+                           f"{', '.join(missing)}")
     shapes = devices_shapes(plan)
     grid = Grid(plan, shapes)
     router = Router(grid, shapes)
@@ -31,7 +40,10 @@ def route(cell, log=None):
     close_gaps(shapes)
     add_rails(shapes, plan.width)
     add_markers(shapes, plan.width)
-    return Drawn(cell, plan, shapes, routes)
+    seconds = time.perf_counter() - start
+    if log:
+        log(f"routed with seed {router.seed} after {router.tries} tries in {seconds:.1f} s")
+    return Drawn(cell, plan, shapes, routes, router.seed, router.tries, seconds)
 
 
 def add_gates(shapes, grid, routes):
@@ -203,8 +215,30 @@ def label_point(region):
     return best.bbox().center()
 
 
-def write_layout(drawn, layout, top):
-    """Draw the shapes into a klayout.db cell with labels and pins."""
+def label_points(drawn, nets):
+    """A label place on each net's li1. The twin of a pair takes the turned place of the first net, so
+    that the labels of a pair are images."""
+    cell = drawn.cell
+    width = drawn.plan.width
+    points = {}
+    for net in sorted(nets):
+        region = net_region(drawn.shapes, "li1", net)
+        if region.is_empty():
+            raise ValueError(f"{cell.name}: {net} has no li1")
+        image = cell.image(net)
+        if image in points and image != net:
+            twin = points[image]
+            turned = db.Point(width - twin.x, t.HEIGHT - twin.y)
+            if region.interacting(db.Region(db.Box(turned, turned).enlarged(1))).count():
+                points[net] = turned
+                continue
+        points[net] = label_point(region)
+    return points
+
+
+def write_layout(drawn, layout, top, command=None):
+    """Draw the shapes into a klayout.db cell with labels and pins. The command that drew the cell is
+    kept as a property of the boundary, because GDS has no place for a comment."""
     shapes = drawn.shapes
     index = {name: layout.layer(*numbers) for name, numbers in tech.LAYERS.items()}
     merged = {}
@@ -220,17 +254,15 @@ def write_layout(drawn, layout, top):
 
     cell = drawn.cell
     pins = [p for p in cell.ports() if p not in ("VPWR", "VGND")]
+    points = label_points(drawn, pins + list(DYNAMIC[cell.form]))
     for net in pins:
-        region = net_region(shapes, "li1", net)
-        if region.is_empty():
-            raise ValueError(f"{cell.name}: pin {net} has no li1")
-        top.shapes(index["li1.pin"]).insert(region)
-        point = label_point(region)
-        top.shapes(index["li1.label"]).insert(db.Text(net, db.Trans(point)))
-    for net in DYNAMIC[cell.form]:
-        region = net_region(shapes, "li1", net)
-        top.shapes(index["li1.label"]).insert(db.Text(net, db.Trans(label_point(region))))
+        top.shapes(index["li1.pin"]).insert(net_region(shapes, "li1", net))
+    for net in pins + list(DYNAMIC[cell.form]):
+        top.shapes(index["li1.label"]).insert(db.Text(net, db.Trans(points[net])))
     width = drawn.plan.width
+    if command:
+        boundary = top.shapes(index["prBoundary"]).each().__next__()
+        boundary.prop_id = layout.properties_id([[PROVENANCE_ATTRIBUTE, command]])
     for y, net in ((0, "VGND"), (t.MIDDLE, "VPWR"), (t.HEIGHT, "VGND")):
         rail = db.Box(0, y - t.RAIL_HALF, width, y + t.RAIL_HALF)
         top.shapes(index["met1.pin"]).insert(rail)

@@ -1,7 +1,6 @@
 # Device shapes, terminals and gate groups
 from dataclasses import dataclass, field
 
-from ..circuit import swap_net
 from . import template as t
 
 
@@ -15,6 +14,10 @@ class Rect:
     def flipped(self):
         return Rect(self.x1, t.flip(self.y2), self.x2, t.flip(self.y1))
 
+    def turned(self, width):
+        """The rectangle turned by 180 degrees about the centre of a cell of this width."""
+        return Rect(width - self.x2, t.flip(self.y2), width - self.x1, t.flip(self.y1))
+
 
 def box(x, y, half_x, half_y):
     return Rect(x - half_x, y - half_y, x + half_x, y + half_y)
@@ -27,6 +30,7 @@ class Terminal:
     rects: list
     lower: bool
     upper: bool
+    extra: bool = False
 
 
 @dataclass
@@ -39,6 +43,7 @@ class Gate:
     half_length: int
     bottom: int
     top: int
+    extra: bool = False
 
 
 @dataclass
@@ -56,6 +61,10 @@ class GateGroup:
     def upper(self):
         return any(g.upper for g in self.gates)
 
+    @property
+    def extra(self):
+        return any(g.extra for g in self.gates)
+
 
 @dataclass
 class Shapes:
@@ -67,41 +76,43 @@ class Shapes:
         self.layers.setdefault(layer, []).append((rect, net))
 
 
-def net_count(devices):
+def net_count(plan):
+    """Connections of every net over both halves, counted finger by finger."""
+    cell = plan.cell
     count = {}
-    for d in devices:
-        for net in d.nets():
+    for item in plan.placed:
+        nets = [item.left_net, item.device.gate, item.right_net]
+        if not item.extra:
+            nets += [cell.image(net) for net in nets]
+        for net in nets:
             count[net] = count.get(net, 0) + 1
     return count
 
 
-def devices_shapes(plan):
-    """Diffusion, gate poly over it, diffusion contacts and gate groups of both halves."""
+def half_shapes(plan, items, count, extra):
+    """Diffusion, contacts and gates of some devices of the lower half."""
     cell = plan.cell
     ports = set(cell.ports())
-    count = net_count(cell.devices())
     lower = Shapes()
 
     # slots: the devices meeting at each contact column
     slots = {}
-    for item in plan.placed:
+    for item in items:
         slots.setdefault((item.row, item.left), []).append((item, item.left_net))
         slots.setdefault((item.row, item.right), []).append((item, item.right_net))
 
     # diffusion of each device, stepped where a wider one meets a narrower one
-    for item in plan.placed:
+    for item in items:
         bottom, top = t.diff_range(item)
-        if top - bottom > t.row_limit(item.row):
-            raise ValueError(f"{cell.name}: {item.device.name} is wider than its row")
         ends = []
         for slot in (item.left, item.right):
             others = [o for o, _ in slots[(item.row, slot)] if o is not item]
-            wider = any(t.nm(item.device.width) > t.nm(o.device.width) for o in others)
+            wider = any(item.width > o.width for o in others)
             ends.append(t.LONG_STEP if wider else t.CONTACT // 2 + t.DIFF_ENCLOSURE)
         lower.add("diff", Rect(plan.slot_x(item.left) - ends[0], bottom, plan.slot_x(item.right) + ends[1], top))
 
     # contacts and li1 strips where the net leaves the slot
-    for (row, slot), members in slots.items():
+    for (row, slot), members in sorted(slots.items()):
         net = members[0][1]
         if net not in ports and net not in ("VPWR", "VGND") and count.get(net, 0) <= len(members):
             continue
@@ -119,26 +130,46 @@ def devices_shapes(plan):
         if row == "p" and net == "VPWR":
             strip_top = t.MIDDLE + t.LI_HALF
         lower.terminals.append(Terminal(net, [Rect(x - t.LI_HALF, strip_bottom, x + t.LI_HALF, strip_top)],
-                                        True, False))
+                                        True, False, extra))
 
     # gates
     gates = []
-    for item in plan.placed:
+    for item in items:
         bottom, top = t.diff_range(item)
         half = t.nm(item.device.length) // 2
-        gates.append(Gate(item.device.gate, plan.half_x(item.gate_slot), item.row, False, half, bottom, top))
+        gates.append(Gate(item.device.gate, plan.half_x(item.gate_slot), item.row, False, half, bottom, top, extra))
+    return lower, gates
 
-    # mirror into the upper half with the rails exchanged
+
+def devices_shapes(plan):
+    """Diffusion, gate poly over it, diffusion contacts and gate groups of both halves. The upper half
+    is the lower half turned about the cell's centre, with the nets mapped; devices without a twin are
+    drawn once."""
+    cell = plan.cell
+    width = plan.width
+    count = net_count(plan)
+    paired = [item for item in plan.placed if not item.extra]
+    extras = [item for item in plan.placed if item.extra]
+    lower, gates = half_shapes(plan, paired, count, False)
+
+    # turn the paired half into the upper half
     shapes = Shapes()
     for layer, items in lower.layers.items():
         for rect, net in items:
             shapes.add(layer, rect, net)
-            shapes.add(layer, rect.flipped(), swap_net(net) if net else None)
+            shapes.add(layer, rect.turned(width), cell.image(net) if net else None)
     for term in lower.terminals:
         shapes.terminals.append(term)
-        shapes.terminals.append(Terminal(swap_net(term.net), [r.flipped() for r in term.rects], False, True))
-    mirrored = [Gate(swap_net(g.net), g.x, g.row, True, g.half_length, g.bottom, g.top) for g in gates]
-    shapes.groups = gate_groups(gates + mirrored)
+        shapes.terminals.append(Terminal(cell.image(term.net), [r.turned(width) for r in term.rects], False, True))
+    turned = [Gate(cell.image(g.net), width - g.x, g.row, True, g.half_length, g.bottom, g.top) for g in gates]
+
+    # add the devices without a twin
+    once, extra_gates = half_shapes(plan, extras, count, True)
+    for layer, items in once.layers.items():
+        for rect, net in items:
+            shapes.add(layer, rect, net)
+    shapes.terminals += once.terminals
+    shapes.groups = gate_groups(gates + turned + extra_gates)
     return shapes
 
 
@@ -155,7 +186,7 @@ def gate_groups(gates):
 
     for i, a in enumerate(gates):
         for j, b in enumerate(gates):
-            if j <= i or a.net != b.net:
+            if j <= i or a.net != b.net or a.extra or b.extra:
                 continue
             same_half = a.upper == b.upper
             joined = (same_half and a.x == b.x) \
@@ -200,3 +231,62 @@ def strap(a, b):
     y = min(a.bottom, b.bottom) - 75
     return [Rect(a.x - 75, y - 150, a.x + 75, a.bottom), Rect(b.x - 75, y - 150, b.x + 75, b.bottom),
             Rect(a.x - 75, y - 150, b.x + 75, y)]
+
+
+def contact_slots(plan, row):
+    """Slots of a row of the lower half that hold a diffusion contact."""
+    ports = set(plan.cell.ports()) | {"VPWR", "VGND"}
+    count = net_count(plan)
+    members = {}
+    for item in plan.placed:
+        if item.row == row:
+            members.setdefault(item.left, []).append(item.left_net)
+            members.setdefault(item.right, []).append(item.right_net)
+    return {slot for slot, nets in members.items()
+            if nets[0] in ports or count.get(nets[0], 0) > len(nets)}
+
+
+def centre_crossings(plan):
+    """Nets that must cross the centre line and can't."""
+    return crossing_plan(plan)[0]
+
+
+def crossing_plan(plan):
+    """Nets that must cross the centre line and can't, and those that cross on li1. A net crosses by
+    poly where a pfet gate of the lower half faces the turned gate of the same net, or on li1 through a
+    slot that is free of contacts in both pfet rows; a pair of nets takes two such slots at x and W - x,
+    a net that is its own image the centre slot or two."""
+    cell = plan.cell
+    columns = plan.columns
+    lower_nets = set()
+    for item in plan.placed:
+        if not item.extra:
+            lower_nets.update((item.left_net, item.right_net, item.device.gate))
+    lower_nets -= {"VPWR", "VGND"}
+    crossing = sorted(net for net in lower_nets if cell.image(net) == net
+                      or (cell.image(net) in lower_nets and net < cell.image(net)))
+
+    # poly across VPWR
+    gates = {item.gate_slot: item.device.gate for item in plan.placed if item.row == "p" and not item.extra}
+    by_poly = set()
+    for half, net in gates.items():
+        facing = gates.get(2 * columns - half)
+        if facing is not None and cell.image(facing) == net:
+            by_poly.update((net, cell.image(net)))
+
+    # li1 through free slots, pairs first
+    taken = contact_slots(plan, "p")
+    free = [s for s in range(columns + 1) if s not in taken and columns - s not in taken]
+    pairs = [s for s in free if 2 * s < columns]
+    centre = [s for s in free if 2 * s == columns]
+    missing, on_li1 = [], []
+    for net in sorted((n for n in crossing if n not in by_poly), key=lambda n: cell.image(n) == n):
+        if cell.image(net) == net and centre:
+            centre.pop()
+        elif pairs:
+            pairs.pop(0)
+        else:
+            missing.append(net)
+            continue
+        on_li1.append(net)
+    return missing, on_li1

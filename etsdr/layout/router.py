@@ -5,7 +5,6 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from ..circuit import swap_net
 from . import template as t
 from .geometry import Rect, box
 
@@ -13,15 +12,23 @@ SPACING = {"li1": 170, "met1": 140, "mcon": 190, "poly": 210, "licon1": 170}
 COST = {"li1": 2.0, "met1": 1.0, "via": 2.0, "pad": 1.0, "access": 1.0}
 STEP = 70
 FIRST_LEVEL = 385              # puts levels at both via rows and at the poly contacts nearest the rows
-ATTEMPTS = 6
-NEGOTIATION = 60
-REPAIRS = 60
+SEEDS = (1, 2, 3, 4)
+NEGOTIATION = 100
+PATIENCE = 20                  # passes without a new least conflict count before a seed is given up
+REPAIRS = 30
 JITTER = 0.3
 PAD_REACH = 0.3
+GROWTH = 1.3                   # of the price of a conflict, each negotiation pass
+FACTOR_CAP = 1e4
+HISTORY = 1.0                  # added to a unit's cost for each pass it ends in conflict
+BEND = 1.0                     # cost of a bend, as much as a step of met1
+CENTRE_PULL = 0.1              # cost of a pin's access place, per grid column from the centre
 
 
 class RoutingError(RuntimeError):
-    pass
+    def __init__(self, message, units=()):
+        super().__init__(message)
+        self.units = frozenset(units)
 
 
 @dataclass
@@ -53,9 +60,16 @@ class Grid:
         self.middle = len(lower)
         self.units = []
         self.index = {}
-        self._mirrors = {}
+        self._turns = {}
+        self._moves = {}
         self._build(shapes)
+        self.heading = {}
+        for u, unit in enumerate(self.units):
+            if unit.kind == "edge":
+                self.heading[u] = 1 if unit.key[1] == unit.key[3] else 2
         self._near()
+        self._match_groups(shapes)
+        self.centre = self.unit("node", "li1", ((len(self.xs) - 1) // 2, self.middle))
 
     def wire_ok(self, y):
         low = min(y, t.flip(y))
@@ -64,9 +78,6 @@ class Grid:
     def via_ok(self, y):
         low = min(y, t.flip(y))
         return t.RAIL_HALF + 140 + 115 <= low <= t.MIDDLE - t.RAIL_HALF - 140 - 115
-
-    def mirror_j(self, j):
-        return len(self.ys) - 1 - j
 
     def add(self, unit):
         self.index[(unit.kind, unit.layer, unit.key)] = len(self.units)
@@ -154,6 +165,24 @@ class Grid:
             for rect in (Rect(-2000, -2000, -clear, t.HEIGHT + 2000), Rect(w + clear, -2000, w + 2000, t.HEIGHT + 2000)):
                 self.add(Unit("fixed", layer, ("edge", rect), ((layer, rect),), "#edge"))
 
+    def _match_groups(self, shapes):
+        """The gate group at the turned place of each group, under the cell's net map."""
+        cell = self.plan.cell
+        width = self.width
+        places = {}
+        for number, group in enumerate(shapes.groups):
+            if not group.extra:
+                places[(group.net, frozenset((g.x, g.row, g.upper) for g in group.gates))] = number
+        self.image_group = {}
+        for number, group in enumerate(shapes.groups):
+            if group.extra:
+                continue
+            turned = frozenset((width - g.x, g.row, not g.upper) for g in group.gates)
+            image = places.get((cell.image(group.net), turned))
+            if image is None:
+                raise RoutingError(f"gate group of {group.net} has no turned image")
+            self.image_group[number] = image
+
     def _near(self):
         """For each unit: the units too close to it, those facing it across a gap, and contacts near it."""
         by_layer = {}
@@ -192,31 +221,44 @@ class Grid:
                         self.facing[ua].add(ub)
         self.close = [frozenset(c) for c in self.close]
 
-    def mirror(self, u):
-        if u not in self._mirrors:
-            self._mirrors[u] = self._mirror(u)
-        return self._mirrors[u]
+    def turn(self, u):
+        """The unit at the place of u turned about the cell's centre, or None."""
+        if u not in self._turns:
+            self._turns[u] = self._turn(u)
+        return self._turns[u]
 
-    def _mirror(self, u):
+    def _turn(self, u):
         unit = self.units[u]
+        last_k, last_j = len(self.xs) - 1, len(self.ys) - 1
         if unit.kind == "pad":
-            k, j, _ = unit.key
-            for v in self.pads_at.get((k, self.mirror_j(j)), ()):
-                if self.units[v].net == swap_net(unit.net):
+            k, j, number = unit.key
+            image = self.image_group.get(number)
+            if image is None:
+                return None
+            for v in self.pads_at.get((last_k - k, last_j - j), ()):
+                if self.units[v].key[2] == image:
                     return v
             return None
         if unit.kind in ("node", "via", "access"):
             k, j = unit.key
-            return self.unit(unit.kind, unit.layer, (k, self.mirror_j(j)))
+            return self.unit(unit.kind, unit.layer, (last_k - k, last_j - j))
+        if unit.kind == "fixed":
+            return None
         k1, j1, k2, j2 = unit.key
-        a, b = sorted([(k1, self.mirror_j(j1)), (k2, self.mirror_j(j2))])
+        a, b = sorted([(last_k - k1, last_j - j1), (last_k - k2, last_j - j2)])
         return self.unit("edge", unit.layer, (a[0], a[1], b[0], b[1]))
 
     def moves(self, u, net):
         """Steps from a node, pad or pin access: (edge, via or None, next node, pad or access)."""
+        cached = self._moves.get(u)
+        if cached is None:
+            cached = self._moves[u] = self._all_moves(u)
+        return [(link, node) for link, node, owner in cached if owner is None or owner == net]
+
+    def _all_moves(self, u):
         unit = self.units[u]
         if unit.kind in ("pad", "access"):
-            return [(None, self.unit("node", "li1", unit.key[:2]))]
+            return [(None, self.unit("node", "li1", unit.key[:2]), None)]
         k, j = unit.key
         layer = unit.layer
         result = []
@@ -228,17 +270,18 @@ class Grid:
             a, b = sorted([(k, j), (k2, j2)])
             edge = self.unit("edge", layer, (a[0], a[1], b[0], b[1]))
             if edge is not None:
-                result.append((edge, node))
+                result.append((edge, node, None))
         via = self.unit("via", "via", (k, j))
         if via is not None:
-            result.append((via, self.unit("node", "met1" if layer == "li1" else "li1", (k, j))))
+            other = self.unit("node", "met1" if layer == "li1" else "li1", (k, j))
+            if other is not None:
+                result.append((via, other, None))
         if layer == "li1":
             for pad in self.pads_at.get((k, j), ()):
-                if self.units[pad].net == net:
-                    result.append((None, pad))
+                result.append((None, pad, self.units[pad].net))
             access = self.unit("access", "access", (k, j))
             if access is not None:
-                result.append((None, access))
+                result.append((None, access, None))
         return result
 
 
@@ -259,41 +302,66 @@ def neck(group, x, y):
     return rects
 
 
+@dataclass
+class Goal:
+    """Units of which a route must reach one: a contact strip, a gate group's contact places or a pin's
+    access place."""
+    units: frozenset
+    lower: bool
+    upper: bool
+    kind: str                  # terminal, gate or access
+    extra: bool = False        # belongs to a device without a twin
+
+
 class Router:
-    """Routes every net, in mirror groups where the halves allow it."""
+    """Routes every net once for itself and its turned twin, and the devices without a twin after."""
 
     def __init__(self, grid, shapes):
         self.grid = grid
+        self.cell = grid.plan.cell
         n = len(grid.units)
-        self.owner = [set() for _ in range(n)]
+        self.owner = [dict() for _ in range(n)]          # net -> claims on this unit
         self.influence = [dict() for _ in range(n)]      # net -> units of that net near this unit
         self.via_influence = [dict() for _ in range(n)]
         self.blocked = [set() for _ in range(n)]         # fixed nets near this unit
         for u in range(grid.routable, n):
             for v in grid.close[u] | {u}:
                 self.blocked[v].add(grid.units[u].net)
-        self.history = np.zeros(n)
-        self.seed = grid.plan.seed
-        self.jitter = 1.0 + JITTER * np.random.default_rng(self.seed).random(n)
+        self.history = [0.0] * n
+        self.jitter = np.ones(n)
+        self.claims = {}
+        self.unrouted = set()
+        self.held = []
+        self.seed = None
+        self.tries = 0
+        self.centre_k = (len(grid.xs) - 1) // 2
+        self.base = self.base_costs()
+
+        # goals of every net: contact strips, gate groups and one access place for each pin
         self.goals = {}
         for term in shapes.terminals:
             if term.net in ("VPWR", "VGND"):
                 continue
-            self.goals.setdefault(term.net, []).append((self.access_nodes(term), term.lower, term.upper))
+            self.goals.setdefault(term.net, []).append(
+                Goal(frozenset(self.access_nodes(term)), term.lower, term.upper, "terminal", term.extra))
         for number, group in enumerate(shapes.groups):
-            self.goals.setdefault(group.net, []).append((set(grid.pads[number]), group.lower, group.upper))
-
-        # every pin keeps one place on its li1 where a contact and a met1 pad fit, anywhere the pin's li1
-        # can reach
-        spots = {u for u in range(grid.routable) if grid.units[u].kind == "access"}
-        for pin in grid.plan.cell.ports():
+            self.goals.setdefault(group.net, []).append(
+                Goal(frozenset(grid.pads[number]), group.lower, group.upper, "gate", group.extra))
+        spots = frozenset(u for u in range(grid.routable) if grid.units[u].kind == "access")
+        for pin in self.cell.ports():
             if pin in ("VPWR", "VGND") or pin not in self.goals:
                 continue
-            lower = any(lo for _, lo, _ in self.goals[pin])
-            upper = any(up for _, _, up in self.goals[pin])
-            self.goals[pin].append((set(spots), lower, upper))
-        self.routes = {}
-        self.near_terminals = {}
+            image = [g for g in self.goals[pin] if not g.extra]
+            lower = any(g.lower for g in image) or not image
+            upper = any(g.upper for g in image)
+            self.goals[pin].append(Goal(spots, lower, upper, "access", not image))
+        self.near_terminals = self.reserve()
+
+        # a unit whose turned place is itself or too near it can't carry one net of a pair
+        self.own_image_near = np.zeros(n, dtype=bool)
+        for u in range(grid.routable):
+            v = grid.turn(u)
+            self.own_image_near[u] = v is not None and (v == u or v in grid.close[u])
 
     def access_nodes(self, term):
         grid = self.grid
@@ -310,33 +378,36 @@ class Router:
         return nodes
 
     def groups(self):
-        """(net, mode) in routing order; pair nets take their mirror, self nets mirror onto themselves."""
-        groups = []
-        done = set()
+        """(net, mode) in routing order. A pair's first net is routed and its twin takes the turned
+        route; a net that is its own image takes its route and the turn of it; the devices without a
+        twin are wired last."""
+        cell = self.cell
+
+        def halves(net):
+            goals = [g for g in self.goals.get(net, ()) if not g.extra and g.kind != "access"]
+            return any(g.lower for g in goals), any(g.upper for g in goals)
+
+        first, later = [], []
         for net in sorted(self.goals):
-            if net in done:
-                continue
-            partner = swap_net(net)
             goals = self.goals[net]
-            if partner == net:
-                groups.append((net, "self"))
-                done.add(net)
-            elif all(lower and not upper for _, lower, upper in goals):
-                groups.append((net, "pair"))
-                done.update((net, partner))
-            elif all(upper and not lower for _, lower, upper in goals):
-                continue
-            else:
-                groups.append((net, "none"))
-                done.add(net)
-        order = {"none": 0, "self": 1, "pair": 2}
-        return sorted(groups, key=lambda g: (order[g[1]], g[0]))
+            image = cell.image(net)
+            if any(not g.extra for g in goals):
+                if image == net:
+                    first.append((0, net, "self"))
+                elif not any(not g.extra for g in self.goals.get(image, ())):
+                    first.append((2, net, "none"))
+                elif halves(net) == (True, False) or (halves(image) != (True, False) and net < image):
+                    first.append((1, net, "pair"))
+            if any(g.extra for g in goals):
+                later.append((3, net, "extra"))
+        return [(net, mode) for _, net, mode in sorted(first) + later]
 
     # ownership
     def take(self, u, net):
-        if net in self.owner[u]:
+        claims = self.owner[u]
+        claims[net] = claims.get(net, 0) + 1
+        if claims[net] > 1:
             return
-        self.owner[u].add(net)
         grid = self.grid
         for v in grid.close[u] | {u}:
             self.influence[v][net] = self.influence[v].get(net, 0) + 1
@@ -345,9 +416,11 @@ class Router:
                 self.via_influence[v][net] = self.via_influence[v].get(net, 0) + 1
 
     def drop(self, u, net):
-        if net not in self.owner[u]:
+        claims = self.owner[u]
+        claims[net] -= 1
+        if claims[net]:
             return
-        self.owner[u].discard(net)
+        del claims[net]
         grid = self.grid
         for v in grid.close[u] | {u}:
             self.influence[v][net] -= 1
@@ -372,259 +445,438 @@ class Router:
             count += self.via_influence[u].get(net, 0)
         return count
 
+    def base_costs(self):
+        """Cost of each unit before conflicts and history, with the seed's jitter."""
+        grid = self.grid
+        costs = []
+        for u, unit in enumerate(grid.units):
+            if unit.kind == "fixed":
+                costs.append(0.0)
+                continue
+            base = COST[unit.layer if unit.kind in ("node", "edge") else unit.kind] + grid.reach.get(u, 0.0)
+
+            # pins sit near the centre column, so that the two pins of a pair are near each other
+            if unit.kind == "access":
+                base += CENTRE_PULL * abs(unit.key[0] - self.centre_k)
+            costs.append(base * self.jitter[u])
+        return costs
+
     def cost(self, u, net, factor):
-        unit = self.grid.units[u]
-        base = COST[unit.layer if unit.kind in ("node", "edge") else unit.kind] + self.grid.reach.get(u, 0.0)
         count = self.conflicts(u, net)
         if count is None or (count and factor is None):
             return None
+        base = self.base[u]
         others = self.near_terminals.get(u)
         if others and (len(others) > 1 or net not in others):
-            base += 2.0
-        return (base * self.jitter[u] + self.history[u]) * (1 + (factor or 0) * count)
+            base += 2.0 * self.jitter[u]
+        return (base + self.history[u]) * (1 + (factor or 0) * count)
 
     def search(self, sources, targets, allowed, price, net):
+        """Cheapest path from any source to any target, with a charge for every bend, because a
+        staircase takes far more room from other nets than an L of the same length."""
         grid = self.grid
-        best = dict(sources)
+        memo = {}
+
+        def priced(u):
+            if u not in memo:
+                memo[u] = price(u)
+            return memo[u]
+
+        best = {(s, 0): d for s, d in sources.items()}
         came = {}
-        heap = [(d, s) for s, d in sources.items()]
+        heap = [(d, s, 0) for s, d in sources.items()]
         heapq.heapify(heap)
         while heap:
-            d, u = heapq.heappop(heap)
-            if d > best.get(u, float("inf")):
+            d, u, direction = heapq.heappop(heap)
+            if d > best.get((u, direction), float("inf")):
                 continue
             if u in targets:
                 path = [u]
-                while path[-1] in came:
-                    link, prev = came[path[-1]]
+                state = (u, direction)
+                while state in came:
+                    link, state = came[state]
                     if link is not None:
                         path.append(link)
-                    path.append(prev)
+                    path.append(state[0])
                 return path
             for link, node in grid.moves(u, net):
                 if node is None or not allowed(node):
                     continue
-                step = 0.0 if link is None else price(link)
+                step = 0.0 if link is None else priced(link)
                 if step is None:
                     continue
-                step_node = price(node)
+                step_node = priced(node)
                 if step_node is None:
                     continue
+                turn = grid.heading.get(link, 0)
                 nd = d + step + step_node
-                if nd < best.get(node, float("inf")):
-                    best[node] = nd
-                    came[node] = (link, u)
-                    heapq.heappush(heap, (nd, node))
+                if direction and turn and turn != direction:
+                    nd += BEND
+                if nd < best.get((node, turn), float("inf")):
+                    best[(node, turn)] = nd
+                    came[(node, turn)] = (link, (u, direction))
+                    heapq.heappush(heap, (nd, node, turn))
         return None
 
-    def route_group(self, net, mode, factor):
+    def level(self, u):
+        return self.grid.units[u].key[1]
+
+    def own_image(self, goal):
+        """A goal that the turn maps onto itself, such as gates joined by poly across VPWR."""
         grid = self.grid
-        goals = self.goals[net]
+        return goal.kind != "access" and all(grid.turn(u) in goal.units for u in goal.units)
 
-        def level(u):
-            return grid.units[u].key[1]
-
+    def price_of(self, net, mode, factor):
+        grid = self.grid
+        image = self.cell.image(net)
         if mode == "pair":
-            partner = swap_net(net)
-
-            def allowed(u):
-                return level(u) < grid.middle
-
             def price(u):
+                if self.own_image_near[u]:
+                    return None
                 a = self.cost(u, net, factor)
-                m = grid.mirror(u)
-                b = None if m is None or a is None else self.cost(m, partner, factor)
+                v = grid.turn(u)
+                b = None if v is None or a is None else self.cost(v, image, factor)
                 return None if b is None else a + b
         elif mode == "self":
-            def allowed(u):
-                return level(u) <= grid.middle
-
             def price(u):
                 a = self.cost(u, net, factor)
-                m = grid.mirror(u)
-                if m is None or a is None:
+                v = grid.turn(u)
+                if v is None or a is None:
                     return None
-                b = 0.0 if m == u else self.cost(m, net, factor)
+                b = 0.0 if v == u else self.cost(v, net, factor)
                 return None if b is None else a + b
         else:
-            def allowed(u):
-                return True
-
             def price(u):
                 return self.cost(u, net, factor)
+        return price
 
-        targets_list = [{u for u in units if allowed(u)} for units, lower, upper in goals
-                        if mode == "none" or lower]
-        targets_list = [g for g in targets_list if g]
-        if mode == "self" and not any(lower and upper for _, lower, upper in goals):
-            targets_list.append({grid.unit("node", "li1", (k, grid.middle)) for k in range(len(grid.xs))})
-
-        first = targets_list[0]
-        if len(targets_list) == 1:
-            costs = [(price(u), u) for u in sorted(first)]
-            costs = [(c, u) for c, u in costs if c is not None]
-            if not costs:
-                raise RoutingError(f"no room for {net}")
-            return {min(costs)[1]}
-        sources = {}
-        for u in first:
-            c = price(u) if grid.units[u].kind == "pad" else 0.0
-            if c is not None:
-                sources[u] = c
-        used = set()
-        tree = set()
-        remaining = targets_list[1:]
-        try:
-            while remaining:
-                path = self.search(sources, set().union(*remaining), allowed, price, net)
-                if path is None:
-                    raise RoutingError(f"no way for {net}")
-                for u in path:
-                    if u not in used:
-                        self.take(u, net)
-                used.update(path)
-                for u in path:
-                    if grid.units[u].kind in ("node", "pad", "access"):
-                        tree.add(u)
-                        sources[u] = 0.0
-                remaining = [g for g in remaining if not (g & tree)]
-        finally:
-            for u in used:
-                self.drop(u, net)
-        return used
-
-    def claim(self, net, mode, units):
+    def steiner(self, net, twin, targets, allowed, price, sources=None, follow=None):
+        """A tree that reaches every target set, grown one shortest path at a time. Each path is held,
+        with its turned twin, while the next is searched; follow may add targets as the tree grows."""
         grid = self.grid
-        claims = {net: set(units)}
+        targets = [frozenset(u for u in units if allowed(u)) for units in targets]
+        if not all(targets):
+            raise RoutingError(f"no room for {net}")
+        sources = dict(sources or {})
+        tree = set(sources)
+        remaining = [g for g in targets if not (g & tree)]
+        if not sources:
+            first = remaining.pop(0)
+            if not remaining:
+                costs = [(price(u), u) for u in sorted(first)]
+                costs = [(c, u) for c, u in costs if c is not None]
+                if not costs:
+                    raise RoutingError(f"no room for {net}")
+                return {min(costs)[1]}
+            for u in first:
+                c = price(u) if grid.units[u].kind == "pad" else 0.0
+                if c is not None:
+                    sources[u] = c
+        used = set()
+        while True:
+            if follow is not None:
+                remaining += [g for g in follow(tree) if not (g & tree) and g not in remaining]
+            if not remaining:
+                return used
+            path = self.search(sources, set().union(*remaining), allowed, price, net)
+            if path is None:
+                raise RoutingError(f"no way for {net}", set().union(*remaining))
+            for u in path:
+                if u in used:
+                    continue
+                used.add(u)
+                for v, owner in [(u, net)] + twin(u):
+                    self.take(v, owner)
+                    self.held.append((v, owner))
+            for u in path:
+                if grid.units[u].kind in ("node", "pad", "access"):
+                    tree.add(u)
+                    sources[u] = 0.0
+            remaining = [g for g in remaining if not (g & tree)]
+
+    def route_group(self, net, mode, factor):
+        """Claims of one group: net -> units."""
+        self.held = []
+        try:
+            return self._route_group(net, mode, factor)
+        finally:
+            for v, owner in self.held:
+                self.drop(v, owner)
+            self.held = []
+
+    def _route_group(self, net, mode, factor):
+        grid = self.grid
+        image = self.cell.image(net)
+        middle = grid.middle
+
+        def folded(u):
+            return self.level(u) <= middle
+
+        def below(u):
+            return self.level(u) < middle
+
+        def anywhere(u):
+            return True
+
+        centre_line = frozenset(grid.unit("node", "li1", (k, middle)) for k in range(len(grid.xs)))
+        price = self.price_of(net, mode, factor)
+
         if mode == "pair":
-            claims[swap_net(net)] = {grid.mirror(u) for u in units}
-        elif mode == "self":
-            claims[net] |= {grid.mirror(u) for u in units}
-        return claims
+            goals = [g for g in self.goals[net] if not g.extra]
+            twins = [g for g in self.goals[image] if not g.extra and g.kind != "access"]
+            crossing = any(g.upper for g in goals if g.kind != "access")
 
-    def commit(self, net, mode, units):
-        for n, claimed in self.claim(net, mode, units).items():
-            self.routes[n] = claimed
+            def twin(u):
+                return [(grid.turn(u), image)]
+
+            if not crossing:
+                units = self.steiner(net, twin, [g.units for g in goals], below, price)
+                return {net: units, image: {grid.turn(u) for u in units}}
+
+            # a pair that crosses the centre line: its first net's lower part, then the twin's lower
+            # part, which meets the turn of the first at the turned crossing
+            lower = [g.units for g in goals if g.lower]
+            joined = any(g.lower and g.upper for g in goals if g.kind != "access")
+            price_twin = self.price_of(image, "pair", factor)
+
+            def twin_of_twin(u):
+                return [(grid.turn(u), net)]
+
+            crossings = set() if joined else set(centre_line) - {grid.centre}
+            while True:
+                first = self.steiner(net, twin, lower + ([frozenset(crossings)] if crossings else []), folded, price)
+                second_targets = [g.units for g in twins if g.lower]
+                reached = frozenset(grid.turn(u) for u in first if u in centre_line)
+                if not joined:
+                    second_targets.append(reached)
+                try:
+                    second = self.steiner(image, twin_of_twin, second_targets, folded, price_twin)
+                    return {net: first | {grid.turn(u) for u in second},
+                            image: second | {grid.turn(u) for u in first}}
+                except RoutingError as error:
+                    if joined or not (error.units & reached):
+                        raise
+                    crossings -= {grid.turn(u) for u in reached}
+                    if not crossings:
+                        raise
+                    for v, owner in self.held:
+                        self.drop(v, owner)
+                    self.held = []
+
+        if mode == "self":
+            goals = [g for g in self.goals[net] if not g.extra]
+
+            def twin(u):
+                v = grid.turn(u)
+                return [(v, net)] if v != u else []
+
+            targets = [g.units for g in goals if g.lower]
+            joined = any(self.own_image(g) or (g.lower and g.upper) for g in goals if g.kind != "access")
+            if joined:
+                units = self.steiner(net, twin, targets, folded, price)
+                return {net: units | {grid.turn(u) for u in units}}
+
+            # the route and its turn meet at the centre, or at a pair of crossings at x and W - x; a
+            # crossing whose turned place can't be reached is left out and the net routed again
+            def follow(tree):
+                return [frozenset({grid.turn(u)}) for u in tree if u in centre_line and grid.turn(u) != u]
+
+            crossings = set(centre_line)
+            while True:
+                try:
+                    units = self.steiner(net, twin, targets + [frozenset(crossings)], folded, price, follow=follow)
+                    return {net: units | {grid.turn(u) for u in units}}
+                except RoutingError as error:
+                    dropped = {grid.turn(u) for u in error.units if u in centre_line}
+                    if not dropped & crossings:
+                        raise
+                    crossings -= dropped
+                    for v, owner in self.held:
+                        self.drop(v, owner)
+                    self.held = []
+
+        # wiring of the devices without a twin starts from the net's own route
+        goals = self.goals[net] if mode == "none" else [g for g in self.goals[net] if g.extra]
+        sources = {u: 0.0 for u in self.routes().get(net, ()) if grid.units[u].kind in ("node", "pad", "access")}
+        units = self.steiner(net, lambda u: [], [g.units for g in goals], anywhere, price, sources=sources)
+        return {net: units - set(sources)}
+
+    def commit(self, group, claims):
+        self.claims[group] = claims
+        for net, claimed in claims.items():
             for u in claimed:
-                self.take(u, n)
+                self.take(u, net)
 
-    def release(self, net, mode):
-        for n in ([net, swap_net(net)] if mode == "pair" else [net]):
-            for u in self.routes.pop(n, ()):
-                self.drop(u, n)
+    def release(self, group):
+        for net, claimed in self.claims.pop(group, {}).items():
+            for u in claimed:
+                self.drop(u, net)
+
+    def routes(self):
+        """Net -> every unit it holds."""
+        result = {}
+        for claims in self.claims.values():
+            for net, claimed in claims.items():
+                result.setdefault(net, set()).update(claimed)
+        return result
 
     def reserve(self):
         """Nets near each contact place, so that early nets leave room for later ones."""
         grid = self.grid
         near = {}
         for net, goals in self.goals.items():
-            for units, _, _ in goals:
-                for u in units:
+            for goal in goals:
+                if goal.kind == "access":
+                    continue
+                for u in goal.units:
                     for v in grid.close[u] | {u}:
                         near.setdefault(v, set()).add(net)
         return near
 
     def clear(self):
-        for net in list(self.routes):
-            for u in self.routes.pop(net):
-                self.drop(u, net)
+        for group in list(self.claims):
+            self.release(group)
+        self.unrouted = set()
 
-    def route_in_order(self, groups):
-        """Route each group with no conflict allowed; return the group that found no way, or None."""
-        self.clear()
-        for net, mode in groups:
-            try:
-                units = self.route_group(net, mode, None)
-            except RoutingError:
-                return (net, mode)
-            claims = self.claim(net, mode, units)
-            if any(self.conflicts(u, n) for n, claimed in claims.items() for u in claimed):
-                return (net, mode)
-            self.commit(net, mode, units)
-        return None
+    def clashes(self, groups=None):
+        """Units where a claim is too close to another net."""
+        bad = set()
+        for group, claims in self.claims.items():
+            if groups is not None and group not in groups:
+                continue
+            for net, units in claims.items():
+                for u in units:
+                    c = self.conflicts(u, net)
+                    if c is None or c > 0:
+                        bad.add(u)
+        return bad
+
+    def nets_in_conflict(self):
+        nets = {net for net, _ in self.unrouted}
+        for u in self.clashes():
+            nets.update(self.owner[u])
+            for v in self.grid.close[u]:
+                nets.update(self.owner[v])
+        return sorted(nets)
+
+    def reroute(self, group, factor):
+        """Route a group with conflicts priced by factor; a group with no way at all is left out."""
+        try:
+            self.commit(group, self.route_group(*group, factor))
+            self.unrouted.discard(group)
+        except RoutingError:
+            self.unrouted.add(group)
 
     def negotiate(self, groups, log):
-        """Negotiated congestion: every net reroutes each pass, and conflicts grow dearer."""
+        """Negotiated congestion: the groups in conflict reroute each pass and conflicts grow dearer. The passes
+        stop when the least conflict count has not fallen for PATIENCE passes."""
         self.clear()
         factor = 0.5
-        clashes = set()
+        least = None
+        since = 0
+        owners = {}
         for iteration in range(NEGOTIATION):
-            for net, mode in groups:
-                self.release(net, mode)
-                self.commit(net, mode, self.route_group(net, mode, factor))
+            # after the first pass only the groups in conflict are routed again
+            if iteration:
+                hit = {owners.get(net) for u in clashes for net in self.owner[u]} | self.unrouted
+                batch = [group for group in groups if group in hit]
+            else:
+                batch = groups
+            for group in batch:
+                self.release(group)
+                self.reroute(group, factor)
+                for net in self.claims.get(group, {}):
+                    owners[net] = group
             clashes = self.clashes()
             if log:
-                log(f"routing pass {iteration + 1}: {len(clashes)} conflicts")
-            if not clashes:
+                log(f"seed {self.seed}, routing pass {iteration + 1}: {len(clashes)} conflicts"
+                    + (f", {len(self.unrouted)} nets without a way" if self.unrouted else ""))
+            if not clashes and not self.unrouted:
                 return True
+            if least is None or len(clashes) < least:
+                least, since = len(clashes), 0
+            else:
+                since += 1
+                if since >= PATIENCE:
+                    return False
             for u in clashes:
-                self.history[u] += 1.0
-            factor = min(factor * 1.3, 1e4)
+                self.history[u] += HISTORY
+            factor = min(factor * GROWTH, FACTOR_CAP)
         return False
 
-    def run(self, log=None):
-        groups = self.groups()
-        self.near_terminals = self.reserve()
+    def repair(self, groups, log):
+        """Rip up the groups still in conflict and route them again with the rest held, one at a time
+        and then all together, in shuffled orders."""
         shuffle = random.Random(self.seed)
-        for attempt in range(ATTEMPTS):
-            failed = self.route_in_order(groups)
-            if failed is None:
-                if log:
-                    log(f"routed in order, attempt {attempt + 1}")
-                return self.routes
-            groups = [failed] + [g for g in groups if g != failed]
-            if attempt % 5 == 4:
-                rest = groups[1:]
-                shuffle.shuffle(rest)
-                groups = groups[:1] + rest
-        if self.negotiate(self.groups(), log) or self.repair(log):
-            return self.routes
-        raise RoutingError(f"routing left {len(self.clashes())} conflicts")
-
-    def repair(self, log):
-        """Rip up the groups still in conflict and route them again, one at a time and then all
-        together, with no conflict allowed and the rest held, in shuffled orders."""
-        shuffle = random.Random(self.seed)
-        groups = dict(self.groups())
-        primary = {}
-        for net, mode in groups.items():
-            primary[net] = net
-            if mode == "pair":
-                primary[swap_net(net)] = net
+        owner_group = {}
+        for group in groups:
+            for net in self.claims.get(group, {}):
+                owner_group.setdefault(net, []).append(group)
+        least = len(self.clashes()) + len(self.unrouted)
+        since = 0
         for attempt in range(REPAIRS):
             clashes = self.clashes()
-            if not clashes:
+            if not clashes and not self.unrouted:
                 return True
-            hit = sorted({primary[net] for u in clashes for net in self.owner[u] if net in primary})
+            hit = sorted({g for u in clashes for net in self.owner[u] for g in owner_group.get(net, ())}
+                         | self.unrouted)
             shuffle.shuffle(hit)
             together = attempt % 2 == 1
-            saved = {net: set(units) for net, units in self.routes.items()}
+            saved = dict(self.claims)
+            saved_unrouted = set(self.unrouted)
             if together:
-                for net in hit:
-                    self.release(net, groups[net])
-            for net in hit:
+                for group in hit:
+                    self.release(group)
+            for group in hit:
                 if not together:
-                    self.release(net, groups[net])
+                    self.release(group)
                 try:
-                    units = self.route_group(net, groups[net], None)
+                    self.commit(group, self.route_group(*group, None))
+                    self.unrouted.discard(group)
                 except RoutingError:
-                    units = self.route_group(net, groups[net], 1e4)
-                self.commit(net, groups[net], units)
+                    self.reroute(group, 1e4)
+            count = len(self.clashes()) + len(self.unrouted)
             if log:
-                log(f"repair {attempt + 1}: {len(self.clashes())} conflicts")
-            if len(self.clashes()) > len(clashes):
+                log(f"seed {self.seed}, repair {attempt + 1}: {count} conflicts")
+            if count > len(clashes) + len(saved_unrouted):
                 self.clear()
-                for net, units in saved.items():
-                    self.routes[net] = units
-                    for u in units:
-                        self.take(u, net)
+                self.unrouted = saved_unrouted
+                for group, claims in saved.items():
+                    self.claims[group] = claims
+                    for net, units in claims.items():
+                        for u in units:
+                            self.take(u, net)
+            if count < least:
+                least, since = count, 0
+            else:
+                since += 1
+                if since >= PATIENCE:
+                    break
         return not self.clashes()
 
-    def clashes(self):
-        bad = set()
-        for net, units in self.routes.items():
-            for u in units:
-                c = self.conflicts(u, net)
-                if c is None or c > 0:
-                    bad.add(u)
-        return bad
+    def attempt(self, seed, log):
+        """One seed: negotiation, then repair."""
+        self.clear()
+        self.seed = seed
+        self.history = [0.0] * len(self.grid.units)
+        self.jitter = 1.0 + JITTER * np.random.default_rng(seed).random(len(self.grid.units))
+        self.base = self.base_costs()
+        groups = self.groups()
+        return self.negotiate(groups, log) or self.repair(groups, log)
+
+    def run(self, log=None):
+        """Try the seeds in order; return net -> units of the first that routes."""
+        best = None
+        for number, seed in enumerate(SEEDS, start=1):
+            self.tries = number
+            if self.attempt(seed, log):
+                return self.routes()
+            count = len(self.clashes()) + len(self.unrouted)
+            nets = self.nets_in_conflict()
+            if log:
+                log(f"seed {seed}: {count} conflicts left, on {', '.join(nets)}")
+            if best is None or count < best[0]:
+                best = (count, seed, nets)
+        count, seed, nets = best
+        raise RoutingError(f"{self.cell.name}: none of the seeds {', '.join(map(str, SEEDS))} routed; the best, "
+                           f"seed {seed}, left {count} conflicts on {', '.join(nets)}")

@@ -1,6 +1,6 @@
 # Cell template and device placement
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from ..circuit import swap_net
 from .. import tech
@@ -15,6 +15,7 @@ NDIFF_BOTTOM = 235
 NDIFF_MAX = 420
 PDIFF_TOP = 2485
 PDIFF_MAX = 640
+MIN_WIDTH = 420
 NPC_LOW = 805                  # lowest poly contact, 0.09 um of npc clear of n contacts
 NPC_HIGH = 1635                # highest poly contact, likewise for p contacts
 
@@ -50,6 +51,8 @@ class Placed:
     span: int           # gate columns taken
     left_net: str
     right_net: str
+    width: int = 0      # of this finger, in nm
+    extra: bool = False # a device without a twin, drawn once
 
     @property
     def right(self):
@@ -68,13 +71,15 @@ class Plan:
     width: int
     x0: int
     placed: list = field(default_factory=list)
-    seed: int = 1
 
     def slot_x(self, slot):
         return self.x0 + slot * SLOT_PITCH
 
     def half_x(self, half_slot):
         return self.x0 + half_slot * SLOT_PITCH // 2
+
+    def turn_x(self, x):
+        return self.width - x
 
 
 def span_of(device):
@@ -86,48 +91,79 @@ def span_of(device):
     return span
 
 
+def fingers(device, row):
+    """Finger count and finger width in nm of a device in its row."""
+    width = nm(device.width)
+    count = -(-width // row_limit(row))
+    if width % count or width // count < MIN_WIDTH or (width // count) % 5:
+        raise ValueError(f"{device.name}: W = {device.width} um does not split into equal fingers of "
+                         f"{MIN_WIDTH / 1000:.2f} to {row_limit(row) / 1000:.2f} um on the 5 nm grid")
+    return count, width // count
+
+
+def turned_device(cell, device):
+    return replace(device, name=swap_net(device.name), drain=cell.image(device.drain),
+                   gate=cell.image(device.gate), source=cell.image(device.source))
+
+
 def plan(cell):
-    """Place the rail T devices of the lower half and check the rows."""
+    """Place the devices of the lower half and check the rows. A device whose turned image is in the
+    list is drawn again, turned, by the geometry; one without is drawn once, where it is placed."""
     devices = {d.name: d for d in cell.devices()}
     table = cell.placement()
+    if table is None:
+        raise ValueError(f"{cell.name}: no placement table")
     placed = []
     columns = 0
+    used = set()
     for row in ("n", "p"):
         slot = 0
         previous = None
-        for token in table[row].split():
+        for token in table.get(row, "").split():
             if token == ".":
                 slot += 2
                 previous = None
                 continue
             flipped = token.endswith("~")
             name = token.rstrip("~")
-            if name not in devices:
-                raise ValueError(f"{cell.name}: placement names unknown device {name}")
-            device = devices.pop(name)
+            if name not in devices or name in used:
+                raise ValueError(f"{cell.name}: placement names unknown or repeated device {name}")
+            used.add(name)
+            device = devices[name]
             if device.kind != row:
                 raise ValueError(f"{cell.name}: {name} is not a {row}fet")
+            twin = devices.get(swap_net(name)) if swap_net(name) != name else None
+            extra = twin is None or twin != turned_device(cell, device)
             left, right = (device.source, device.drain) if flipped else (device.drain, device.source)
             if previous is not None and previous.right_net != left:
                 raise ValueError(f"{cell.name}: {previous.device.name} and {name} share a contact "
                                  f"but not a net ({previous.right_net}, {left})")
-            item = Placed(device, row, slot, span_of(device), left, right)
-            placed.append(item)
-            slot = item.right
-            previous = item
+            if previous is not None and previous.extra != extra:
+                raise ValueError(f"{cell.name}: {name} shares a contact with {previous.device.name}, "
+                                 f"but only one of them has a twin; put '.' between them")
+
+            # fingers alternate drain and source, so an even count ends on the net it began with
+            count, finger = fingers(device, row)
+            nets = (left, right)
+            for k in range(count):
+                item = Placed(device, row, slot, span_of(device), nets[k % 2], nets[(k + 1) % 2], finger, extra)
+                placed.append(item)
+                slot = item.right
+                previous = item
         columns = max(columns, slot)
     columns = max(columns, table.get("columns", 0))
 
-    # the rail F devices are the mirror images; every other device must be placed
-    for name in list(devices):
-        partner = swap_net(name)
-        if partner == name or not any(p.device.name == partner for p in placed):
-            raise ValueError(f"{cell.name}: device {name} is not placed")
-        del devices[name]
+    # every device left out must be the turned image of a placed one
+    for name, device in devices.items():
+        if name in used:
+            continue
+        twin = devices.get(swap_net(name))
+        if twin is None or twin.name not in used or turned_device(cell, twin) != device:
+            raise ValueError(f"{cell.name}: device {name} is not placed and is no turned image of a placed one")
 
     width = math.ceil((2 * EDGE + columns * SLOT_PITCH) / SITE) * SITE
-    x0 = (width - columns * SLOT_PITCH) // 2 // 5 * 5
-    result = Plan(cell, columns, width, x0, placed, table.get("seed", 1))
+    x0 = (width - columns * SLOT_PITCH) // 2
+    result = Plan(cell, columns, width, x0, placed)
     check_columns(result)
     return result
 
@@ -160,7 +196,7 @@ def contacts(bottom, top):
 
 
 def diff_range(item):
-    width = nm(item.device.width)
+    width = item.width
     if item.row == "n":
         return NDIFF_BOTTOM, NDIFF_BOTTOM + width
     return PDIFF_TOP - width, PDIFF_TOP

@@ -7,7 +7,7 @@ MACRO dr_platch_1
   CLASS CORE ;
   FOREIGN dr_platch_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 6.440 BY 5.440 ;
+  SIZE 6.900 BY 5.440 ;
   SYMMETRY X Y ;
   SITE unithddbl ;
   PIN D_T
@@ -15,9 +15,7 @@ MACRO dr_platch_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.495 1.200 0.665 1.280 ;
-        RECT 0.495 1.280 0.905 1.450 ;
-        RECT 0.495 1.450 0.665 1.530 ;
+        RECT 2.405 0.780 2.575 1.110 ;
     END
   END D_T
   PIN D_F
@@ -25,9 +23,7 @@ MACRO dr_platch_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.495 3.910 0.665 3.990 ;
-        RECT 0.495 3.990 0.905 4.160 ;
-        RECT 0.495 4.160 0.665 4.240 ;
+        RECT 4.325 4.330 4.495 4.660 ;
     END
   END D_F
   PIN CLK
@@ -35,27 +31,16 @@ MACRO dr_platch_1
     USE CLOCK ;
     PORT
       LAYER li1 ;
-        RECT 0.975 0.780 1.145 1.110 ;
-        RECT 3.855 0.790 4.025 1.180 ;
-        RECT 3.855 4.260 4.025 4.650 ;
-        RECT 0.975 4.330 1.145 4.660 ;
-      LAYER met1 ;
-        RECT 2.910 0.735 4.010 0.760 ;
-        RECT 2.910 0.760 4.085 0.805 ;
-        RECT 0.915 0.830 1.205 0.875 ;
-        RECT 1.470 0.805 4.085 0.875 ;
-        RECT 0.915 0.875 3.050 0.945 ;
-        RECT 3.795 0.875 4.085 0.990 ;
-        RECT 0.915 0.945 1.610 1.015 ;
-        RECT 0.915 1.015 1.205 1.060 ;
-        RECT 0.915 4.380 1.205 4.425 ;
-        RECT 0.915 4.425 1.610 4.495 ;
-        RECT 0.915 4.495 3.050 4.565 ;
-        RECT 3.795 4.450 4.085 4.565 ;
-        RECT 0.915 4.565 1.205 4.610 ;
-        RECT 1.470 4.565 4.085 4.635 ;
-        RECT 2.910 4.635 4.085 4.680 ;
-        RECT 2.910 4.680 4.010 4.705 ;
+        RECT 2.885 0.780 3.055 0.790 ;
+        RECT 3.845 0.780 4.015 0.790 ;
+        RECT 2.885 0.790 4.015 0.960 ;
+        RECT 2.885 0.960 3.055 1.110 ;
+        RECT 3.845 0.960 4.015 1.110 ;
+        RECT 2.885 4.330 3.055 4.480 ;
+        RECT 3.845 4.330 4.015 4.480 ;
+        RECT 2.885 4.480 4.015 4.650 ;
+        RECT 2.885 4.650 3.055 4.660 ;
+        RECT 3.845 4.650 4.015 4.660 ;
     END
   END CLK
   PIN Q_T
@@ -63,41 +48,36 @@ MACRO dr_platch_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 3.135 0.280 3.305 0.440 ;
-        RECT 2.655 0.440 3.305 0.610 ;
-        RECT 2.655 0.610 2.825 0.780 ;
-        RECT 1.455 0.780 1.625 0.860 ;
-        RECT 2.415 0.780 2.825 0.860 ;
-        RECT 1.455 0.860 2.825 0.960 ;
-        RECT 1.455 0.960 2.585 1.030 ;
-        RECT 2.415 1.030 2.585 1.110 ;
-        RECT 1.455 1.030 1.625 1.770 ;
-        RECT 1.455 1.770 3.305 1.940 ;
-        RECT 3.135 1.940 3.305 2.440 ;
-        RECT 6.015 2.120 6.185 3.320 ;
-        RECT 1.935 3.500 2.105 4.030 ;
-        RECT 2.895 3.840 3.065 4.170 ;
+        RECT 4.085 0.280 4.255 0.440 ;
+        RECT 3.845 0.440 4.255 0.610 ;
+        RECT 5.285 0.780 5.455 1.110 ;
+        RECT 4.565 2.110 4.735 2.440 ;
+        RECT 2.645 1.700 2.815 3.670 ;
+        RECT 1.925 3.640 2.095 4.590 ;
       LAYER met1 ;
-        RECT 2.835 1.740 3.125 1.785 ;
-        RECT 2.835 1.785 5.450 1.925 ;
-        RECT 2.835 1.925 3.125 1.970 ;
-        RECT 5.310 1.925 5.690 1.995 ;
-        RECT 5.310 1.995 5.930 2.065 ;
-        RECT 5.550 2.065 6.170 2.090 ;
-        RECT 5.550 2.090 6.245 2.135 ;
-        RECT 5.790 2.135 6.245 2.205 ;
-        RECT 5.955 2.205 6.245 2.320 ;
-        RECT 5.955 3.120 6.245 3.165 ;
-        RECT 5.310 3.165 6.245 3.305 ;
-        RECT 5.955 3.305 6.245 3.350 ;
-        RECT 5.310 3.305 5.450 3.445 ;
-        RECT 1.875 3.470 2.165 3.515 ;
-        RECT 5.070 3.445 5.450 3.515 ;
-        RECT 1.875 3.515 5.450 3.585 ;
-        RECT 1.875 3.585 5.210 3.655 ;
-        RECT 1.875 3.655 2.165 3.700 ;
-        RECT 2.910 3.655 3.050 3.820 ;
-        RECT 2.835 3.820 3.125 4.050 ;
+        RECT 3.785 0.410 4.075 0.455 ;
+        RECT 3.785 0.455 5.440 0.595 ;
+        RECT 3.785 0.595 4.075 0.640 ;
+        RECT 5.300 0.595 5.440 0.830 ;
+        RECT 5.225 0.830 5.515 0.875 ;
+        RECT 5.225 0.875 5.920 1.015 ;
+        RECT 5.225 1.015 5.515 1.060 ;
+        RECT 2.585 1.670 2.875 1.715 ;
+        RECT 5.780 1.015 5.920 1.715 ;
+        RECT 5.300 1.715 5.920 1.855 ;
+        RECT 2.585 1.715 3.760 1.855 ;
+        RECT 2.585 1.855 2.875 1.900 ;
+        RECT 3.620 1.855 3.760 2.135 ;
+        RECT 4.505 2.090 4.795 2.135 ;
+        RECT 5.300 1.855 5.440 2.135 ;
+        RECT 3.620 2.135 5.440 2.275 ;
+        RECT 4.505 2.275 4.795 2.320 ;
+        RECT 2.585 3.470 2.875 3.515 ;
+        RECT 2.180 3.515 2.875 3.610 ;
+        RECT 1.865 3.610 2.875 3.655 ;
+        RECT 2.585 3.655 2.875 3.700 ;
+        RECT 1.865 3.655 2.320 3.795 ;
+        RECT 1.865 3.795 2.155 3.840 ;
     END
   END Q_T
   PIN Q_F
@@ -105,28 +85,36 @@ MACRO dr_platch_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.935 1.270 2.105 1.350 ;
-        RECT 2.895 1.270 3.065 1.350 ;
-        RECT 1.935 1.350 3.065 1.420 ;
-        RECT 1.935 1.420 3.785 1.520 ;
-        RECT 2.895 1.520 3.785 1.590 ;
-        RECT 1.935 1.520 2.105 1.600 ;
-        RECT 2.895 1.590 3.065 1.600 ;
-        RECT 3.615 1.590 3.785 2.635 ;
-        RECT 3.375 2.635 3.785 2.660 ;
-        RECT 3.135 2.660 3.785 2.805 ;
-        RECT 3.135 2.805 3.545 2.830 ;
-        RECT 3.135 2.830 3.305 3.500 ;
-        RECT 2.415 3.500 3.305 3.670 ;
-        RECT 1.455 4.330 1.625 4.410 ;
-        RECT 2.415 3.670 2.585 4.410 ;
-        RECT 1.455 4.410 2.585 4.480 ;
-        RECT 1.455 4.480 2.825 4.580 ;
-        RECT 1.455 4.580 1.625 4.660 ;
-        RECT 2.415 4.580 2.825 4.660 ;
-        RECT 2.655 4.660 2.825 4.830 ;
-        RECT 2.655 4.830 3.305 5.000 ;
-        RECT 3.135 5.000 3.305 5.160 ;
+        RECT 4.805 0.850 4.975 1.800 ;
+        RECT 2.165 3.000 2.335 3.330 ;
+        RECT 4.085 1.770 4.255 3.740 ;
+        RECT 1.445 4.330 1.615 4.660 ;
+        RECT 2.645 4.830 3.055 5.000 ;
+        RECT 2.645 5.000 2.815 5.160 ;
+      LAYER met1 ;
+        RECT 4.745 1.600 5.035 1.645 ;
+        RECT 4.025 1.740 4.315 1.785 ;
+        RECT 4.580 1.645 5.035 1.785 ;
+        RECT 4.025 1.785 5.035 1.830 ;
+        RECT 4.025 1.830 4.720 1.925 ;
+        RECT 4.025 1.925 4.315 1.970 ;
+        RECT 2.105 3.120 2.395 3.165 ;
+        RECT 1.460 3.165 3.280 3.305 ;
+        RECT 2.105 3.305 2.395 3.350 ;
+        RECT 1.460 3.305 1.600 3.585 ;
+        RECT 3.140 3.305 3.280 3.585 ;
+        RECT 4.025 3.540 4.315 3.585 ;
+        RECT 0.980 3.585 1.600 3.725 ;
+        RECT 3.140 3.585 4.315 3.725 ;
+        RECT 4.025 3.725 4.315 3.770 ;
+        RECT 0.980 3.725 1.120 4.425 ;
+        RECT 1.385 4.380 1.675 4.425 ;
+        RECT 0.980 4.425 1.675 4.565 ;
+        RECT 1.385 4.565 1.675 4.610 ;
+        RECT 1.460 4.610 1.600 4.845 ;
+        RECT 2.825 4.800 3.115 4.845 ;
+        RECT 1.460 4.845 3.115 4.985 ;
+        RECT 2.825 4.985 3.115 5.030 ;
     END
   END Q_F
   PIN VPWR
@@ -135,7 +123,7 @@ MACRO dr_platch_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 6.440 2.960 ;
+        RECT 0.000 2.480 6.900 2.960 ;
     END
   END VPWR
   PIN VGND
@@ -144,175 +132,164 @@ MACRO dr_platch_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 6.440 0.240 ;
-        RECT 0.000 5.200 6.440 5.680 ;
+        RECT 0.000 -0.240 6.900 0.240 ;
+        RECT 0.000 5.200 6.900 5.680 ;
     END
   END VGND
   OBS
       LAYER li1 ;
-        RECT 1.215 0.280 1.385 0.440 ;
-        RECT 0.975 0.440 1.865 0.610 ;
-        RECT 0.000 -0.085 6.440 0.085 ;
-        RECT 2.175 0.085 2.345 0.610 ;
-        RECT 3.615 0.085 3.785 0.610 ;
-        RECT 5.055 0.085 5.225 0.610 ;
-        RECT 4.095 0.280 4.265 0.440 ;
-        RECT 4.095 0.440 4.505 0.610 ;
-        RECT 4.335 0.610 4.505 0.790 ;
-        RECT 5.295 0.780 5.465 0.790 ;
-        RECT 4.335 0.790 5.465 0.960 ;
-        RECT 5.295 0.960 5.465 1.110 ;
-        RECT 3.375 0.920 3.545 1.250 ;
-        RECT 4.335 1.130 4.505 1.460 ;
-        RECT 1.215 2.110 1.385 2.120 ;
-        RECT 1.215 2.120 1.625 2.290 ;
-        RECT 1.215 2.290 1.385 2.440 ;
-        RECT 5.535 0.280 5.705 0.440 ;
-        RECT 5.535 0.440 5.945 0.610 ;
-        RECT 4.815 1.200 4.985 1.280 ;
-        RECT 5.775 0.610 5.945 1.280 ;
-        RECT 4.815 1.280 5.945 1.450 ;
-        RECT 4.815 1.450 4.985 1.530 ;
-        RECT 5.775 1.450 5.945 1.770 ;
-        RECT 5.535 1.770 5.945 1.940 ;
-        RECT 5.535 1.940 5.705 2.440 ;
-        RECT 0.255 1.700 1.145 1.870 ;
-        RECT 0.255 1.870 0.425 2.500 ;
-        RECT 4.575 1.830 4.745 2.500 ;
-        RECT 1.215 3.000 1.385 3.150 ;
-        RECT 1.215 3.150 1.625 3.320 ;
-        RECT 1.215 3.320 1.385 3.330 ;
-        RECT 0.735 2.120 0.905 2.635 ;
-        RECT 2.175 2.110 2.345 2.635 ;
-        RECT 0.735 2.635 2.345 2.805 ;
-        RECT 0.735 2.805 0.905 3.320 ;
-        RECT 2.175 2.805 2.345 3.330 ;
-        RECT 2.655 2.110 2.825 2.635 ;
-        RECT 2.515 2.635 2.965 2.805 ;
-        RECT 2.655 2.805 2.825 3.330 ;
-        RECT 5.055 2.110 5.225 2.635 ;
-        RECT 4.915 2.635 5.845 2.805 ;
-        RECT 5.055 2.805 5.225 3.330 ;
-        RECT 4.095 1.830 4.265 2.635 ;
-        RECT 3.955 2.635 4.405 2.805 ;
-        RECT 4.095 2.805 4.265 3.610 ;
-        RECT 4.575 2.940 4.745 3.610 ;
-        RECT 0.255 2.940 0.425 3.570 ;
-        RECT 0.255 3.570 1.145 3.740 ;
-        RECT 4.335 3.980 4.505 4.310 ;
-        RECT 3.375 4.190 3.545 4.520 ;
-        RECT 0.975 4.830 1.865 5.000 ;
-        RECT 1.215 5.000 1.385 5.160 ;
-        RECT 5.295 4.330 5.465 4.480 ;
-        RECT 4.335 4.480 5.465 4.650 ;
-        RECT 5.295 4.650 5.465 4.660 ;
-        RECT 4.335 4.650 4.505 4.830 ;
-        RECT 4.095 4.830 4.505 5.000 ;
-        RECT 4.095 5.000 4.265 5.160 ;
-        RECT 5.535 3.000 5.705 3.500 ;
-        RECT 5.535 3.500 5.945 3.670 ;
-        RECT 4.815 3.910 4.985 3.990 ;
-        RECT 5.775 3.670 5.945 3.990 ;
-        RECT 4.815 3.990 5.945 4.160 ;
-        RECT 4.815 4.160 4.985 4.240 ;
-        RECT 5.775 4.160 5.945 4.830 ;
-        RECT 5.535 4.830 5.945 5.000 ;
-        RECT 5.535 5.000 5.705 5.160 ;
-        RECT 2.175 4.830 2.345 5.355 ;
-        RECT 3.615 4.830 3.785 5.355 ;
-        RECT 5.055 4.830 5.225 5.355 ;
-        RECT 0.000 5.355 6.440 5.525 ;
+        RECT 0.245 0.280 0.415 0.610 ;
+        RECT 1.685 0.280 1.855 0.610 ;
+        RECT 3.125 0.280 3.295 0.610 ;
+        RECT 0.000 -0.085 6.900 0.085 ;
+        RECT 0.725 0.085 0.895 0.610 ;
+        RECT 2.645 0.085 2.815 0.610 ;
+        RECT 4.565 0.085 4.735 0.610 ;
+        RECT 5.525 0.280 5.695 0.440 ;
+        RECT 5.525 0.440 5.935 0.610 ;
+        RECT 0.485 0.780 0.655 1.110 ;
+        RECT 4.325 0.780 4.495 1.110 ;
+        RECT 1.205 0.440 1.375 0.780 ;
+        RECT 0.965 0.780 1.375 0.960 ;
+        RECT 0.965 0.960 1.135 1.310 ;
+        RECT 5.285 1.280 6.415 1.450 ;
+        RECT 1.445 1.200 1.615 1.530 ;
+        RECT 3.365 1.200 3.535 1.530 ;
+        RECT 0.245 2.110 0.415 2.440 ;
+        RECT 3.125 2.110 3.295 2.440 ;
+        RECT 5.525 2.110 5.695 2.120 ;
+        RECT 5.525 2.120 6.175 2.290 ;
+        RECT 5.525 2.290 5.695 2.440 ;
+        RECT 1.205 1.830 1.375 2.500 ;
+        RECT 1.925 0.860 2.095 1.830 ;
+        RECT 1.925 1.830 2.335 2.010 ;
+        RECT 2.165 2.010 2.335 2.500 ;
+        RECT 0.725 2.110 0.895 2.635 ;
+        RECT 0.000 2.635 1.035 2.805 ;
+        RECT 5.045 2.110 5.215 2.635 ;
+        RECT 4.905 2.635 5.355 2.805 ;
+        RECT 1.205 3.000 1.375 3.150 ;
+        RECT 0.725 3.150 1.375 3.320 ;
+        RECT 1.205 3.320 1.375 3.330 ;
+        RECT 1.545 2.635 1.995 2.805 ;
+        RECT 1.685 2.805 1.855 3.330 ;
+        RECT 3.605 3.000 3.775 3.330 ;
+        RECT 5.865 2.635 6.900 2.805 ;
+        RECT 6.005 2.805 6.175 3.330 ;
+        RECT 6.485 3.000 6.655 3.330 ;
+        RECT 3.605 1.830 3.775 2.635 ;
+        RECT 2.985 2.635 3.915 2.805 ;
+        RECT 3.125 2.805 3.295 3.610 ;
+        RECT 5.525 2.940 5.695 3.610 ;
+        RECT 0.485 3.990 1.615 4.160 ;
+        RECT 3.365 3.910 3.535 4.240 ;
+        RECT 5.285 3.910 5.455 4.240 ;
+        RECT 4.565 2.940 4.735 3.430 ;
+        RECT 4.565 3.430 4.975 3.610 ;
+        RECT 4.805 3.610 4.975 4.580 ;
+        RECT 2.405 4.330 2.575 4.660 ;
+        RECT 6.245 4.330 6.415 4.660 ;
+        RECT 5.765 4.130 5.935 4.480 ;
+        RECT 5.525 4.480 5.935 4.660 ;
+        RECT 5.525 4.660 5.695 5.000 ;
+        RECT 0.965 4.830 1.375 5.000 ;
+        RECT 1.205 5.000 1.375 5.160 ;
+        RECT 3.605 4.830 3.775 5.160 ;
+        RECT 5.045 4.830 5.215 5.160 ;
+        RECT 6.485 4.830 6.655 5.160 ;
+        RECT 2.165 4.830 2.335 5.355 ;
+        RECT 4.085 4.830 4.255 5.355 ;
+        RECT 6.005 4.830 6.175 5.355 ;
+        RECT 0.000 5.355 6.900 5.525 ;
       LAYER met1 ;
-        RECT 1.635 0.410 1.925 0.455 ;
-        RECT 1.635 0.455 4.490 0.525 ;
-        RECT 1.635 0.525 4.730 0.595 ;
-        RECT 1.635 0.595 1.925 0.640 ;
-        RECT 4.350 0.595 4.730 0.665 ;
-        RECT 4.590 0.665 4.730 1.015 ;
-        RECT 4.350 1.015 4.730 1.110 ;
-        RECT 4.275 1.110 4.730 1.155 ;
-        RECT 4.275 1.155 4.565 1.340 ;
-        RECT 3.315 1.040 3.605 1.085 ;
-        RECT 5.235 0.900 5.525 1.085 ;
-        RECT 5.070 1.085 5.525 1.130 ;
-        RECT 1.950 1.085 3.605 1.155 ;
-        RECT 1.710 1.155 3.605 1.225 ;
-        RECT 5.070 1.130 5.450 1.225 ;
-        RECT 3.315 1.225 3.605 1.270 ;
-        RECT 1.470 1.225 2.090 1.295 ;
-        RECT 5.070 1.225 5.210 1.295 ;
-        RECT 1.470 1.295 1.850 1.365 ;
-        RECT 3.390 1.270 3.530 1.435 ;
-        RECT 4.830 1.295 5.210 1.435 ;
-        RECT 1.230 1.365 1.610 1.505 ;
-        RECT 3.390 1.435 3.770 1.505 ;
-        RECT 4.830 1.435 4.970 1.505 ;
-        RECT 3.390 1.505 4.970 1.575 ;
-        RECT 3.630 1.575 4.970 1.645 ;
-        RECT 1.230 1.505 1.370 1.670 ;
-        RECT 0.915 1.670 1.370 1.855 ;
-        RECT 0.915 1.855 1.205 1.900 ;
-        RECT 0.915 0.410 1.205 0.455 ;
-        RECT 0.750 0.455 1.205 0.525 ;
-        RECT 0.510 0.525 1.205 0.640 ;
-        RECT 0.510 0.640 0.890 0.665 ;
-        RECT 0.510 0.665 0.650 0.945 ;
-        RECT 0.270 0.945 0.650 1.085 ;
-        RECT 0.270 1.085 0.410 1.995 ;
-        RECT 0.270 1.995 0.650 2.090 ;
-        RECT 0.270 2.090 0.965 2.135 ;
-        RECT 0.510 2.135 0.965 2.275 ;
-        RECT 0.675 2.275 0.965 2.320 ;
-        RECT 1.395 2.090 1.685 2.135 ;
-        RECT 4.515 2.090 4.805 2.135 ;
-        RECT 1.395 2.135 4.805 2.275 ;
-        RECT 1.395 2.275 1.685 2.320 ;
-        RECT 4.515 2.275 4.805 2.320 ;
-        RECT 1.395 3.120 1.685 3.165 ;
-        RECT 4.515 3.120 4.805 3.165 ;
-        RECT 1.395 3.165 4.805 3.305 ;
-        RECT 1.395 3.305 1.685 3.350 ;
-        RECT 4.515 3.305 4.805 3.350 ;
-        RECT 0.915 3.540 1.205 3.585 ;
-        RECT 0.915 3.585 1.370 3.770 ;
-        RECT 3.630 3.795 4.970 3.865 ;
-        RECT 1.230 3.770 1.370 3.935 ;
-        RECT 3.390 3.865 4.970 3.935 ;
-        RECT 3.390 3.935 3.770 4.005 ;
-        RECT 4.830 3.935 4.970 4.005 ;
-        RECT 1.230 3.935 1.610 4.075 ;
-        RECT 1.470 4.075 1.850 4.145 ;
-        RECT 4.830 4.005 5.210 4.145 ;
-        RECT 3.390 4.005 3.530 4.170 ;
-        RECT 1.470 4.145 2.090 4.215 ;
-        RECT 3.315 4.170 3.605 4.215 ;
-        RECT 5.070 4.145 5.210 4.215 ;
-        RECT 1.710 4.215 3.605 4.285 ;
-        RECT 5.070 4.215 5.450 4.310 ;
-        RECT 1.950 4.285 3.605 4.355 ;
-        RECT 5.070 4.310 5.525 4.355 ;
-        RECT 3.315 4.355 3.605 4.400 ;
-        RECT 5.235 4.355 5.525 4.540 ;
-        RECT 0.675 3.120 0.965 3.165 ;
-        RECT 0.510 3.165 0.965 3.305 ;
-        RECT 0.270 3.305 0.965 3.350 ;
-        RECT 0.270 3.350 0.650 3.445 ;
-        RECT 0.270 3.445 0.410 4.355 ;
-        RECT 0.270 4.355 0.650 4.495 ;
-        RECT 0.510 4.495 0.650 4.775 ;
-        RECT 0.510 4.775 0.890 4.800 ;
-        RECT 0.510 4.800 1.205 4.915 ;
-        RECT 0.750 4.915 1.205 4.985 ;
-        RECT 0.915 4.985 1.205 5.030 ;
-        RECT 4.275 4.100 4.565 4.285 ;
-        RECT 4.275 4.285 4.730 4.330 ;
-        RECT 4.350 4.330 4.730 4.425 ;
-        RECT 4.590 4.425 4.730 4.775 ;
-        RECT 1.635 4.800 1.925 4.845 ;
-        RECT 4.350 4.775 4.730 4.845 ;
-        RECT 1.635 4.845 4.730 4.915 ;
-        RECT 1.635 4.915 4.490 4.985 ;
-        RECT 1.635 4.985 1.925 5.030 ;
+        RECT 0.260 0.385 1.360 0.410 ;
+        RECT 0.185 0.410 1.435 0.525 ;
+        RECT 0.185 0.525 0.475 0.640 ;
+        RECT 1.145 0.525 1.435 0.640 ;
+        RECT 1.625 0.410 1.915 0.455 ;
+        RECT 3.065 0.410 3.355 0.455 ;
+        RECT 1.625 0.455 3.520 0.595 ;
+        RECT 1.625 0.595 1.915 0.640 ;
+        RECT 3.065 0.595 3.520 0.640 ;
+        RECT 1.700 0.640 1.840 0.805 ;
+        RECT 3.380 0.640 3.520 0.805 ;
+        RECT 4.265 0.760 4.555 0.805 ;
+        RECT 0.500 0.805 1.840 0.830 ;
+        RECT 3.380 0.805 4.555 0.945 ;
+        RECT 0.425 0.830 2.155 0.945 ;
+        RECT 4.265 0.945 4.555 0.990 ;
+        RECT 1.700 0.945 2.155 1.015 ;
+        RECT 0.425 0.945 0.715 1.060 ;
+        RECT 1.865 1.015 2.155 1.060 ;
+        RECT 1.385 1.250 1.675 1.295 ;
+        RECT 3.305 1.250 3.595 1.295 ;
+        RECT 5.225 1.250 5.515 1.295 ;
+        RECT 1.385 1.295 5.515 1.435 ;
+        RECT 1.385 1.435 1.675 1.480 ;
+        RECT 3.305 1.435 3.595 1.480 ;
+        RECT 5.225 1.435 5.515 1.480 ;
+        RECT 0.905 1.110 1.195 1.340 ;
+        RECT 0.905 1.340 1.120 1.365 ;
+        RECT 0.260 1.365 1.120 1.505 ;
+        RECT 0.260 1.505 0.400 2.090 ;
+        RECT 0.185 2.090 0.475 2.320 ;
+        RECT 1.145 2.020 1.435 2.065 ;
+        RECT 1.145 2.065 3.280 2.090 ;
+        RECT 1.145 2.090 3.355 2.205 ;
+        RECT 1.145 2.205 1.435 2.250 ;
+        RECT 3.065 2.205 3.355 2.320 ;
+        RECT 5.705 0.410 5.995 0.455 ;
+        RECT 5.705 0.455 6.400 0.595 ;
+        RECT 5.705 0.595 5.995 0.640 ;
+        RECT 6.260 0.595 6.400 1.250 ;
+        RECT 6.185 1.250 6.475 1.480 ;
+        RECT 6.260 1.480 6.400 2.090 ;
+        RECT 5.945 2.090 6.400 2.275 ;
+        RECT 5.945 2.275 6.235 2.320 ;
+        RECT 3.545 3.120 3.835 3.235 ;
+        RECT 5.465 3.190 5.755 3.235 ;
+        RECT 3.545 3.235 5.755 3.350 ;
+        RECT 3.620 3.350 5.755 3.375 ;
+        RECT 5.465 3.375 5.755 3.420 ;
+        RECT 1.385 3.960 1.675 4.005 ;
+        RECT 3.305 3.960 3.595 4.005 ;
+        RECT 5.225 3.960 5.515 4.005 ;
+        RECT 1.385 4.005 5.515 4.145 ;
+        RECT 1.385 4.145 1.675 4.190 ;
+        RECT 3.305 4.145 3.595 4.190 ;
+        RECT 5.225 4.145 5.515 4.190 ;
+        RECT 6.425 3.120 6.715 3.350 ;
+        RECT 6.500 3.350 6.640 3.935 ;
+        RECT 5.780 3.935 6.640 4.075 ;
+        RECT 5.780 4.075 5.995 4.100 ;
+        RECT 5.705 4.100 5.995 4.330 ;
+        RECT 0.665 3.120 0.955 3.165 ;
+        RECT 0.500 3.165 0.955 3.350 ;
+        RECT 0.500 3.350 0.640 3.960 ;
+        RECT 0.425 3.960 0.715 4.190 ;
+        RECT 0.500 4.190 0.640 4.845 ;
+        RECT 0.905 4.800 1.195 4.845 ;
+        RECT 0.500 4.845 1.195 4.985 ;
+        RECT 0.905 4.985 1.195 5.030 ;
+        RECT 4.745 4.380 5.035 4.425 ;
+        RECT 2.345 4.450 2.635 4.495 ;
+        RECT 4.745 4.425 5.200 4.495 ;
+        RECT 6.185 4.380 6.475 4.495 ;
+        RECT 4.745 4.495 6.475 4.610 ;
+        RECT 5.060 4.610 6.400 4.635 ;
+        RECT 2.345 4.495 3.520 4.635 ;
+        RECT 2.345 4.635 2.635 4.680 ;
+        RECT 3.380 4.635 3.520 4.800 ;
+        RECT 5.060 4.635 5.200 4.800 ;
+        RECT 3.380 4.800 3.835 4.845 ;
+        RECT 4.985 4.800 5.275 4.845 ;
+        RECT 3.380 4.845 5.275 4.985 ;
+        RECT 3.545 4.985 3.835 5.030 ;
+        RECT 4.985 4.985 5.275 5.030 ;
+        RECT 5.465 4.800 5.755 4.915 ;
+        RECT 6.425 4.800 6.715 4.915 ;
+        RECT 5.465 4.915 6.715 5.030 ;
+        RECT 5.540 5.030 6.640 5.055 ;
   END
 END dr_platch_1
 END LIBRARY

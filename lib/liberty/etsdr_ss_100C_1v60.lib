@@ -48,40 +48,40 @@ library ("etsdr_ss_100C_1v60") {
     index_1 ("0.02, 0.05, 0.1, 0.2, 0.4");
     index_2 ("0.0005, 0.001, 0.002, 0.0035, 0.005");
   }
-  lu_table_template (constraint_data_0p1822) {
+  lu_table_template (constraint_data_0p1767) {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
     index_1 ("0.02, 0.05, 0.1, 0.2, 0.4");
-    index_2 ("0.1822");
+    index_2 ("0.1767");
   }
-  lu_table_template (constraint_data_0p3130) {
+  lu_table_template (constraint_data_0p3337) {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
     index_1 ("0.02, 0.05, 0.1, 0.2, 0.4");
-    index_2 ("0.313");
+    index_2 ("0.3337");
   }
   power_lut_template (clock_power) {
     variable_1 : input_transition_time;
     index_1 ("0.02, 0.05, 0.1, 0.2, 0.4");
   }
   cell ("dr_nlatch_1") {
-    area : 35.0336;
-    cell_leakage_power : 0.0552283;
+    area : 40.0384;
+    cell_leakage_power : 0.0528493;
     leakage_power () {
       when : "!CLK & !D_T & D_F";
-      value : 0.0541239;
+      value : 0.0514194;
     }
     leakage_power () {
       when : "!CLK & D_T & !D_F";
-      value : 0.0531361;
+      value : 0.0514277;
     }
     leakage_power () {
       when : "CLK & !D_T & D_F";
-      value : 0.0568266;
+      value : 0.0542742;
     }
     leakage_power () {
       when : "CLK & D_T & !D_F";
-      value : 0.0568267;
+      value : 0.054276;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -100,12 +100,12 @@ library ("etsdr_ss_100C_1v60") {
       clock : true;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00548797;
-      rise_capacitance : 0.00556575;
-      fall_capacitance : 0.0054102;
+      capacitance : 0.00775424;
+      rise_capacitance : 0.00762386;
+      fall_capacitance : 0.00788461;
       internal_power () {
         fall_power (clock_power) {
-          values ("0.0200798, 0.0198399, 0.0196, 0.01936, 0.0192");
+          values ("0.0227995, 0.02272, 0.02248, 0.02256, 0.02208");
         }
         rise_power (clock_power) {
           values ("0, 0, 0, 0, 0");
@@ -116,43 +116,43 @@ library ("etsdr_ss_100C_1v60") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.000557492;
-      rise_capacitance : 0.00053449;
-      fall_capacitance : 0.000580494;
+      capacitance : 0.000523585;
+      rise_capacitance : 0.000501079;
+      fall_capacitance : 0.000546092;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_data_0p3130) {
-          values ("-0.861816",\
-            "-0.875566",\
-            "-0.894941",\
-            "-0.929941",\
-            "-0.989941");
+        rise_constraint (constraint_data_0p3337) {
+          values ("-0.918945",\
+            "-0.932695",\
+            "-0.951445",\
+            "-0.983945",\
+            "-1.03957");
         }
-        fall_constraint (constraint_data_0p3130) {
-          values ("-0.878662",\
-            "-0.891787",\
-            "-0.909912",\
-            "-0.946787",\
-            "-1.00741");
+        fall_constraint (constraint_data_0p3337) {
+          values ("-0.91748",\
+            "-0.93248",\
+            "-0.950605",\
+            "-0.98248",\
+            "-1.03811");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (constraint_data_0p3130) {
-          values ("0.916748",\
-            "0.931123",\
-            "0.951123",\
-            "0.987998",\
-            "1.05175");
+        rise_constraint (constraint_data_0p3337) {
+          values ("0.962158",\
+            "0.978408",\
+            "0.997158",\
+            "1.03091",\
+            "1.08966");
         }
-        fall_constraint (constraint_data_0p3130) {
-          values ("0.907227",\
-            "0.919727",\
-            "0.941602",\
-            "0.977227",\
-            "1.0416");
+        fall_constraint (constraint_data_0p3337) {
+          values ("0.961426",\
+            "0.975801",\
+            "0.995801",\
+            "1.0283",\
+            "1.08705");
         }
       }
     }
@@ -160,43 +160,43 @@ library ("etsdr_ss_100C_1v60") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.000557506;
-      rise_capacitance : 0.000534519;
-      fall_capacitance : 0.000580492;
+      capacitance : 0.000523535;
+      rise_capacitance : 0.000500983;
+      fall_capacitance : 0.000546087;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_data_0p3130) {
-          values ("-0.878662",\
-            "-0.891787",\
-            "-0.909912",\
-            "-0.946787",\
-            "-1.00741");
+        rise_constraint (constraint_data_0p3337) {
+          values ("-0.91748",\
+            "-0.93248",\
+            "-0.950605",\
+            "-0.98248",\
+            "-1.03811");
         }
-        fall_constraint (constraint_data_0p3130) {
-          values ("-0.861816",\
-            "-0.875566",\
-            "-0.894941",\
-            "-0.929941",\
-            "-0.989941");
+        fall_constraint (constraint_data_0p3337) {
+          values ("-0.918945",\
+            "-0.932695",\
+            "-0.951445",\
+            "-0.983945",\
+            "-1.03957");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (constraint_data_0p3130) {
-          values ("0.907227",\
-            "0.919727",\
-            "0.941602",\
-            "0.977227",\
-            "1.0416");
+        rise_constraint (constraint_data_0p3337) {
+          values ("0.961426",\
+            "0.975801",\
+            "0.995801",\
+            "1.0283",\
+            "1.08705");
         }
-        fall_constraint (constraint_data_0p3130) {
-          values ("0.916748",\
-            "0.931123",\
-            "0.951123",\
-            "0.987998",\
-            "1.05175");
+        fall_constraint (constraint_data_0p3337) {
+          values ("0.962158",\
+            "0.978408",\
+            "0.997158",\
+            "1.03091",\
+            "1.08966");
         }
       }
     }
@@ -210,49 +210,49 @@ library ("etsdr_ss_100C_1v60") {
         related_pin : "CLK";
         timing_type : rising_edge;
         cell_rise (delay_0p5_1_2_3p5_5) {
-          values ("0.912882, 0.923888, 0.942861, 0.969972, 0.99734",\
-            "0.928506, 0.937805, 0.95732, 0.983503, 1.01055",\
-            "0.947904, 0.958311, 0.976476, 1.00369, 1.03126",\
-            "0.984087, 0.994213, 1.01213, 1.04147, 1.06776",\
-            "1.04793, 1.05791, 1.07664, 1.10387, 1.13222");
+          values ("0.958172, 0.968678, 0.988851, 1.01809, 1.04654",\
+            "0.973531, 0.984033, 1.00337, 1.03396, 1.06216",\
+            "0.991716, 1.00234, 1.02431, 1.05449, 1.08234",\
+            "1.02411, 1.03497, 1.05618, 1.0858, 1.1141",\
+            "1.08316, 1.09456, 1.11548, 1.14396, 1.17306");
         }
         rise_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.18368, 0.193097, 0.217075, 0.251978, 0.287172",\
-            "0.186212, 0.192554, 0.21711, 0.252051, 0.285151",\
-            "0.1866, 0.194152, 0.217811, 0.251502, 0.286987",\
-            "0.183623, 0.194851, 0.21681, 0.251089, 0.287119",\
-            "0.183679, 0.192469, 0.216254, 0.251814, 0.286551");
+          values ("0.177673, 0.189241, 0.212653, 0.245332, 0.278221",\
+            "0.177533, 0.187846, 0.211483, 0.243857, 0.278847",\
+            "0.1767, 0.188982, 0.212166, 0.24576, 0.277866",\
+            "0.176701, 0.189726, 0.212076, 0.244717, 0.277872",\
+            "0.178571, 0.188347, 0.211667, 0.243878, 0.278813");
         }
         cell_fall (delay_0p5_1_2_3p5_5) {
-          values ("0.100374, 0.108535, 0.123935, 0.147083, 0.170399",\
-            "0.114756, 0.12248, 0.138278, 0.161523, 0.184939",\
-            "0.134969, 0.143245, 0.158778, 0.182954, 0.206155",\
-            "0.173097, 0.181489, 0.197108, 0.221589, 0.244922",\
-            "0.235775, 0.245793, 0.2654, 0.29284, 0.318593");
+          values ("0.102493, 0.110131, 0.125186, 0.147831, 0.170554",\
+            "0.116645, 0.124717, 0.140233, 0.162901, 0.185867",\
+            "0.138037, 0.146079, 0.161709, 0.1847, 0.207678",\
+            "0.177746, 0.18552, 0.201313, 0.224432, 0.247691",\
+            "0.240508, 0.25045, 0.269747, 0.296829, 0.322406");
         }
         fall_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.121384, 0.132022, 0.153709, 0.18584, 0.21809",\
-            "0.122226, 0.133315, 0.155064, 0.186905, 0.219953",\
-            "0.123514, 0.134013, 0.155933, 0.188892, 0.220727",\
-            "0.133522, 0.142373, 0.161785, 0.193236, 0.223679",\
-            "0.168084, 0.175589, 0.192089, 0.21609, 0.242809");
+          values ("0.108076, 0.119148, 0.139785, 0.171713, 0.204403",\
+            "0.109256, 0.120551, 0.141834, 0.173397, 0.206405",\
+            "0.11048, 0.120766, 0.142537, 0.174917, 0.207385",\
+            "0.11816, 0.127823, 0.147676, 0.178152, 0.209401",\
+            "0.148536, 0.157528, 0.173506, 0.199101, 0.226723");
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (energy_0p5_1_2_3p5_5) {
-          values ("0.04512, 0.04544, 0.04448, 0.04544, 0.0448",\
-            "0.04512, 0.04544, 0.04448, 0.04544, 0.0448",\
-            "0.04672, 0.04704, 0.04608, 0.04704, 0.0464",\
-            "0.04512, 0.04544, 0.04608, 0.04544, 0.0464",\
-            "0.04512, 0.04544, 0.04448, 0.04544, 0.0448");
+          values ("0.04352, 0.04384, 0.04448, 0.04384, 0.0448",\
+            "0.04352, 0.04384, 0.04448, 0.04384, 0.0432005",\
+            "0.04352, 0.04384, 0.04288, 0.04384, 0.0432",\
+            "0.04192, 0.0422405, 0.0428804, 0.04384, 0.0432002",\
+            "0.04352, 0.04384, 0.04288, 0.04384, 0.0432");
         }
         fall_power (energy_0p5_1_2_3p5_5) {
-          values ("0.0448, 0.0448, 0.0448021, 0.0448, 0.0448022",\
-            "0.0448, 0.0464, 0.0464, 0.0464, 0.0464",\
-            "0.0464, 0.0464, 0.0464, 0.0464, 0.0448",\
-            "0.0464, 0.0448, 0.0464, 0.0464, 0.0464",\
-            "0.0464, 0.0464, 0.0448, 0.0464, 0.0448");
+          values ("0.0448, 0.0432, 0.0448059, 0.0448, 0.0448",\
+            "0.0432, 0.0464, 0.0448, 0.0448, 0.0448",\
+            "0.0448, 0.0448, 0.0448, 0.0448, 0.0448",\
+            "0.0432, 0.0448, 0.0448, 0.0448, 0.0432",\
+            "0.0432, 0.0432, 0.0448, 0.0432, 0.0448");
         }
       }
     }
@@ -266,71 +266,71 @@ library ("etsdr_ss_100C_1v60") {
         related_pin : "CLK";
         timing_type : rising_edge;
         cell_rise (delay_0p5_1_2_3p5_5) {
-          values ("0.920777, 0.931071, 0.951596, 0.978327, 1.00536",\
-            "0.934225, 0.945511, 0.964775, 0.992159, 1.01912",\
-            "0.956241, 0.965217, 0.984062, 1.01191, 1.03909",\
-            "0.991371, 1.0029, 1.02146, 1.04966, 1.076",\
-            "1.05755, 1.06637, 1.0862, 1.11357, 1.14182");
+          values ("0.960531, 0.970583, 0.990919, 1.01973, 1.04769",\
+            "0.973924, 0.985997, 1.00621, 1.03521, 1.06374",\
+            "0.994027, 1.00497, 1.02663, 1.0559, 1.08422",\
+            "1.02699, 1.03835, 1.05903, 1.08822, 1.11703",\
+            "1.0862, 1.09774, 1.11792, 1.1477, 1.17544");
         }
         rise_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.174037, 0.186424, 0.208454, 0.243074, 0.277843",\
-            "0.174783, 0.185438, 0.208727, 0.242881, 0.277798",\
-            "0.177736, 0.185956, 0.207152, 0.244136, 0.278306",\
-            "0.174852, 0.185993, 0.209236, 0.243399, 0.277541",\
-            "0.177318, 0.18695, 0.208626, 0.243019, 0.277658");
+          values ("0.179442, 0.189993, 0.211131, 0.244355, 0.276782",\
+            "0.17835, 0.189996, 0.211087, 0.243925, 0.277215",\
+            "0.179211, 0.189229, 0.211278, 0.243317, 0.277114",\
+            "0.179284, 0.189376, 0.21163, 0.244006, 0.277229",\
+            "0.17861, 0.189366, 0.209819, 0.244423, 0.277226");
         }
         cell_fall (delay_0p5_1_2_3p5_5) {
-          values ("0.0952129, 0.103099, 0.118504, 0.141731, 0.164909",\
-            "0.109126, 0.117313, 0.132729, 0.155897, 0.179193",\
-            "0.129541, 0.137454, 0.153309, 0.176878, 0.200144",\
-            "0.16724, 0.176018, 0.191915, 0.215578, 0.239316",\
-            "0.227375, 0.237813, 0.257795, 0.284098, 0.31223");
+          values ("0.102135, 0.10978, 0.12479, 0.147418, 0.170195",\
+            "0.116588, 0.124088, 0.139307, 0.162359, 0.185262",\
+            "0.137167, 0.145277, 0.160789, 0.183772, 0.206956",\
+            "0.176504, 0.184282, 0.199898, 0.22274, 0.246135",\
+            "0.238182, 0.247148, 0.268186, 0.293618, 0.320668");
         }
         fall_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.115403, 0.125835, 0.147265, 0.179379, 0.211751",\
-            "0.116226, 0.126645, 0.14844, 0.180599, 0.21249",\
-            "0.117837, 0.127786, 0.149381, 0.181909, 0.214292",\
-            "0.128677, 0.137301, 0.156971, 0.18677, 0.218074",\
-            "0.161076, 0.170511, 0.187283, 0.21269, 0.237036");
+          values ("0.107592, 0.118024, 0.139394, 0.171148, 0.203534",\
+            "0.109017, 0.119344, 0.140669, 0.172739, 0.204995",\
+            "0.109806, 0.120317, 0.141451, 0.174053, 0.206358",\
+            "0.117907, 0.127866, 0.147266, 0.177212, 0.208479",\
+            "0.147726, 0.160031, 0.172575, 0.199935, 0.227603");
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (energy_0p5_1_2_3p5_5) {
-          values ("0.04512, 0.0438445, 0.04448, 0.04544, 0.0448",\
-            "0.0435221, 0.04544, 0.04448, 0.04544, 0.0448",\
-            "0.04512, 0.04544, 0.04608, 0.04384, 0.0448",\
-            "0.04512, 0.04384, 0.04448, 0.04544, 0.0448",\
-            "0.04512, 0.04384, 0.04608, 0.04384, 0.0448");
+          values ("0.04352, 0.0438443, 0.04448, 0.04384, 0.0448",\
+            "0.04352, 0.04384, 0.04288, 0.04384, 0.0448",\
+            "0.04352, 0.04384, 0.04448, 0.04384, 0.0432",\
+            "0.04192, 0.04384, 0.04288, 0.04384, 0.0432",\
+            "0.04192, 0.04224, 0.04288, 0.04384, 0.0432");
         }
         fall_power (energy_0p5_1_2_3p5_5) {
-          values ("0.0464, 0.0464, 0.0448002, 0.0464, 0.0464",\
-            "0.0464, 0.048, 0.0448, 0.0464, 0.0448",\
-            "0.0464, 0.0464, 0.0464, 0.0448, 0.0448",\
-            "0.0464, 0.0448, 0.048, 0.0464, 0.0448",\
-            "0.0464, 0.0448, 0.0464, 0.0464, 0.0464");
+          values ("0.0432, 0.0448, 0.0448, 0.0448, 0.0432009",\
+            "0.0432, 0.0448, 0.0448, 0.0448004, 0.0464",\
+            "0.0448, 0.0448, 0.0432, 0.0432, 0.0448",\
+            "0.0432, 0.0432, 0.0432, 0.0448, 0.0432",\
+            "0.0448, 0.0432, 0.0448, 0.0416, 0.0416");
         }
       }
     }
   }
   cell ("dr_platch_1") {
-    area : 35.0336;
-    cell_leakage_power : 0.0556464;
+    area : 37.5360;
+    cell_leakage_power : 0.0561825;
     leakage_power () {
       when : "!CLK & !D_T & D_F";
-      value : 0.0550805;
+      value : 0.0572062;
     }
     leakage_power () {
       when : "!CLK & D_T & !D_F";
-      value : 0.0551152;
+      value : 0.0572064;
     }
     leakage_power () {
       when : "CLK & !D_T & D_F";
-      value : 0.0524963;
+      value : 0.0551778;
     }
     leakage_power () {
       when : "CLK & D_T & !D_F";
-      value : 0.0598936;
+      value : 0.0551396;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -349,12 +349,12 @@ library ("etsdr_ss_100C_1v60") {
       clock : true;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00619994;
-      rise_capacitance : 0.00571819;
-      fall_capacitance : 0.00668169;
+      capacitance : 0.00485429;
+      rise_capacitance : 0.0046617;
+      fall_capacitance : 0.00504689;
       internal_power () {
         rise_power (clock_power) {
-          values ("0.00430472, 0.00420353, 0.004048, 0.00394405, 0.00472002");
+          values ("0.00645648, 0.00635226, 0.00623701, 0.00616008, 0.00684002");
         }
         fall_power (clock_power) {
           values ("0, 0, 0, 0, 0");
@@ -365,43 +365,43 @@ library ("etsdr_ss_100C_1v60") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.000620509;
-      rise_capacitance : 0.000621915;
-      fall_capacitance : 0.000619104;
+      capacitance : 0.000644906;
+      rise_capacitance : 0.000646355;
+      fall_capacitance : 0.000643458;
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
-        rise_constraint (constraint_data_0p1822) {
-          values ("-1.15991",\
-            "-1.17991",\
-            "-1.20241",\
-            "-1.23491",\
-            "-1.28991");
+        rise_constraint (constraint_data_0p1767) {
+          values ("-1.10059",\
+            "-1.11809",\
+            "-1.14059",\
+            "-1.17934",\
+            "-1.25246");
         }
-        fall_constraint (constraint_data_0p1822) {
-          values ("-1.04053",\
-            "-1.06115",\
-            "-1.0849",\
-            "-1.12303",\
-            "-1.19553");
+        fall_constraint (constraint_data_0p1767) {
+          values ("-1.10205",\
+            "-1.12018",\
+            "-1.14268",\
+            "-1.18205",\
+            "-1.25768");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_falling;
-        rise_constraint (constraint_data_0p1822) {
-          values ("1.20459",\
-            "1.22396",\
-            "1.24771",\
-            "1.28834",\
-            "1.36271");
+        rise_constraint (constraint_data_0p1767) {
+          values ("1.24927",\
+            "1.26739",\
+            "1.28989",\
+            "1.32989",\
+            "1.40489");
         }
-        fall_constraint (constraint_data_0p1822) {
-          values ("1.25732",\
-            "1.27607",\
-            "1.29857",\
-            "1.3392",\
-            "1.41357");
+        fall_constraint (constraint_data_0p1767) {
+          values ("1.24854",\
+            "1.26604",\
+            "1.28854",\
+            "1.32916",\
+            "1.40229");
         }
       }
     }
@@ -409,43 +409,43 @@ library ("etsdr_ss_100C_1v60") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.000619278;
-      rise_capacitance : 0.000620472;
-      fall_capacitance : 0.000618084;
+      capacitance : 0.000645223;
+      rise_capacitance : 0.000646369;
+      fall_capacitance : 0.000644077;
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
-        rise_constraint (constraint_data_0p1822) {
-          values ("-1.04053",\
-            "-1.06115",\
-            "-1.0849",\
-            "-1.12303",\
-            "-1.19553");
+        rise_constraint (constraint_data_0p1767) {
+          values ("-1.10205",\
+            "-1.12018",\
+            "-1.14268",\
+            "-1.18205",\
+            "-1.25768");
         }
-        fall_constraint (constraint_data_0p1822) {
-          values ("-1.15991",\
-            "-1.17991",\
-            "-1.20241",\
-            "-1.23491",\
-            "-1.28991");
+        fall_constraint (constraint_data_0p1767) {
+          values ("-1.10059",\
+            "-1.11809",\
+            "-1.14059",\
+            "-1.17934",\
+            "-1.25246");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_falling;
-        rise_constraint (constraint_data_0p1822) {
-          values ("1.25732",\
-            "1.27607",\
-            "1.29857",\
-            "1.3392",\
-            "1.41357");
+        rise_constraint (constraint_data_0p1767) {
+          values ("1.24854",\
+            "1.26604",\
+            "1.28854",\
+            "1.32916",\
+            "1.40229");
         }
-        fall_constraint (constraint_data_0p1822) {
-          values ("1.20459",\
-            "1.22396",\
-            "1.24771",\
-            "1.28834",\
-            "1.36271");
+        fall_constraint (constraint_data_0p1767) {
+          values ("1.24927",\
+            "1.26739",\
+            "1.28989",\
+            "1.32989",\
+            "1.40489");
         }
       }
     }
@@ -459,49 +459,49 @@ library ("etsdr_ss_100C_1v60") {
         related_pin : "CLK";
         timing_type : falling_edge;
         cell_rise (delay_0p5_1_2_3p5_5) {
-          values ("0.30803, 0.326548, 0.36294, 0.416784, 0.470452",\
-            "0.325951, 0.344432, 0.381244, 0.435508, 0.489641",\
-            "0.34907, 0.367467, 0.403993, 0.458995, 0.512728",\
-            "0.388753, 0.40731, 0.443724, 0.499222, 0.553042",\
-            "0.464497, 0.481808, 0.519341, 0.575025, 0.630193");
+          values ("0.251918, 0.27034, 0.306532, 0.361212, 0.414805",\
+            "0.269216, 0.287482, 0.323794, 0.378674, 0.43258",\
+            "0.290873, 0.309858, 0.346474, 0.400973, 0.456173",\
+            "0.331816, 0.350304, 0.387417, 0.442499, 0.496952",\
+            "0.40733, 0.425508, 0.463302, 0.519032, 0.573344");
         }
         rise_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.374263, 0.398851, 0.446796, 0.518048, 0.5882",\
-            "0.374495, 0.398986, 0.447142, 0.51801, 0.588317",\
-            "0.374651, 0.398933, 0.446835, 0.517895, 0.588339",\
-            "0.374399, 0.398448, 0.446645, 0.518132, 0.588431",\
-            "0.376332, 0.399297, 0.446115, 0.517068, 0.587907");
+          values ("0.358923, 0.384895, 0.43709, 0.513752, 0.588359",\
+            "0.359199, 0.384971, 0.437112, 0.513713, 0.588334",\
+            "0.358455, 0.384949, 0.437542, 0.513787, 0.588558",\
+            "0.358074, 0.384558, 0.436873, 0.513826, 0.588366",\
+            "0.367241, 0.392185, 0.44147, 0.514459, 0.587681");
         }
         cell_fall (delay_0p5_1_2_3p5_5) {
-          values ("1.23494, 1.24541, 1.2634, 1.28811, 1.3115",\
-            "1.2544, 1.26434, 1.28223, 1.30744, 1.33122",\
-            "1.27847, 1.2886, 1.30671, 1.33238, 1.35554",\
-            "1.31963, 1.32948, 1.34815, 1.37364, 1.39655",\
-            "1.39356, 1.40487, 1.4223, 1.44864, 1.472");
+          values ("1.25998, 1.27104, 1.2914, 1.31803, 1.34316",\
+            "1.27806, 1.28916, 1.30948, 1.33678, 1.36152",\
+            "1.30148, 1.31235, 1.33289, 1.35984, 1.38501",\
+            "1.34249, 1.3532, 1.37352, 1.40086, 1.42606",\
+            "1.41831, 1.42763, 1.44948, 1.47567, 1.50168");
         }
         fall_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.222727, 0.227178, 0.238188, 0.254238, 0.269031",\
-            "0.222606, 0.226473, 0.237098, 0.254201, 0.267236",\
-            "0.221857, 0.227888, 0.237357, 0.253176, 0.269084",\
-            "0.220976, 0.226759, 0.237594, 0.253958, 0.267174",\
-            "0.220625, 0.227896, 0.237018, 0.253175, 0.269065");
+          values ("0.211977, 0.217541, 0.229617, 0.247449, 0.261861",\
+            "0.21161, 0.216409, 0.230844, 0.24685, 0.263923",\
+            "0.210579, 0.216652, 0.229295, 0.248246, 0.261936",\
+            "0.21062, 0.216918, 0.229702, 0.247429, 0.263504",\
+            "0.211083, 0.217099, 0.230491, 0.24637, 0.264861");
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (energy_0p5_1_2_3p5_5) {
-          values ("0.0643198, 0.0641599, 0.0643198, 0.0646394, 0.0646398",\
-            "0.06432, 0.06432, 0.06448, 0.0646399, 0.06464",\
-            "0.06448, 0.06448, 0.06464, 0.0648, 0.06464",\
-            "0.06432, 0.06448, 0.06432, 0.06448, 0.06448",\
-            "0.06352, 0.06352, 0.06336, 0.06256, 0.06144");
+          values ("0.0639999, 0.0641598, 0.0641599, 0.0641599, 0.0641599",\
+            "0.06416, 0.06416, 0.06416, 0.0643199, 0.06416",\
+            "0.06416, 0.06432, 0.06432, 0.06416, 0.06432",\
+            "0.06416, 0.06416, 0.06416, 0.06416, 0.064",\
+            "0.06352, 0.06336, 0.0632, 0.06272, 0.0616");
         }
         fall_power (energy_0p5_1_2_3p5_5) {
-          values ("0.0665576, 0.0664, 0.0665584, 0.0665592, 0.0665595",\
-            "0.0667197, 0.0667193, 0.0667193, 0.0667193, 0.06672",\
-            "0.06672, 0.06672, 0.06672, 0.06688, 0.06688",\
-            "0.0667199, 0.0667199, 0.0667199, 0.0668798, 0.0668799",\
-            "0.06608, 0.06608, 0.06592, 0.06576, 0.0656");
+          values ("0.06528, 0.06528, 0.0652783, 0.065278, 0.065278",\
+            "0.0654393, 0.0654395, 0.0654389, 0.0654391, 0.0652798",\
+            "0.06544, 0.06544, 0.06528, 0.06544, 0.06528",\
+            "0.0652799, 0.0654396, 0.06528, 0.0652797, 0.06528",\
+            "0.06464, 0.06464, 0.06464, 0.06432, 0.0641599");
         }
       }
     }
@@ -515,49 +515,49 @@ library ("etsdr_ss_100C_1v60") {
         related_pin : "CLK";
         timing_type : falling_edge;
         cell_rise (delay_0p5_1_2_3p5_5) {
-          values ("0.226405, 0.244563, 0.280736, 0.334379, 0.387593",\
-            "0.244228, 0.262395, 0.298518, 0.352927, 0.406575",\
-            "0.267393, 0.28597, 0.321979, 0.376335, 0.429874",\
-            "0.307748, 0.326113, 0.362327, 0.417157, 0.470966",\
-            "0.384576, 0.403077, 0.440086, 0.494309, 0.54841");
+          values ("0.252812, 0.27087, 0.30738, 0.3618, 0.415489",\
+            "0.269996, 0.288343, 0.325368, 0.379372, 0.43344",\
+            "0.293267, 0.311541, 0.348533, 0.402737, 0.456982",\
+            "0.333954, 0.352534, 0.388993, 0.444164, 0.498149",\
+            "0.411327, 0.429381, 0.466649, 0.521417, 0.576162");
         }
         rise_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.283541, 0.307824, 0.357664, 0.431925, 0.504997",\
-            "0.284087, 0.308277, 0.358108, 0.432208, 0.505171",\
-            "0.284205, 0.308431, 0.358175, 0.431948, 0.504947",\
-            "0.283001, 0.307768, 0.357709, 0.431908, 0.505083",\
-            "0.294616, 0.317827, 0.363328, 0.433853, 0.504277");
+          values ("0.359268, 0.385644, 0.437765, 0.514165, 0.588694",\
+            "0.359273, 0.385653, 0.437725, 0.51424, 0.588717",\
+            "0.359195, 0.385878, 0.438003, 0.514213, 0.588849",\
+            "0.358711, 0.385172, 0.437353, 0.514187, 0.58876",\
+            "0.367081, 0.392465, 0.441218, 0.514972, 0.588169");
         }
         cell_fall (delay_0p5_1_2_3p5_5) {
-          values ("1.27955, 1.29096, 1.31166, 1.34004, 1.36567",\
-            "1.29841, 1.30953, 1.33091, 1.35956, 1.38463",\
-            "1.3219, 1.33341, 1.35405, 1.3827, 1.40721",\
-            "1.36127, 1.37292, 1.39425, 1.42256, 1.44845",\
-            "1.43523, 1.4458, 1.46781, 1.49642, 1.52233");
+          values ("1.25994, 1.27101, 1.29022, 1.319, 1.34206",\
+            "1.2779, 1.28886, 1.30891, 1.33513, 1.36034",\
+            "1.29963, 1.3105, 1.33093, 1.35843, 1.38347",\
+            "1.34114, 1.35059, 1.37259, 1.40006, 1.42507",\
+            "1.41416, 1.42527, 1.44556, 1.47299, 1.49864");
         }
         fall_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.190177, 0.196532, 0.210565, 0.226326, 0.242088",\
-            "0.190168, 0.196867, 0.209349, 0.226275, 0.242298",\
-            "0.190101, 0.197003, 0.209258, 0.226275, 0.242463",\
-            "0.190579, 0.197007, 0.209439, 0.225859, 0.242244",\
-            "0.190209, 0.197208, 0.210634, 0.226059, 0.242336");
+          values ("0.211426, 0.2193, 0.230811, 0.246975, 0.262992",\
+            "0.211381, 0.21936, 0.229053, 0.247969, 0.262626",\
+            "0.211465, 0.219487, 0.229282, 0.246962, 0.264495",\
+            "0.211447, 0.217846, 0.231356, 0.247782, 0.264159",\
+            "0.211272, 0.217809, 0.231347, 0.246955, 0.261631");
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (energy_0p5_1_2_3p5_5) {
-          values ("0.0651192, 0.0652785, 0.065439, 0.065599, 0.0655993",\
-            "0.0654397, 0.0654395, 0.0654397, 0.0657595, 0.06576",\
-            "0.06544, 0.0656, 0.0656, 0.06576, 0.06576",\
-            "0.06544, 0.0655996, 0.0656, 0.0657599, 0.0655999",\
-            "0.0648, 0.0648, 0.06464, 0.06384, 0.0630399");
+          values ("0.064158, 0.0641584, 0.064159, 0.0641594, 0.0641591",\
+            "0.0641598, 0.0641596, 0.0641595, 0.0643192, 0.06416",\
+            "0.06432, 0.06416, 0.06432, 0.06416, 0.06416",\
+            "0.064, 0.064, 0.0641598, 0.0641598, 0.0639999",\
+            "0.06336, 0.06336, 0.06304, 0.06256, 0.0615999");
         }
         fall_power (energy_0p5_1_2_3p5_5) {
-          values ("0.0655998, 0.0654398, 0.0655998, 0.06544, 0.0654399",\
-            "0.0655999, 0.0657599, 0.0656, 0.0656, 0.0657599",\
-            "0.06576, 0.06576, 0.0656, 0.06576, 0.06576",\
-            "0.0656, 0.0656, 0.0656, 0.06576, 0.0656",\
-            "0.0648, 0.0648, 0.06464, 0.06448, 0.06416");
+          values ("0.0652799, 0.06528, 0.06528, 0.0652799, 0.0652799",\
+            "0.06544, 0.06528, 0.0654399, 0.06528, 0.06544",\
+            "0.06544, 0.06544, 0.06528, 0.06544, 0.06544",\
+            "0.06544, 0.0654399, 0.06528, 0.06528, 0.06528",\
+            "0.0648, 0.06464, 0.06448, 0.06448, 0.064");
         }
       }
     }

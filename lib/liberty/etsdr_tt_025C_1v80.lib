@@ -48,40 +48,40 @@ library ("etsdr_tt_025C_1v80") {
     index_1 ("0.02, 0.05, 0.1, 0.2, 0.4");
     index_2 ("0.0005, 0.001, 0.002, 0.0035, 0.005");
   }
-  lu_table_template (constraint_data_0p1162) {
+  lu_table_template (constraint_data_0p1111) {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
     index_1 ("0.02, 0.05, 0.1, 0.2, 0.4");
-    index_2 ("0.1162");
+    index_2 ("0.1111");
   }
-  lu_table_template (constraint_data_0p2077) {
+  lu_table_template (constraint_data_0p2246) {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
     index_1 ("0.02, 0.05, 0.1, 0.2, 0.4");
-    index_2 ("0.2077");
+    index_2 ("0.2246");
   }
   power_lut_template (clock_power) {
     variable_1 : input_transition_time;
     index_1 ("0.02, 0.05, 0.1, 0.2, 0.4");
   }
   cell ("dr_nlatch_1") {
-    area : 35.0336;
-    cell_leakage_power : 0.0528491;
+    area : 40.0384;
+    cell_leakage_power : 0.0529762;
     leakage_power () {
       when : "!CLK & !D_T & D_F";
-      value : 0.0487247;
+      value : 0.0490207;
     }
     leakage_power () {
       when : "!CLK & D_T & !D_F";
-      value : 0.048759;
+      value : 0.0490106;
     }
     leakage_power () {
       when : "CLK & !D_T & D_F";
-      value : 0.0569613;
+      value : 0.0569306;
     }
     leakage_power () {
       when : "CLK & D_T & !D_F";
-      value : 0.0569516;
+      value : 0.0569429;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -100,12 +100,12 @@ library ("etsdr_tt_025C_1v80") {
       clock : true;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00558949;
-      rise_capacitance : 0.00562391;
-      fall_capacitance : 0.00555507;
+      capacitance : 0.00822888;
+      rise_capacitance : 0.00842715;
+      fall_capacitance : 0.0080306;
       internal_power () {
         fall_power (clock_power) {
-          values ("0.0254512, 0.0251687, 0.024876, 0.024516, 0.0243573");
+          values ("0.0290692, 0.028889, 0.02862, 0.02799, 0.0279");
         }
         rise_power (clock_power) {
           values ("0, 0, 0, 0, 0");
@@ -116,43 +116,43 @@ library ("etsdr_tt_025C_1v80") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.000550721;
-      rise_capacitance : 0.000523644;
-      fall_capacitance : 0.000577799;
+      capacitance : 0.000516755;
+      rise_capacitance : 0.000490048;
+      fall_capacitance : 0.000543461;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_data_0p2077) {
-          values ("-0.478027",\
-            "-0.488027",\
-            "-0.503027",\
-            "-0.524902",\
-            "-0.562402");
+        rise_constraint (constraint_data_0p2246) {
+          values ("-0.512451",\
+            "-0.521826",\
+            "-0.533701",\
+            "-0.553076",\
+            "-0.586201");
         }
-        fall_constraint (constraint_data_0p2077) {
-          values ("-0.487549",\
-            "-0.496924",\
-            "-0.511924",\
-            "-0.533799",\
-            "-0.571299");
+        fall_constraint (constraint_data_0p2246) {
+          values ("-0.513184",\
+            "-0.522559",\
+            "-0.535059",\
+            "-0.553184",\
+            "-0.588809");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (constraint_data_0p2077) {
-          values ("0.511719",\
-            "0.522344",\
-            "0.537344",\
-            "0.561719",\
-            "0.601094");
+        rise_constraint (constraint_data_0p2246) {
+          values ("0.539551",\
+            "0.550176",\
+            "0.562676",\
+            "0.583301",\
+            "0.619551");
         }
-        fall_constraint (constraint_data_0p2077) {
-          values ("0.506592",\
-            "0.517217",\
-            "0.532217",\
-            "0.556592",\
-            "0.594717");
+        fall_constraint (constraint_data_0p2246) {
+          values ("0.538818",\
+            "0.548818",\
+            "0.561318",\
+            "0.581943",\
+            "0.616943");
         }
       }
     }
@@ -160,43 +160,43 @@ library ("etsdr_tt_025C_1v80") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00055061;
-      rise_capacitance : 0.000523441;
-      fall_capacitance : 0.00057778;
+      capacitance : 0.000516856;
+      rise_capacitance : 0.000490243;
+      fall_capacitance : 0.00054347;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_data_0p2077) {
-          values ("-0.487549",\
-            "-0.496924",\
-            "-0.511924",\
-            "-0.533799",\
-            "-0.571299");
+        rise_constraint (constraint_data_0p2246) {
+          values ("-0.513184",\
+            "-0.522559",\
+            "-0.535059",\
+            "-0.553184",\
+            "-0.588809");
         }
-        fall_constraint (constraint_data_0p2077) {
-          values ("-0.478027",\
-            "-0.488027",\
-            "-0.503027",\
-            "-0.524902",\
-            "-0.562402");
+        fall_constraint (constraint_data_0p2246) {
+          values ("-0.512451",\
+            "-0.521826",\
+            "-0.533701",\
+            "-0.553076",\
+            "-0.586201");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (constraint_data_0p2077) {
-          values ("0.506592",\
-            "0.517217",\
-            "0.532217",\
-            "0.556592",\
-            "0.594717");
+        rise_constraint (constraint_data_0p2246) {
+          values ("0.538818",\
+            "0.548818",\
+            "0.561318",\
+            "0.581943",\
+            "0.616943");
         }
-        fall_constraint (constraint_data_0p2077) {
-          values ("0.511719",\
-            "0.522344",\
-            "0.537344",\
-            "0.561719",\
-            "0.601094");
+        fall_constraint (constraint_data_0p2246) {
+          values ("0.539551",\
+            "0.550176",\
+            "0.562676",\
+            "0.583301",\
+            "0.619551");
         }
       }
     }
@@ -210,49 +210,49 @@ library ("etsdr_tt_025C_1v80") {
         related_pin : "CLK";
         timing_type : rising_edge;
         cell_rise (delay_0p5_1_2_3p5_5) {
-          values ("0.515753, 0.521423, 0.533942, 0.552604, 0.571259",\
-            "0.525672, 0.53208, 0.544355, 0.56267, 0.581128",\
-            "0.54077, 0.54693, 0.559828, 0.577843, 0.595429",\
-            "0.564099, 0.570668, 0.582988, 0.601745, 0.619969",\
-            "0.602688, 0.609478, 0.621518, 0.639913, 0.658918");
+          values ("0.541038, 0.547806, 0.560886, 0.580602, 0.599076",\
+            "0.550841, 0.5571, 0.57065, 0.590321, 0.609014",\
+            "0.563169, 0.570031, 0.583647, 0.603168, 0.621962",\
+            "0.584102, 0.590707, 0.604388, 0.623732, 0.641856",\
+            "0.618624, 0.62551, 0.639914, 0.659259, 0.678752");
         }
         rise_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.122592, 0.131058, 0.147166, 0.171634, 0.196461",\
-            "0.122594, 0.13044, 0.147324, 0.171503, 0.196233",\
-            "0.12367, 0.130886, 0.146836, 0.171782, 0.19622",\
-            "0.122553, 0.130951, 0.146696, 0.171606, 0.195915",\
-            "0.12233, 0.130986, 0.147129, 0.171338, 0.196237");
+          values ("0.118024, 0.125441, 0.140223, 0.164152, 0.187587",\
+            "0.118421, 0.125215, 0.140754, 0.163674, 0.18785",\
+            "0.11771, 0.125768, 0.14039, 0.163746, 0.18723",\
+            "0.118879, 0.12581, 0.141602, 0.163771, 0.187879",\
+            "0.118403, 0.125625, 0.140293, 0.164403, 0.187513");
         }
         cell_fall (delay_0p5_1_2_3p5_5) {
-          values ("0.0596057, 0.0639433, 0.072589, 0.0853146, 0.0982092",\
-            "0.0703067, 0.0745976, 0.0833872, 0.0963394, 0.109323",\
-            "0.0863833, 0.0907584, 0.0996342, 0.112499, 0.125639",\
-            "0.110234, 0.116003, 0.126606, 0.141841, 0.155681",\
-            "0.140614, 0.147914, 0.162263, 0.18124, 0.199793");
+          values ("0.0607409, 0.0649523, 0.0734079, 0.0859217, 0.0982157",\
+            "0.0718835, 0.0761196, 0.0846944, 0.0971944, 0.109905",\
+            "0.0886901, 0.0928189, 0.101408, 0.114149, 0.126964",\
+            "0.113156, 0.118353, 0.129341, 0.144076, 0.158045",\
+            "0.14431, 0.151725, 0.166039, 0.185191, 0.203223");
         }
         fall_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.0680909, 0.0739447, 0.0862503, 0.103932, 0.121493",\
-            "0.0688226, 0.0744961, 0.0867656, 0.104693, 0.122605",\
-            "0.0736131, 0.0790349, 0.0898237, 0.106552, 0.123704",\
-            "0.0915325, 0.0961371, 0.105438, 0.119077, 0.134148",\
-            "0.126606, 0.130451, 0.138334, 0.153401, 0.16958");
+          values ("0.0606544, 0.0665319, 0.0781889, 0.0960931, 0.113728",\
+            "0.0610881, 0.0671047, 0.0789512, 0.097057, 0.114536",\
+            "0.0652484, 0.0704841, 0.0818987, 0.098568, 0.115546",\
+            "0.0816326, 0.0867344, 0.0966661, 0.109433, 0.125442",\
+            "0.111136, 0.116359, 0.1263, 0.141173, 0.156529");
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (energy_0p5_1_2_3p5_5) {
-          values ("0.0567001, 0.0567003, 0.0568801, 0.0570601, 0.0572401",\
-            "0.0567, 0.0567, 0.0568801, 0.05688, 0.05706",\
-            "0.05652, 0.05652, 0.0567, 0.05688, 0.05688",\
-            "0.05616, 0.05634, 0.05652, 0.05652, 0.0567",\
-            "0.05598, 0.05598, 0.05616, 0.05634, 0.05634");
+          values ("0.05418, 0.05436, 0.05472, 0.05526, 0.0540005",\
+            "0.05418, 0.05436, 0.05472, 0.05346, 0.054",\
+            "0.05418, 0.05436, 0.05472, 0.05526, 0.0558",\
+            "0.05238, 0.05256, 0.05292, 0.05346, 0.054",\
+            "0.05238, 0.05256, 0.05292, 0.05346, 0.0522");
         }
         fall_power (energy_0p5_1_2_3p5_5) {
-          values ("0.0574232, 0.0576005, 0.0574215, 0.0574222, 0.0558007",\
-            "0.0576, 0.0558, 0.0558003, 0.0576, 0.0558006",\
-            "0.05742, 0.05562, 0.05742, 0.05742, 0.0558",\
-            "0.05706, 0.05562, 0.05724, 0.05562, 0.0572402",\
-            "0.05508, 0.05508, 0.05688, 0.05526, 0.05706");
+          values ("0.054, 0.0540054, 0.0576, 0.0558, 0.054",\
+            "0.0558, 0.0558, 0.054, 0.054, 0.054",\
+            "0.054, 0.054, 0.054, 0.0558, 0.054",\
+            "0.0558, 0.054, 0.054, 0.0558, 0.054",\
+            "0.054, 0.0522, 0.054, 0.054, 0.054");
         }
       }
     }
@@ -266,71 +266,71 @@ library ("etsdr_tt_025C_1v80") {
         related_pin : "CLK";
         timing_type : rising_edge;
         cell_rise (delay_0p5_1_2_3p5_5) {
-          values ("0.519169, 0.525179, 0.538342, 0.556192, 0.574977",\
-            "0.529395, 0.535558, 0.548224, 0.56657, 0.58488",\
-            "0.544212, 0.551184, 0.563038, 0.58138, 0.599907",\
-            "0.568742, 0.5755, 0.588015, 0.60702, 0.625268",\
-            "0.60748, 0.61515, 0.628024, 0.646926, 0.664476");
+          values ("0.541714, 0.548483, 0.561946, 0.581462, 0.599863",\
+            "0.552292, 0.558614, 0.572459, 0.591767, 0.610708",\
+            "0.56477, 0.571647, 0.585218, 0.604588, 0.622948",\
+            "0.584943, 0.591799, 0.60528, 0.625045, 0.643679",\
+            "0.621517, 0.628282, 0.642035, 0.661287, 0.679972");
         }
         rise_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.116431, 0.124244, 0.140421, 0.164699, 0.189201",\
-            "0.1164, 0.123628, 0.140793, 0.164594, 0.189734",\
-            "0.116829, 0.12407, 0.140506, 0.164678, 0.189445",\
-            "0.115955, 0.124244, 0.140836, 0.164587, 0.189365",\
-            "0.115504, 0.12564, 0.140517, 0.164611, 0.189356");
+          values ("0.117322, 0.125418, 0.140047, 0.164078, 0.18724",\
+            "0.117712, 0.125401, 0.140348, 0.163801, 0.18726",\
+            "0.117065, 0.125285, 0.140591, 0.164293, 0.187317",\
+            "0.116591, 0.125446, 0.140622, 0.164253, 0.187285",\
+            "0.117279, 0.125476, 0.140452, 0.164275, 0.187281");
         }
         cell_fall (delay_0p5_1_2_3p5_5) {
-          values ("0.0567393, 0.0610696, 0.0695524, 0.0824749, 0.0952696",\
-            "0.0671162, 0.0714673, 0.0802095, 0.0931963, 0.106155",\
-            "0.0835383, 0.0872744, 0.0965133, 0.109046, 0.122115",\
-            "0.106367, 0.111336, 0.12213, 0.137529, 0.152415",\
-            "0.135882, 0.143461, 0.157226, 0.176848, 0.194413");
+          values ("0.060548, 0.0648247, 0.0730792, 0.0856294, 0.0981993",\
+            "0.0715181, 0.0756916, 0.0841793, 0.0969148, 0.109507",\
+            "0.0878517, 0.0923045, 0.100937, 0.11333, 0.126193",\
+            "0.112211, 0.117809, 0.127443, 0.142682, 0.1566",\
+            "0.141823, 0.149352, 0.163596, 0.183003, 0.200783");
         }
         fall_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.0646183, 0.0705825, 0.0825062, 0.100444, 0.118128",\
-            "0.0654666, 0.0710386, 0.0830917, 0.100647, 0.118888",\
-            "0.0708508, 0.0762177, 0.0870361, 0.103776, 0.120529",\
-            "0.0888673, 0.094487, 0.102627, 0.117316, 0.131992",\
-            "0.122892, 0.128047, 0.137938, 0.151503, 0.166129");
+          values ("0.0603219, 0.0661939, 0.0778663, 0.0954842, 0.113376",\
+            "0.0607713, 0.0665985, 0.0783861, 0.0964294, 0.114056",\
+            "0.0654595, 0.0707812, 0.0816937, 0.0983777, 0.115082",\
+            "0.0813044, 0.0861679, 0.0959944, 0.11021, 0.125594",\
+            "0.112009, 0.116205, 0.126933, 0.142469, 0.157807");
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (energy_0p5_1_2_3p5_5) {
-          values ("0.0558032, 0.0561606, 0.0561612, 0.0563407, 0.0565211",\
-            "0.05598, 0.0559805, 0.0559818, 0.05634, 0.0563417",\
-            "0.0558, 0.0558, 0.05598, 0.05616, 0.05634",\
-            "0.05544, 0.0556201, 0.0558, 0.05598, 0.05598",\
-            "0.05526, 0.05526, 0.05562, 0.0558, 0.05562");
+          values ("0.0541857, 0.0543644, 0.05472, 0.05526, 0.054",\
+            "0.05418, 0.05436, 0.05292, 0.05526, 0.0558",\
+            "0.05418, 0.05436, 0.05472, 0.05526, 0.054",\
+            "0.05418, 0.05436, 0.05292, 0.05526, 0.054",\
+            "0.05238, 0.05256, 0.05292, 0.05346, 0.054");
         }
         fall_power (energy_0p5_1_2_3p5_5) {
-          values ("0.0583201, 0.0567001, 0.0583201, 0.0583201, 0.0583201",\
-            "0.05832, 0.0581401, 0.05832, 0.05652, 0.05832",\
-            "0.05634, 0.05814, 0.05832, 0.05832, 0.05814",\
-            "0.05616, 0.05796, 0.05634, 0.05634, 0.05634",\
-            "0.05598, 0.0576, 0.0576, 0.05598, 0.05616");
+          values ("0.0558, 0.054, 0.0558005, 0.0558, 0.0558",\
+            "0.054, 0.0558, 0.054, 0.0576, 0.054",\
+            "0.054, 0.054, 0.0558, 0.054, 0.0558",\
+            "0.0522, 0.0522, 0.0558, 0.0540001, 0.0558",\
+            "0.0522, 0.054, 0.054, 0.054, 0.054");
         }
       }
     }
   }
   cell ("dr_platch_1") {
-    area : 35.0336;
-    cell_leakage_power : 0.0506136;
+    area : 37.5360;
+    cell_leakage_power : 0.0501241;
     leakage_power () {
       when : "!CLK & !D_T & D_F";
-      value : 0.0558019;
+      value : 0.0558488;
     }
     leakage_power () {
       when : "!CLK & D_T & !D_F";
-      value : 0.0559012;
+      value : 0.0558479;
     }
     leakage_power () {
       when : "CLK & !D_T & D_F";
-      value : 0.0433865;
+      value : 0.0443871;
     }
     leakage_power () {
       when : "CLK & D_T & !D_F";
-      value : 0.0473649;
+      value : 0.0444125;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -349,12 +349,12 @@ library ("etsdr_tt_025C_1v80") {
       clock : true;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00656867;
-      rise_capacitance : 0.00631345;
-      fall_capacitance : 0.00682389;
+      capacitance : 0.00507872;
+      rise_capacitance : 0.00498247;
+      fall_capacitance : 0.00517497;
       internal_power () {
         rise_power (clock_power) {
-          values ("0.00513196, 0.0051302, 0.00459, 0.00459029, 0.00405");
+          values ("0.00778604, 0.00761239, 0.007398, 0.00711082, 0.006921");
         }
         fall_power (clock_power) {
           values ("0, 0, 0, 0, 0");
@@ -365,43 +365,43 @@ library ("etsdr_tt_025C_1v80") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.000611072;
-      rise_capacitance : 0.000616598;
-      fall_capacitance : 0.000605546;
+      capacitance : 0.000635477;
+      rise_capacitance : 0.000641085;
+      fall_capacitance : 0.000629869;
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
-        rise_constraint (constraint_data_0p1162) {
-          values ("-0.696289",\
-            "-0.710664",\
-            "-0.730664",\
-            "-0.756289",\
-            "-0.815664");
+        rise_constraint (constraint_data_0p1111) {
+          values ("-0.6604",\
+            "-0.674775",\
+            "-0.693525",\
+            "-0.7279",\
+            "-0.796025");
         }
-        fall_constraint (constraint_data_0p1162) {
-          values ("-0.629639",\
-            "-0.645264",\
-            "-0.664639",\
-            "-0.698389",\
-            "-0.762764");
+        fall_constraint (constraint_data_0p1111) {
+          values ("-0.661133",\
+            "-0.674883",\
+            "-0.694258",\
+            "-0.729883",\
+            "-0.796758");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_falling;
-        rise_constraint (constraint_data_0p1162) {
-          values ("0.725586",\
-            "0.740586",\
-            "0.759961",\
-            "0.796211",\
-            "0.863086");
+        rise_constraint (constraint_data_0p1111) {
+          values ("0.749756",\
+            "0.764131",\
+            "0.783506",\
+            "0.819131",\
+            "0.887881");
         }
-        fall_constraint (constraint_data_0p1162) {
-          values ("0.758545",\
-            "0.773545",\
-            "0.792295",\
-            "0.827295",\
-            "0.89667");
+        fall_constraint (constraint_data_0p1111) {
+          values ("0.749756",\
+            "0.764131",\
+            "0.782256",\
+            "0.818506",\
+            "0.885381");
         }
       }
     }
@@ -409,43 +409,43 @@ library ("etsdr_tt_025C_1v80") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.000609821;
-      rise_capacitance : 0.000615147;
-      fall_capacitance : 0.000604494;
+      capacitance : 0.000635351;
+      rise_capacitance : 0.000641077;
+      fall_capacitance : 0.000629625;
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
-        rise_constraint (constraint_data_0p1162) {
-          values ("-0.629639",\
-            "-0.645264",\
-            "-0.664639",\
-            "-0.698389",\
-            "-0.762764");
+        rise_constraint (constraint_data_0p1111) {
+          values ("-0.661133",\
+            "-0.674883",\
+            "-0.694258",\
+            "-0.729883",\
+            "-0.796758");
         }
-        fall_constraint (constraint_data_0p1162) {
-          values ("-0.696289",\
-            "-0.710664",\
-            "-0.730664",\
-            "-0.756289",\
-            "-0.815664");
+        fall_constraint (constraint_data_0p1111) {
+          values ("-0.6604",\
+            "-0.674775",\
+            "-0.693525",\
+            "-0.7279",\
+            "-0.796025");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_falling;
-        rise_constraint (constraint_data_0p1162) {
-          values ("0.758545",\
-            "0.773545",\
-            "0.792295",\
-            "0.827295",\
-            "0.89667");
+        rise_constraint (constraint_data_0p1111) {
+          values ("0.749756",\
+            "0.764131",\
+            "0.782256",\
+            "0.818506",\
+            "0.885381");
         }
-        fall_constraint (constraint_data_0p1162) {
-          values ("0.725586",\
-            "0.740586",\
-            "0.759961",\
-            "0.796211",\
-            "0.863086");
+        fall_constraint (constraint_data_0p1111) {
+          values ("0.749756",\
+            "0.764131",\
+            "0.783506",\
+            "0.819131",\
+            "0.887881");
         }
       }
     }
@@ -459,49 +459,49 @@ library ("etsdr_tt_025C_1v80") {
         related_pin : "CLK";
         timing_type : falling_edge;
         cell_rise (delay_0p5_1_2_3p5_5) {
-          values ("0.212943, 0.225005, 0.249635, 0.28632, 0.322457",\
-            "0.227121, 0.239428, 0.264062, 0.300776, 0.33694",\
-            "0.245828, 0.258014, 0.28283, 0.319608, 0.356046",\
-            "0.280651, 0.293158, 0.318112, 0.354858, 0.39154",\
-            "0.353371, 0.365424, 0.389863, 0.427845, 0.464501");
+          values ("0.174921, 0.187433, 0.211896, 0.248772, 0.285062",\
+            "0.188924, 0.201102, 0.226141, 0.262709, 0.299579",\
+            "0.207664, 0.220285, 0.245185, 0.28219, 0.318765",\
+            "0.243205, 0.256213, 0.281169, 0.318038, 0.355026",\
+            "0.314966, 0.328685, 0.354508, 0.39139, 0.428343");
         }
         rise_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.258734, 0.274574, 0.306107, 0.352739, 0.398867",\
-            "0.258751, 0.274669, 0.306147, 0.352812, 0.398886",\
-            "0.258482, 0.274504, 0.30607, 0.352728, 0.398936",\
-            "0.257734, 0.273774, 0.305671, 0.352481, 0.398849",\
-            "0.273686, 0.28789, 0.317226, 0.359646, 0.404233");
+          values ("0.260047, 0.276408, 0.308543, 0.355704, 0.40239",\
+            "0.260059, 0.276326, 0.308634, 0.355729, 0.402611",\
+            "0.259853, 0.276191, 0.308511, 0.355757, 0.402514",\
+            "0.261948, 0.277305, 0.308393, 0.355449, 0.402233",\
+            "0.283383, 0.295458, 0.325355, 0.367872, 0.411016");
         }
         cell_fall (delay_0p5_1_2_3p5_5) {
-          values ("0.743627, 0.749944, 0.7612, 0.776758, 0.791152",\
-            "0.759106, 0.765005, 0.776959, 0.792474, 0.806889",\
-            "0.779011, 0.785225, 0.796567, 0.812717, 0.827241",\
-            "0.814471, 0.820865, 0.832313, 0.848127, 0.862775",\
-            "0.879768, 0.886695, 0.898382, 0.914073, 0.928673");
+          values ("0.755332, 0.761818, 0.774495, 0.791466, 0.806689",\
+            "0.769828, 0.776103, 0.789009, 0.806237, 0.820945",\
+            "0.789232, 0.796341, 0.808498, 0.82564, 0.840964",\
+            "0.824754, 0.831611, 0.844327, 0.861533, 0.876703",\
+            "0.893954, 0.900048, 0.913305, 0.929852, 0.945306");
         }
         fall_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.13656, 0.139889, 0.146736, 0.155496, 0.165093",\
-            "0.136705, 0.140275, 0.146372, 0.155492, 0.165064",\
-            "0.136607, 0.139668, 0.146789, 0.155254, 0.164568",\
-            "0.136719, 0.140002, 0.146736, 0.156071, 0.165091",\
-            "0.136609, 0.139835, 0.146535, 0.156279, 0.165139");
+          values ("0.129724, 0.13466, 0.141258, 0.151651, 0.162105",\
+            "0.129681, 0.134637, 0.141837, 0.151914, 0.162097",\
+            "0.129667, 0.134595, 0.141286, 0.151508, 0.162102",\
+            "0.129754, 0.134594, 0.141363, 0.151652, 0.162102",\
+            "0.129681, 0.13475, 0.141413, 0.152027, 0.162374");
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (energy_0p5_1_2_3p5_5) {
-          values ("0.08118, 0.08136, 0.08172, 0.08226, 0.081",\
-            "0.08118, 0.08136, 0.08172, 0.08226, 0.0828",\
-            "0.08298, 0.08316, 0.08352, 0.08226, 0.0828",\
-            "0.08118, 0.08136, 0.08172, 0.08226, 0.081",\
-            "0.08118, 0.08136, 0.08172, 0.08226, 0.0828");
+          values ("0.0811798, 0.0811799, 0.0813599, 0.0815398, 0.0817197",\
+            "0.0813598, 0.08136, 0.08154, 0.08154, 0.0817199",\
+            "0.08136, 0.08136, 0.08154, 0.08154, 0.08172",\
+            "0.08136, 0.08136, 0.08136, 0.08154, 0.08154",\
+            "0.08082, 0.081, 0.08118, 0.08136, 0.08136");
         }
         fall_power (energy_0p5_1_2_3p5_5) {
-          values ("0.0846, 0.0863912, 0.0863893, 0.0846, 0.0863949",\
-            "0.0846, 0.0846, 0.0846, 0.0846, 0.086396",\
-            "0.0846, 0.0846, 0.0846, 0.0846, 0.0846",\
-            "0.0846, 0.0846, 0.0846, 0.0846, 0.0863942",\
-            "0.0846, 0.0846, 0.0846, 0.0846, 0.0846");
+          values ("0.0827986, 0.0829784, 0.0829779, 0.0827994, 0.0827987",\
+            "0.0827997, 0.0829797, 0.0829794, 0.0829797, 0.0829794",\
+            "0.08298, 0.08298, 0.08298, 0.08316, 0.08298",\
+            "0.0828, 0.0829796, 0.0829798, 0.0828, 0.0827999",\
+            "0.08262, 0.08262, 0.08262, 0.08262, 0.08262");
         }
       }
     }
@@ -515,49 +515,49 @@ library ("etsdr_tt_025C_1v80") {
         related_pin : "CLK";
         timing_type : falling_edge;
         cell_rise (delay_0p5_1_2_3p5_5) {
-          values ("0.157718, 0.169983, 0.194392, 0.230748, 0.26666",\
-            "0.172236, 0.184326, 0.208685, 0.245114, 0.281269",\
-            "0.19138, 0.203767, 0.228192, 0.264708, 0.300866",\
-            "0.22774, 0.239691, 0.264304, 0.300736, 0.337017",\
-            "0.297934, 0.311083, 0.33746, 0.374, 0.410853");
+          values ("0.175158, 0.187362, 0.212358, 0.248863, 0.285385",\
+            "0.189273, 0.201769, 0.226396, 0.263275, 0.299847",\
+            "0.208845, 0.221637, 0.246066, 0.282923, 0.319473",\
+            "0.244765, 0.257689, 0.28188, 0.318901, 0.355602",\
+            "0.317709, 0.330761, 0.355999, 0.392871, 0.429672");
         }
         rise_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.200158, 0.217321, 0.251385, 0.30116, 0.349396",\
-            "0.199927, 0.217343, 0.251267, 0.301263, 0.349434",\
-            "0.199805, 0.217059, 0.251192, 0.301128, 0.349364",\
-            "0.202548, 0.218727, 0.251322, 0.300676, 0.349027",\
-            "0.22608, 0.239486, 0.269631, 0.314914, 0.359384");
+          values ("0.260406, 0.276503, 0.308594, 0.355675, 0.40221",\
+            "0.260316, 0.276599, 0.308586, 0.355742, 0.402233",\
+            "0.260182, 0.276493, 0.308547, 0.355683, 0.402154",\
+            "0.26201, 0.277766, 0.308364, 0.35538, 0.401974",\
+            "0.282209, 0.296466, 0.325173, 0.367762, 0.410126");
         }
         cell_fall (delay_0p5_1_2_3p5_5) {
-          values ("0.770376, 0.777674, 0.790367, 0.807548, 0.823787",\
-            "0.784945, 0.791902, 0.804977, 0.822483, 0.838945",\
-            "0.804111, 0.811044, 0.824301, 0.841878, 0.857633",\
-            "0.838627, 0.84612, 0.859729, 0.876821, 0.892826",\
-            "0.908476, 0.91543, 0.928509, 0.946098, 0.961463");
+          values ("0.755242, 0.761908, 0.774498, 0.791282, 0.806625",\
+            "0.769651, 0.776263, 0.788878, 0.805864, 0.821255",\
+            "0.788724, 0.795485, 0.808252, 0.824986, 0.840503",\
+            "0.823511, 0.829905, 0.842729, 0.860009, 0.8757",\
+            "0.891121, 0.897951, 0.910562, 0.927647, 0.943615");
         }
         fall_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.117513, 0.121284, 0.128899, 0.138874, 0.148434",\
-            "0.117237, 0.121547, 0.128057, 0.138894, 0.148232",\
-            "0.116791, 0.121355, 0.12819, 0.138881, 0.148247",\
-            "0.117238, 0.121511, 0.129059, 0.139328, 0.148258",\
-            "0.117241, 0.120669, 0.128649, 0.13868, 0.148528");
+          values ("0.129958, 0.134591, 0.141425, 0.151943, 0.161725",\
+            "0.129969, 0.134746, 0.141543, 0.151926, 0.16174",\
+            "0.130058, 0.134774, 0.14118, 0.152029, 0.16157",\
+            "0.130882, 0.134978, 0.140962, 0.151844, 0.161718",\
+            "0.130242, 0.134465, 0.141279, 0.152102, 0.161808");
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (energy_0p5_1_2_3p5_5) {
-          values ("0.08298, 0.08316, 0.08352, 0.08406, 0.0846",\
-            "0.08298, 0.08316, 0.08352, 0.08406, 0.0846",\
-            "0.08298, 0.08316, 0.08352, 0.08406, 0.0828",\
-            "0.08298, 0.08316, 0.08352, 0.08406, 0.0846",\
-            "0.08298, 0.08316, 0.08352, 0.08226, 0.0828");
+          values ("0.0813574, 0.0811793, 0.0813588, 0.0815381, 0.0817137",\
+            "0.0811797, 0.0813596, 0.0815391, 0.0815396, 0.0817178",\
+            "0.08136, 0.08154, 0.08154, 0.08154, 0.08172",\
+            "0.08118, 0.0813596, 0.0813599, 0.0815398, 0.0817196",\
+            "0.081, 0.081, 0.08118, 0.08136, 0.08136");
         }
         fall_power (energy_0p5_1_2_3p5_5) {
-          values ("0.0828, 0.0828, 0.0828, 0.0828, 0.0828",\
-            "0.0828, 0.0828, 0.0828, 0.0828, 0.0828",\
-            "0.0846, 0.0846, 0.0846, 0.0846, 0.0846",\
-            "0.0828, 0.0828, 0.0828, 0.0828, 0.0828",\
-            "0.0828, 0.0828, 0.0828, 0.0828, 0.0828");
+          values ("0.0827999, 0.0829798, 0.0827998, 0.0829798, 0.0827999",\
+            "0.0829798, 0.0829799, 0.0828, 0.0829799, 0.0828",\
+            "0.08298, 0.08298, 0.08298, 0.08298, 0.08298",\
+            "0.08298, 0.0828, 0.0828, 0.0828, 0.0828",\
+            "0.08244, 0.08262, 0.08262, 0.08244, 0.08262");
         }
       }
     }

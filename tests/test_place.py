@@ -1,0 +1,220 @@
+# Placement search
+import importlib.util
+import re
+from pathlib import Path
+
+import pytest
+
+from etsdr import cells, cli
+from etsdr.layout import draw, geometry, place, template
+from etsdr.layout.router import RoutingError
+
+ROOT = Path(__file__).resolve().parent.parent
+DRAWN = [cell.name for cell in cells.every_drawn()]
+ORDERS = 200
+
+
+def circuit_file(folder, base, extra=""):
+    """A changed circuit of a cell that from_file loads, with its own copy of the drive 1 table."""
+    table = {key: value for key, value in cells.get(base, 1).placement().items() if key != "seed"}
+    path = folder / f"{base}_changed.py"
+    path.write_text(f"# Changed {base}\n"
+                    f"from etsdr.cells.{base} import *\n"
+                    f"from etsdr.cells.{base} import devices as listed\n"
+                    f"from etsdr.circuit import Device\n\n"
+                    f"CELL = \"{base}\"\n\n\n"
+                    f"def devices(drive):\n"
+                    f"    return listed(drive){extra}\n\n\n"
+                    f"PLACEMENT = {{\n    1: {table!r},\n}}\n")
+    return path
+
+
+def tables(candidates):
+    return [candidate.table for candidate in candidates]
+
+
+def every_plan_passes(cell, candidates):
+    for candidate in candidates:
+        assert "seed" not in candidate.table
+        plan = template.plan(cell.with_placement(candidate.table))
+        assert plan.columns == candidate.table["columns"]
+
+
+@pytest.mark.parametrize("name", DRAWN)
+def test_orders_of_a_drawn_cell_pass_plan(name):
+    print(f"searching {ORDERS} orders of {name}")
+    cell = cells.get(*cells.split(name))
+    candidates = place.search(cell, orders=ORDERS, starts=4, seed=1, log=print)
+    assert candidates, f"{name}: no order scored"
+    every_plan_passes(cell, candidates[:20])
+
+
+def test_an_unpaired_device_is_placed_once(tmp_path):
+    extra = ' + [Device("extra_T", "n", "X_T", "CLK", "VGND", 0.42)]'
+    cell = cells.from_file(circuit_file(tmp_path, "dr_nlatch", extra), 1)
+    print("searching dr_nlatch_1 with an unpaired extra_T")
+    candidates = place.search(cell, orders=ORDERS, starts=4, seed=1, log=print)
+    every_plan_passes(cell, candidates[:20])
+    for candidate in candidates[:20]:
+        names = [token.rstrip("~") for token in candidate.table["n"].split()]
+        assert names.count("extra_T") == 1, candidate.table
+        assert "extra_F" not in candidate.table["n"] + candidate.table["p"]
+
+
+def test_a_device_drawn_as_fingers_is_placed(tmp_path):
+    wide = (' + [Device("wide_T", "n", "Q_T", "CLK", "VGND", 0.84),'
+            ' Device("wide_F", "n", "Q_F", "CLK", "VGND", 0.84)]')
+    cell = cells.from_file(circuit_file(tmp_path, "dr_platch", wide), 1)
+    print("searching dr_platch_1 with a 0.84 um nfet pair")
+    candidates = place.search(cell, orders=ORDERS, starts=4, seed=1, log=print)
+    every_plan_passes(cell, candidates[:20])
+    assert "wide_T" in candidates[0].table["n"]
+
+
+def test_neighbours_without_a_shared_net_get_a_break():
+    cell = cells.get("dr_platch", 1)
+    _, ends, alone = place.ends_of(cell, place.lower_half(cell, cell.devices()), 0)
+    print("checking breaks between nandna_T, nandnb_T and down_T")
+
+    # nandna_T runs from ENB to nand_T, nandnb_T from nand_T to VGND and down_T from Q_T to VGND
+    chained = [("down_T", False, 0), ("nandnb_T", True, 0), ("nandna_T", True, 0)]
+    assert place.row_tokens(chained, ends, alone) == "down_T nandnb_T~ nandna_T~"
+    broken = [("nandna_T", False, 0), ("down_T", False, 0), ("nandnb_T", True, 0)]
+    assert place.row_tokens(broken, ends, alone) == "nandna_T . down_T nandnb_T~"
+    gapped = [("nandna_T", False, 1), ("nandnb_T", False, 1)]
+    assert place.row_tokens(gapped, ends, alone) == ". nandna_T . nandnb_T"
+
+
+def test_the_same_seed_gives_the_same_tables():
+    cell = cells.get("dr_platch", 1)
+    print("searching dr_platch_1 with seeds 1, 1, 2 and 3")
+    first = tables(place.search(cell, orders=ORDERS, starts=4, seed=1))
+    again = tables(place.search(cell, orders=ORDERS, starts=4, seed=1))
+    assert first == again
+    others = [tables(place.search(cell, orders=ORDERS, starts=4, seed=seed)) for seed in (2, 3)]
+    assert any(other != first for other in others), "seeds 1, 2 and 3 gave the same tables"
+
+
+class StandIn:
+    """A router that fails until a given call, and records the tables it was given."""
+
+    def __init__(self, success=None):
+        self.success = success
+        self.tables = []
+
+    def __call__(self, cell, log=None):
+        self.tables.append(dict(cell.placement()))
+        if len(self.tables) == self.success:
+            return type("Routed", (), {"seed": 5, "tries": 2})()
+        raise RoutingError("routing left Q_T and CLK in conflict")
+
+
+def run_place(path, router, monkeypatch, *extra):
+    monkeypatch.setattr(draw, "route", router)
+    arguments = ["place", "dr_platch", "--drive", "1", "--circuit", str(path), "--candidates", "4",
+                 "--orders", str(ORDERS), *extra]
+    print("etsdr " + " ".join(arguments))
+    return cli.main(arguments)
+
+
+def test_a_search_that_never_routes_writes_nothing(tmp_path, monkeypatch, capsys):
+    path = circuit_file(tmp_path, "dr_platch")
+    before = path.read_bytes()
+    router = StandIn()
+    assert run_place(path, router, monkeypatch) == 1
+    output = capsys.readouterr()
+    assert len(router.tables) == 4, f"routed {len(router.tables)} orders, not the 4 asked for"
+    assert "Q_T and CLK" in output.err
+    assert path.read_bytes() == before
+
+    # the router is never handed an order that its centre line check refuses
+    cell = cells.from_file(path, 1)
+    for table in router.tables:
+        assert not geometry.centre_crossings(template.plan(cell.with_placement(table))), table
+
+
+def test_the_third_candidate_is_written(tmp_path, monkeypatch):
+    path = circuit_file(tmp_path, "dr_platch")
+    router = StandIn(success=3)
+    assert run_place(path, router, monkeypatch) == 0
+    assert len(router.tables) == 3
+    cell = cells.from_file(path, 1)
+    assert cell.placement() == router.tables[2]
+    written = template.plan(cell)
+    chosen = template.plan(cell.with_placement(router.tables[2]))
+    assert place.placement(written) == place.placement(chosen)
+
+
+def test_a_dry_run_writes_nothing(tmp_path, monkeypatch, capsys):
+    path = circuit_file(tmp_path, "dr_platch")
+    before = path.read_bytes()
+    router = StandIn(success=1)
+    assert run_place(path, router, monkeypatch, "--dry-run") == 0
+    assert router.tables[0]["n"] in capsys.readouterr().out
+    assert path.read_bytes() == before
+
+
+def entry(text, drive):
+    match = re.search(rf"^    {drive}: \{{\n.*?^    \}},\n", text, re.MULTILINE | re.DOTALL)
+    assert match, f"no entry for drive {drive}"
+    return match.group(0)
+
+
+def imported(path, drive):
+    spec = importlib.util.spec_from_file_location(f"etsdr.cells.{path.stem}", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module.PLACEMENT[drive]
+
+
+def test_the_writer_replaces_one_entry(tmp_path):
+    # a copy of the module with a second drive whose entry must come through as it was
+    original = (ROOT / "etsdr" / "cells" / "dr_platch.py").read_text()
+    one = entry(original, 1)
+    two = one.replace("    1: {", "    2: {", 1).replace('"columns"', '"seed": 7,\n        "columns"', 1)
+    source = original.replace(one, one + two).encode()
+    path = tmp_path / "dr_platch.py"
+    path.write_bytes(source)
+
+    table = {"n": "keepz_T~ keepe_T~ dis_T", "p": "hinvp_T", "columns": 9}
+    print(f"writing drive 1 of a copy of dr_platch.py: {table}")
+    changed = place.replace_entry(source, 1, table)
+    path.write_bytes(changed)
+    text = changed.decode()
+    new = entry(text, 1)
+    assert text.replace(new, one, 1).encode() == source, "bytes outside drive 1 changed"
+    assert '"seed"' not in new
+    assert imported(path, 1) == table
+    assert "seed" in imported(path, 2)
+
+    # a new drive goes last, and a file without a table gets one
+    added = place.replace_entry(source, 4, table)
+    path.write_bytes(added)
+    assert imported(path, 4) == table and imported(path, 2)["seed"] == 7
+    assert added.decode().replace(entry(added.decode(), 4), "", 1).encode() == source
+    bare = b"# Changed dr_platch\nfrom etsdr.cells.dr_platch import FORM\n"
+    path.write_bytes(place.replace_entry(bare, 1, table))
+    assert path.read_bytes().startswith(bare) and imported(path, 1) == table
+
+
+def test_write_table_checks_the_new_source(tmp_path):
+    path = circuit_file(tmp_path, "dr_platch")
+    cell = cells.from_file(path, 1)
+    best = place.search(cell, orders=ORDERS, starts=2, seed=1)[0]
+    print(f"writing {best.table} into {path.name}")
+    place.write_table(cell, path, best.table)
+    again = cells.from_file(path, 1)
+    assert again.placement() == best.table
+    assert place.placement(template.plan(again)) == place.placement(best.plan)
+
+
+@pytest.mark.parametrize("table, words", [
+    ({"n": "nandna_T nosuch_T", "p": "", "columns": 11}, "nosuch_T"),
+    ({"n": ". nandna_T nandnb_T down_T dis_T~ keepe_T keepz_T hinvn_T~",
+      "p": "net_T foot_T . nandp_T keepp_T~ up_T clk_T en_T~ hold_T hinvp_T~", "columns": 12}, "down_T"),
+])
+def test_a_garbled_table_fails_in_plan(table, words):
+    print(f"planning a garbled table: {table}")
+    cell = cells.get("dr_platch", 1).with_placement(table)
+    with pytest.raises(ValueError, match=words):
+        template.plan(cell)

@@ -8,9 +8,9 @@ dr_nlatch_1 is the N-form dual-rail cell dr_nlatch at drive 1, with Q = D on the
 
 | Pin | Direction | Capacitance, tt_025C_1v80 (fF) | Capacitance, ss_100C_1v60 (fF) |
 |---|---|---|---|
-| D_T | input | 0.551 | 0.557 |
-| D_F | input | 0.551 | 0.558 |
-| CLK | input, clock | 5.59 | 5.49 |
+| D_T | input | 0.517 | 0.524 |
+| D_F | input | 0.517 | 0.524 |
+| CLK | input, clock | 8.23 | 7.75 |
 | Q_T | output, at most 5 fF | | |
 | Q_F | output, at most 5 fF | | |
 | VPWR, VGND | supply | | |
@@ -21,19 +21,19 @@ Delays, setup and hold are taken at a CLK transition of 0.1 ns and 2 fF on each 
 
 | Figure | tt_025C_1v80 | ss_100C_1v60 | Made by |
 |---|---|---|---|
-| Area (um2) | 35.03 |  | LEF |
-| CLK to Q_T, rise / fall (ns) | 0.560 / 0.100 | 0.976 / 0.159 | Liberty |
-| CLK to Q_F, rise / fall (ns) | 0.563 / 0.097 | 0.984 / 0.153 | Liberty |
-| Setup of D_T, rise / fall (ns) | -0.503 / -0.512 | -0.895 / -0.910 | Liberty |
-| Hold of D_T, rise / fall (ns) | 0.537 / 0.532 | 0.951 / 0.942 | Liberty |
-| Energy per cycle from VPWR (fJ) | 88.2 | 70.4 | etsdr char |
-| Leakage (pW) | 52.8 | 55.2 | Liberty |
-| CLK pin capacitance (fF) | 5.59 | 5.49 | Liberty |
+| Area (um2) | 40.04 |  | LEF |
+| CLK to Q_T, rise / fall (ns) | 0.584 / 0.101 | 1.024 / 0.162 | Liberty |
+| CLK to Q_F, rise / fall (ns) | 0.585 / 0.101 | 1.027 / 0.161 | Liberty |
+| Setup of D_T, rise / fall (ns) | -0.534 / -0.535 | -0.951 / -0.951 | Liberty |
+| Hold of D_T, rise / fall (ns) | 0.563 / 0.561 | 0.997 / 0.996 | Liberty |
+| Energy per cycle from VPWR (fJ) | 90.0 | 72.0 | etsdr char |
+| Leakage (pW) | 53 | 52.8 | Liberty |
+| CLK pin capacitance (fF) | 8.23 | 7.75 | Liberty |
 | sky130_fd_sc_hd__dfxtp_1 CLK capacitance (fF) | 1.794 | 1.657 | the kit's Liberty |
-| Clock load, edge to edge (fF) | 5.62 | none (1) | margins_dr_nlatch_1 |
-| NED, one latch as load (%) | 2.49 | none (2) | balance_dr_nlatch_1 |
-| NSD, one latch as load (%) | 0.93 | none (2) | balance_dr_nlatch_1 |
-| NED, max_capacitance as load (%) | 2.18 | none (3) | balance_max_dr_nlatch_1 |
+| Clock load, edge to edge (fF) | 8.09 | none (1) | margins_dr_nlatch_1 |
+| NED, one latch as load (%) | 1.49 | none (2) | balance_dr_nlatch_1 |
+| NSD, one latch as load (%) | 0.74 | none (2) | balance_dr_nlatch_1 |
+| NED, max_capacitance as load (%) | 1.42 | none (3) | balance_max_dr_nlatch_1 |
 | Droop from power-up, inputs at the spacer (%) | 0.11 | none (1) | margins_dr_nlatch_1 |
 | Outputs upset by a 1 fF aggressor | 2 | none (1) | margins_dr_nlatch_1 |
 | Wrong outputs, triangular 4 ns clock | 0 | none (1) | margins_dr_nlatch_1 |
@@ -42,6 +42,6 @@ The Liberty figures come from `etsdr char` on the netlists that `signoff extract
 
 Figures without a value:
 
-1. margins_dr_nlatch_1 at ss_100C_1v60: margins dr_nlatch_1: dr_nlatch_1 at ss_100C_1v60: 6 of 12 outputs are more than 10% of the supply from their rail at the end of the 1 ns evaluation phase (first: Q_F is 1.094 V against 1.6 V at the end of evaluation 1 (D=0)), so the cell is late or wrong and its clock charge is not measured (also measured: clock_cap_ff 5.435, early_droop_pct 0.09838, keeper_upsets 2, keeper_droop_pct 15.67, slow_clock_errors 0)
-2. balance_dr_nlatch_1 at ss_100C_1v60: balance dr_nlatch_1: recording of dr_platch_1, cycle 2 (D=0): Q_T is 1.632 V at 6.450 ns, not within 10% of the low rail; the value is wrong or late
-3. balance_max_dr_nlatch_1 at ss_100C_1v60: balance_max dr_nlatch_1: recording of dr_platch_1, cycle 2 (D=0): Q_T is 1.632 V at 6.450 ns, not within 10% of the low rail; the value is wrong or late
+1. margins_dr_nlatch_1 at ss_100C_1v60: margins dr_nlatch_1: dr_nlatch_1 at ss_100C_1v60: 6 of 12 outputs are more than 10% of the supply from their rail at the end of the 1 ns evaluation phase (first: Q_F is 0.790 V against 1.6 V at the end of evaluation 1 (D=0)), so the cell is late or wrong and its clock charge is not measured (also measured: clock_cap_ff 6.761, early_droop_pct 0.09256, keeper_upsets 2, keeper_droop_pct 15.88, slow_clock_errors 0)
+2. balance_dr_nlatch_1 at ss_100C_1v60: balance dr_nlatch_1: recording of dr_platch_1, cycle 2 (D=0): Q_T is 1.630 V at 6.450 ns, not within 10% of the low rail; the value is wrong or late
+3. balance_max_dr_nlatch_1 at ss_100C_1v60: balance_max dr_nlatch_1: recording of dr_platch_1, cycle 2 (D=0): Q_T is 1.630 V at 6.450 ns, not within 10% of the low rail; the value is wrong or late
