@@ -294,9 +294,10 @@ in the design review of the architecture, section "Review of the amended layout 
      - high
      - A device without a turned image in the device list is placed by the table once, with a diffusion of
        its own, and wired after the image, from the routes of its nets.
-     - The generator case of dr_nlatch_1 with one extra nfet on X_T, drawn by ``etsdr build`` and passed
-       through sign-off's drc and lvs, and the generator test that counts its gate once. The [[fault]]
-       entries on dr_xor2 come with that cell.
+     - The generator test that draws dr_nlatch_1 with one extra nfet on X_T and counts its gate once.
+       The same circuit as a generator case, drawn by ``etsdr build`` and judged by sign-off's drc and
+       lvs, is not routed yet and stands in the pending list. The [[fault]] entries on dr_xor2 come with
+       that cell.
      - open until the faults of dr_xor2 exist
    * - 25
      - Turned pins put the two pins of a pair at x and W - x. With pins near the cell's edges, one rail of

@@ -67,7 +67,7 @@ def run_case(path, out_root, build_root):
                                stderr=subprocess.STDOUT)
     seconds = time.monotonic() - started
     if drawn.returncode:
-        return name, cell, {"draw": f"etsdr build exited {drawn.returncode}, see {log}"}, seconds
+        return name, cell, {"draw": f"etsdr build exited {drawn.returncode}, see {log.relative_to(ROOT)}"}, seconds
 
     # the other cells of the library come from the main build
     for view, suffix in (("gds", "gds"), ("cdl", "cdl"), ("lef", "lef")):

@@ -27,8 +27,10 @@ def quick_drawing(monkeypatch):
 
 
 def test_library_cell_equals_the_built_gds(layouts):
-    name = f"{DRAWN_BASES[0]}_1"
-    cell = etsdr.Library().create_cell(DRAWN_BASES[0], {"drive": 1})
+    # draw the last base, because the PCell routes again and dr_nlatch takes minutes
+    base = DRAWN_BASES[-1]
+    name = f"{base}_1"
+    cell = etsdr.Library().create_cell(base, {"drive": 1})
     layout, top = layouts[name]
     for layer, numbers in tech.LAYERS.items():
         drawn = db.Region(cell.begin_shapes_rec(cell.layout().layer(*numbers)))

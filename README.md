@@ -2,7 +2,7 @@
 
 Etsdr is a SKY130 library of dual-rail precharge cells, clocked by a single clock phase in the manner of true single-phase clocked (TSPC) logic. Every signal travels on two rails, and every clock cycle charges exactly one rail of each pair, so the charge drawn from VPWR does not depend on the data. You use the cells where a masked datapath must not leak its data through the supply current.
 
-Each cell is a double-height KLayout PCell on the kit's unithddbl site (0.46 um by 5.44 um), with VGND at the top and bottom edges and VPWR in the middle. The Python package `etsdr` holds each circuit once, as a device list, and draws the layout, the CDL netlist and the LEF abstract from it. The drawing places the devices of the cell's placement table on four rows, nfets and pfets of rail T below VPWR, and draws the upper half as the lower half turned by 180 degrees about the cell's centre, with _T and _F exchanged, so the devices and wiring of rail F are an exact image of rail T's. It routes every net on li1 and met1. A device wider than its row (0.42 um for nfets, 0.64 um for pfets) is drawn as equal fingers that share their diffusion, so an nfet must be 0.42 um or a multiple of it, and a pfet 0.42 to 0.64 um or a multiple of such a width. A device whose image is not in the device list, such as a fault planted on one rail, is drawn once, where the table places it. The layout guide in `doc/layout.rst` gives the wiring capacitance of both nets of every pair, which must agree within 1%.
+Each cell is a double-height KLayout PCell on the kit's unithddbl site (0.46 um by 5.44 um), with VGND at the top and bottom edges and VPWR in the middle. The Python package `etsdr` holds each circuit once, as a device list, and draws the layout, the CDL netlist and the LEF abstract from it. The drawing places the devices of the cell's placement table on four rows, nfets and pfets of rail T below VPWR, and draws the upper half as the lower half turned by 180 degrees about the cell's centre, with _T and _F exchanged, so the devices and wiring of rail F are an exact image of rail T's. It routes every net on li1 and met1. A device wider than its row (0.42 um for nfets, 0.64 um for pfets) is drawn as equal fingers that share their diffusion, so an nfet must be 0.42 um or a multiple of it, and a pfet 0.42 to 0.64 um or a multiple of such a width. The CDL keeps such a device whole, because sign-off's LVS merges parallel fingers and compares their summed width. A device whose image is not in the device list, such as a fault planted on one rail, is drawn once, where the table places it. The layout guide in `doc/layout.rst` gives the wiring capacitance of both nets of every pair, which must agree within 1%.
 
 Signal pins are on li1. Where a pin's net is wired on met1 inside the cell, the LEF gives that met1 as part of the pin, and every pin keeps at least one place on its li1 where a block's router can drop a contact clear of the cell's other met1.
 
@@ -77,6 +77,6 @@ Besides the Python packages, the project needs these programs on `PATH`:
 
 Sign-off runs three benches of the project on every cell at both corners: `balance_CELL` and `balance_max_CELL` (the charge of every input transition with one partner latch or max_capacitance as the load) and `margins_CELL` (clock load, early evaluation from power-up, keeper upsets and a slow triangular clock). `make retention` holds every held node through 500 ns phases at ss, 1.60 V and 125 C and writes `build/retention/report.md`; it is not part of CI.
 
-`make layout-doc` writes the layout guide `doc/layout.rst` from the route records in `build/layout` and the netlists in `build/extracted`, and fails when a pair over 1% is not in the pending list. `make cases` draws the changed circuits in `tests/cases/generator` with `etsdr build --circuit`, runs sign-off's drc and lvs on each in a variant run of its own (`etsdr-NAME`), and writes `doc/generator_cases.rst`; it takes several minutes a case and is not part of CI.
+`make layout-doc` writes the layout guide `doc/layout.rst` from the route records in `build/layout` and the netlists in `build/extracted`, and fails when a pair over 1% is not in the pending list. `make cases` draws the changed circuits in `tests/cases/generator` with `etsdr build --circuit`, runs sign-off's drc and lvs on each in a variant run of its own (`etsdr-NAME`), and writes `doc/generator_cases.rst`; it takes up to about 40 minutes on 8 cores, because a case that does not route tries two placements at each of three widths with four seeds each, so it is not part of CI.
 
 `.ci/run` installs the package, checks the tools, draws, extracts and characterises every cell from source, runs `make test`, then the whole sign-off, compares the committed datasheets with the ones written from that run, checks the pair capacitances against the pending list, and prints the pending list and the time of each step.
