@@ -89,6 +89,11 @@ def net_count(plan):
     return count
 
 
+def needs_contact(net, members, ports, count):
+    """A slot needs a contact unless its net is internal and meets nothing beyond this slot."""
+    return net in ports or net in ("VPWR", "VGND") or count.get(net, 0) > members
+
+
 def half_shapes(plan, items, count, extra):
     """Diffusion, contacts and gates of some devices of the lower half."""
     cell = plan.cell
@@ -114,7 +119,7 @@ def half_shapes(plan, items, count, extra):
     # contacts and li1 strips where the net leaves the slot
     for (row, slot), members in sorted(slots.items()):
         net = members[0][1]
-        if net not in ports and net not in ("VPWR", "VGND") and count.get(net, 0) <= len(members):
+        if not needs_contact(net, len(members), ports, count):
             continue
         ranges = [t.diff_range(item) for item, _ in members]
         bottom = max(r[0] for r in ranges)
@@ -235,15 +240,14 @@ def strap(a, b):
 
 def contact_slots(plan, row):
     """Slots of a row of the lower half that hold a diffusion contact."""
-    ports = set(plan.cell.ports()) | {"VPWR", "VGND"}
+    ports = set(plan.cell.ports())
     count = net_count(plan)
     members = {}
     for item in plan.placed:
         if item.row == row:
             members.setdefault(item.left, []).append(item.left_net)
             members.setdefault(item.right, []).append(item.right_net)
-    return {slot for slot, nets in members.items()
-            if nets[0] in ports or count.get(nets[0], 0) > len(nets)}
+    return {slot for slot, nets in members.items() if needs_contact(nets[0], len(nets), ports, count)}
 
 
 def centre_crossings(plan):

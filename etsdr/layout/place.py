@@ -5,7 +5,7 @@ import random
 import time
 import types
 from collections import defaultdict
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 
 from ..circuit import swap_net
 from . import geometry, template
@@ -60,11 +60,6 @@ class Candidate:
         return text
 
 
-def turned_device(cell, device):
-    return replace(device, name=swap_net(device.name), drain=cell.image(device.drain),
-                   gate=cell.image(device.gate), source=cell.image(device.source))
-
-
 def lower_half(cell, devices):
     """Devices that the table places: every device but the rail F twins that are exactly the turned
     image of their rail T device."""
@@ -72,7 +67,7 @@ def lower_half(cell, devices):
     placed = []
     for device in devices:
         twin = named.get(swap_net(device.name))
-        if not (device.name.endswith("_F") and twin is not None and turned_device(cell, twin) == device):
+        if not (device.name.endswith("_F") and twin is not None and template.turned_device(cell, twin) == device):
             placed.append(device)
     return placed
 

@@ -78,9 +78,6 @@ class Plan:
     def half_x(self, half_slot):
         return self.x0 + half_slot * SLOT_PITCH // 2
 
-    def turn_x(self, x):
-        return self.width - x
-
 
 def span_of(device):
     """Gate columns for a device: odd, so that its gate stays on a gate column."""
