@@ -62,8 +62,9 @@ test:
 signoff:
 	signoff run signoff/etsdr.toml
 
+# route the chain block with OpenROAD-flow-scripts in build/block/chain; needs make cells first
 block:
-	@echo "make block: not built yet, the mult4 flow comes in a later release" >&2; exit 1
+	$(PYTHON) -m etsdr block chain
 
 # every held node through 500 ns phases at ss, 1.60 V, 125 C; not part of CI
 retention:

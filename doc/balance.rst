@@ -94,39 +94,74 @@ output rail). Charges are in fC.
 
 The extracted rows of this study were run on the layout drawn before the upper half became the turned image of
 the lower half, when the two rails of a pair carried different wiring. The turned layout gives both nets of
-every pair the same extracted wiring (see the layout guide), and the sign-off run of that layout
-(``signoff run signoff/etsdr.toml``) gives these figures at tt. At ss no bench gives a figure, as before.
+every pair the same extracted wiring (see the layout guide). The table gives the figures at tt of the sign-off
+run (``signoff run signoff/etsdr.toml``) on the turned layout, first as drawn when the halves were turned and
+then with the pin contacts on met2 tracks, which lengthen the wiring of every pin net. At ss no bench gives a
+figure, as before.
 
 .. list-table:: Sign-off benches on the turned layout, tt
    :header-rows: 1
 
    * - Cell
      - Load
+     - Layout
      - NED
      - NSD
      - Mean, repeat / change cycles
      - CLK pin
    * - dr_nlatch_1
      - one latch
+     - turned
      - 1.49%
      - 0.74%
      - 47.09 / 47.80
      - 8.09 fF
    * - dr_nlatch_1
+     - one latch
+     - pin contacts
+     - 1.28%
+     - 0.64%
+     - 47.34 / 47.95
+     - 9.23 fF
+   * - dr_nlatch_1
      - 5 fF
+     - turned
      - 1.42%
      - 0.71%
      - 55.02 / 55.81
      -
+   * - dr_nlatch_1
+     - 5 fF
+     - pin contacts
+     - 1.26%
+     - 0.63%
+     - 55.11 / 55.81
+     -
    * - dr_platch_1
      - one latch
+     - turned
      - 0.13%
      - 0.049%
      - 48.57 / 48.61
      - 5.02 fF
    * - dr_platch_1
+     - one latch
+     - pin contacts
+     - 0.49%
+     - 0.23%
+     - 47.84 / 48.06
+     - 5.20 fF
+   * - dr_platch_1
      - 5 fF
+     - turned
      - no figure, Q_T at 0.72 V at the end of evaluation
+     -
+     -
+     -
+   * - dr_platch_1
+     - 5 fF
+     - pin contacts
+     - no figure, Q_T at 0.64 V at the end of evaluation
      -
      -
      -

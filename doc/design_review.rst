@@ -263,8 +263,9 @@ Review of the amended layout and block plan
 -------------------------------------------
 
 The layout generator was amended to draw the upper half of every cell as the lower half turned by 180
-degrees, and the cases of this review were worked on that plan. Rows 23 to 25 are its findings 14, 15 and 17
-in the design review of the architecture, section "Review of the amended layout and block plan".
+degrees, and the cases of this review were worked on that plan. Rows 23 to 26 are its findings 14, 15, 17 and
+16 in the design review of the architecture, section "Review of the amended layout and block plan". Row 27 is
+the probe block behind the pin-access rule of the architecture's section "Layout generator".
 
 .. list-table::
    :header-rows: 1
@@ -309,3 +310,24 @@ in the design review of the architecture, section "Review of the amended layout 
      - The pair table of the layout guide, written by ``make layout-doc``, and the block balance study
        after the first release.
      - open
+   * - 26
+     - The first release has 11 N-form variants and 2 P-form ones, so a pipeline that alternates forms and
+       holds each cell once cannot exist, and tying inputs together makes xor2(A, A) constant.
+     - high
+     - The chain block holds every cell and drive at least once, feeds each input pair from a latch of the
+       other form of its own and latches each output pair.
+     - The chain netlist's unit tests (the set of cells, no cell fed by its own form, no input tied or
+       undriven) and sign-off's routed check on the chain block.
+     - closed
+   * - 27
+     - A probe block of eight latches with kit cells, placed and routed by OpenROAD-flow-scripts, left 13
+       met1 violations in the detailed router, every one inside dr_platch_1. The pins D_T and D_F sat in a
+       met1 pocket of about 0.54 by 0.305 um that no met1 track across the pin fits, and a via to met2 on
+       the Q_F strip had only 0.28 um between two other nets' met1.
+     - high
+     - Every pin reaches a point on a met2 track where the kit's contact and via fit stacked with 0.14 um
+       of met1 clear of every other net. The router keeps such a place free for every pin and draws the
+       li1 from the pin to the track, and the build refuses a cell without one.
+     - The access test on the drawn layout of every cell in its four placements, with a case 5 nm past the
+       clearance and a pin between tracks, and the chain block's detailed route.
+     - closed

@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import __version__, cells
-from .layout import draw
+from .layout import access, draw
 from .views import cdl, lef
 
 VIEWS = ("gds", "cdl", "lef")
@@ -94,6 +94,12 @@ def build(cell, out_dir, log=print, circuit=None):
     layout = draw.new_layout()
     top = layout.create_cell(cell.name)
     draw.write_layout(drawn, layout, top, provenance(circuit))
+
+    # refuse a cell whose pin a block's router can't reach
+    unreachable = access.missing(layout, top)
+    if unreachable:
+        raise access.AccessError(f"{cell.name}: no contact and via on a met2 track fit on pin "
+                                 f"{', '.join(unreachable)}")
 
     # write beside out_dir, so that a failed write leaves out_dir as it was
     parent = out_dir.resolve().parent

@@ -18,6 +18,7 @@ TOOLS = {
     "list": (),
     "char": ("ngspice",),
     "balance": ("ngspice",),
+    "block": ("make", "yosys", "openroad", "klayout"),
 }
 
 LIB = Path(__file__).resolve().parent.parent / "lib"
@@ -396,13 +397,52 @@ def add_place(commands):
     place.set_defaults(run=run_place)
 
 
-# commands of later releases
+# block
 
-def not_built(command, reason):
-    def run(args):
-        print(f"etsdr {command} is not built yet: {reason}", file=sys.stderr)
-        return 1
-    return run
+def run_block(args):
+    if args.name == "mult4":
+        raise Stop("mult4 is not built yet; it comes with the multiplier, and chain is the routed block until then")
+    if args.name != "chain":
+        raise Stop(f"unknown block {args.name}; the blocks are chain and mult4")
+    check_kit()
+    check_tools("block")
+    home = os.environ.get("FLOW_HOME")
+    if not home or not (Path(home) / "Makefile").is_file():
+        raise Stop("FLOW_HOME does not name an OpenROAD-flow-scripts flow folder with a Makefile")
+
+    from .block import chain, flow
+
+    root = LIB.parent
+    try:
+        views = flow.find_views(root, args.build)
+        netlist = chain.chain()
+    except (flow.FlowError, chain.ChainError) as error:
+        raise Stop(str(error)) from None
+    work = Path(args.out) if args.out else root / "build" / "block" / "chain"
+    drawn = cells.every_drawn()
+    say(f"etsdr block chain: {len(netlist.instances)} instances over {', '.join(cell.name for cell in drawn)}")
+    for path in flow.stale_lefs(root, views):
+        say(f"note: {path} differs from the LEF just drawn in build/lef, so it may not match build/gds")
+    outcome = flow.run(work, netlist, views, drawn, log=say)
+
+    # print the summary
+    for stage, seconds in outcome.times.items():
+        say(f"  {stage:<10} {seconds:7.1f} s")
+    say(f"  {'total':<10} {sum(outcome.times.values()):7.1f} s")
+    figures = outcome.figures
+    if "die_um" in figures:
+        say(f"die {figures['die_um'][0]:.2f} um by {figures['die_um'][1]:.2f} um, "
+            f"wire length {figures['wire_length_um']} um, {figures['max_cap_violations']} max_capacitance "
+            f"violations")
+        say(f"final database {figures['odb']}")
+        say(f"final layout {figures['gds']}")
+    if outcome.passed:
+        say("etsdr block chain: PASS")
+        return 0
+    for problem in outcome.problems:
+        print(f"etsdr block chain: {problem}", file=sys.stderr)
+    print("etsdr block chain: FAIL", file=sys.stderr)
+    return 1
 
 
 def parser():
@@ -458,9 +498,13 @@ def parser():
 
     add_place(commands)
 
-    block = commands.add_parser("block", help="the multiplier block (not built yet)")
-    block.add_argument("name", nargs="?", metavar="NAME")
-    block.set_defaults(run=not_built("block", "it comes with the block flow"))
+    block = commands.add_parser("block", help="write a block's netlist and run it through OpenROAD-flow-scripts")
+    block.add_argument("name", metavar="NAME", help="chain (mult4 is not built yet)")
+    block.add_argument("-o", "--out", default=None, metavar="DIR",
+                       help="work folder of the flow (default build/block/NAME)")
+    block.add_argument("--build", default=None, metavar="DIR",
+                       help="folder whose lef/ and gds/ hold the cells (default: lib/lef and build/gds)")
+    block.set_defaults(run=run_block)
     return top
 
 

@@ -59,26 +59,35 @@ def add_gates(shapes, grid, routes):
                 shapes.add(layer, rect, group.net if layer == "li1" else None)
 
 
+def drawn_rects(unit):
+    """Gate contacts are drawn with their groups."""
+    if unit.kind == "pad":
+        return ()
+    return unit.rects
+
+
 def add_wiring(shapes, grid, routes):
-    """Turn the routed units into shapes and fill the gaps between facing pieces of one net. Gate
-    contacts are drawn with their groups, and pin access places stay empty."""
+    """Turn the routed units into shapes and fill the gaps between facing pieces of one net. A contact
+    at the grid node of a pin's access place is left out, because the pin contact beside it joins the
+    same li1 and met1 and the two would be too close."""
     owned = {}
+    pin_nodes = {(net, grid.units[u].key[:2]) for net, units in routes.items() for u in units
+                 if grid.units[u].kind == "access"}
     for net, units in routes.items():
         for u in units:
             owned[u] = net
-            if grid.units[u].kind in ("access", "pad"):
-                continue
-            for layer, rect in grid.units[u].rects:
-                shapes.add(layer, rect, net)
+            unit = grid.units[u]
+            replaced = unit.kind == "via" and (net, unit.key) in pin_nodes
+            for layer, rect in drawn_rects(unit):
+                if not (replaced and layer == "mcon"):
+                    shapes.add(layer, rect, net)
     for u, net in owned.items():
-        if grid.units[u].kind == "access":
-            continue
         for v in grid.facing[u]:
             other = owned.get(v, grid.units[v].net if grid.units[v].kind == "fixed" else None)
-            if other != net or grid.units[v].kind == "access":
+            if other != net:
                 continue
-            for layer_a, a in grid.units[u].rects:
-                for layer_b, b in grid.units[v].rects:
+            for layer_a, a in drawn_rects(grid.units[u]):
+                for layer_b, b in drawn_rects(grid.units[v]):
                     if layer_a == layer_b and layer_a != "mcon":
                         fill = gap_fill(a, b, SPACING[layer_a])
                         if fill:

@@ -13,8 +13,8 @@ COST = {"li1": 2.0, "met1": 1.0, "via": 2.0, "pad": 1.0, "access": 1.0}
 STEP = 70
 FIRST_LEVEL = 385              # puts levels at both via rows and at the poly contacts nearest the rows
 SEEDS = (1, 2, 3, 4)
-NEGOTIATION = 100
-PATIENCE = 20                  # passes without a new least conflict count before a seed is given up
+NEGOTIATION = 300
+PATIENCE = 40                  # passes without a new least conflict count before a seed is given up
 REPAIRS = 30
 JITTER = 0.3
 PAD_REACH = 0.3
@@ -23,6 +23,13 @@ FACTOR_CAP = 1e4
 HISTORY = 1.0                  # added to a unit's cost for each pass it ends in conflict
 BEND = 1.0                     # cost of a bend, as much as a step of met1
 CENTRE_PULL = 0.1              # cost of a pin's access place, per grid column from the centre
+
+# pin access on the met2 tracks of sky130hd (x = 0.23 + 0.46k um), with the met1 of the kit's contact and
+# via stacked: M1M2_PR covers L1M1_PR, and M1M2_PR_R covers L1M1_PR_R
+TRACK_OFFSET = 230
+TRACK_PITCH = 460
+STEP_TO_TRACK = 120            # half the grid pitch, so every track has a grid column this near
+ACCESS_PADS = ((160, 130), (130, 160))
 
 
 class RoutingError(RuntimeError):
@@ -106,10 +113,7 @@ class Grid:
                 for k, x in enumerate(xs):
                     self.add(Unit("via", "via", (k, j), (("mcon", box(x, y, 85, 85)), ("met1", box(x, y, 145, 115)),
                                                          ("li1", box(x, y, 85, 85)))))
-
-                    # the place where a block's router will drop its contact onto a pin: kept clear, never drawn
-                    self.add(Unit("access", "access", (k, j), (("mcon", box(x, y, 85, 85)),
-                                                               ("met1", box(x, y, 145, 115)))))
+        self._add_access()
 
         # gate contacts: every height in the channel that keeps clear of the diffusion
         diffs = [rect for rect, _ in shapes.layers.get("diff", [])]
@@ -164,6 +168,27 @@ class Grid:
         for layer, clear in (("li1", 85), ("met1", 70)):
             for rect in (Rect(-2000, -2000, -clear, t.HEIGHT + 2000), Rect(w + clear, -2000, w + 2000, t.HEIGHT + 2000)):
                 self.add(Unit("fixed", layer, ("edge", rect), ((layer, rect),), "#edge"))
+
+    def _add_access(self):
+        """Places where a block's router reaches a pin from met2: a contact and a via stacked on a met2
+        track. Each is an li1 stub from a grid node to the track, the contact and the met1 of the via,
+        which keeps its space from other nets."""
+        self.tracks = list(range(TRACK_OFFSET, self.width, TRACK_PITCH))
+        self.access_at = {}
+        for j, y in enumerate(self.ys):
+            low = min(y, t.flip(y))
+            for m, x_track in enumerate(self.tracks):
+                for k, x in enumerate(self.xs):
+                    if abs(x - x_track) > STEP_TO_TRACK:
+                        continue
+                    stub = Rect(min(x, x_track) - t.LI_HALF, y - t.LI_HALF, max(x, x_track) + t.LI_HALF, y + t.LI_HALF)
+                    for shape, (half_x, half_y) in enumerate(ACCESS_PADS):
+                        if not t.RAIL_HALF + 140 + half_y <= low <= t.MIDDLE - t.RAIL_HALF - 140 - half_y:
+                            continue
+                        u = self.add(Unit("access", "access", (k, j, m, shape),
+                                          (("li1", stub), ("mcon", box(x_track, y, 85, 85)),
+                                           ("met1", box(x_track, y, half_x, half_y)))))
+                        self.access_at.setdefault((k, j), []).append(u)
 
     def _match_groups(self, shapes):
         """The gate group at the turned place of each group, under the cell's net map."""
@@ -239,7 +264,10 @@ class Grid:
                 if self.units[v].key[2] == image:
                     return v
             return None
-        if unit.kind in ("node", "via", "access"):
+        if unit.kind == "access":
+            k, j, m, shape = unit.key
+            return self.unit("access", "access", (last_k - k, last_j - j, len(self.tracks) - 1 - m, shape))
+        if unit.kind in ("node", "via"):
             k, j = unit.key
             return self.unit(unit.kind, unit.layer, (last_k - k, last_j - j))
         if unit.kind == "fixed":
@@ -279,8 +307,7 @@ class Grid:
         if layer == "li1":
             for pad in self.pads_at.get((k, j), ()):
                 result.append((None, pad, self.units[pad].net))
-            access = self.unit("access", "access", (k, j))
-            if access is not None:
+            for access in self.access_at.get((k, j), ()):
                 result.append((None, access, None))
         return result
 
@@ -864,13 +891,33 @@ class Router:
         groups = self.groups()
         return self.negotiate(groups, log) or self.repair(groups, log)
 
+    def crowded_contacts(self):
+        """Nets whose pin contact lies near a contact of the same net at another grid node. The drawing
+        leaves out a contact at the pin's own node, which the pin contact replaces. The negotiation does
+        not price this, because it seldom happens and pricing it costs the N-form its routes."""
+        grid = self.grid
+        nets = set()
+        for net, units in self.routes().items():
+            contacts = [u for u in units if grid.units[u].kind == "via"]
+            for u in units:
+                if grid.units[u].kind != "access":
+                    continue
+                for v in contacts:
+                    if v in grid.vias_near[u] and grid.units[v].key != grid.units[u].key[:2]:
+                        nets.add(net)
+        return sorted(nets)
+
     def run(self, log=None):
         """Try the seeds in order; return net -> units of the first that routes."""
         best = None
         for number, seed in enumerate(SEEDS, start=1):
             self.tries = number
             if self.attempt(seed, log):
-                return self.routes()
+                crowded = self.crowded_contacts()
+                if not crowded:
+                    return self.routes()
+                if log:
+                    log(f"seed {seed}: the pin contact of {', '.join(crowded)} is too near a contact of its own net")
             count = len(self.clashes()) + len(self.unrouted)
             nets = self.nets_in_conflict()
             if log:

@@ -15,7 +15,11 @@ MACRO dr_platch_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.405 0.780 2.575 1.110 ;
+        RECT 2.405 0.780 2.575 0.860 ;
+        RECT 2.405 0.860 2.615 1.030 ;
+        RECT 2.405 1.030 2.575 1.110 ;
+      LAYER met1 ;
+        RECT 2.400 0.785 2.660 1.105 ;
     END
   END D_T
   PIN D_F
@@ -23,7 +27,11 @@ MACRO dr_platch_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 4.325 4.330 4.495 4.660 ;
+        RECT 4.325 4.330 4.495 4.410 ;
+        RECT 4.285 4.410 4.495 4.580 ;
+        RECT 4.325 4.580 4.495 4.660 ;
+      LAYER met1 ;
+        RECT 4.240 4.335 4.500 4.655 ;
     END
   END D_F
   PIN CLK
@@ -31,16 +39,21 @@ MACRO dr_platch_1
     USE CLOCK ;
     PORT
       LAYER li1 ;
-        RECT 2.885 0.780 3.055 0.790 ;
-        RECT 3.845 0.780 4.015 0.790 ;
-        RECT 2.885 0.790 4.015 0.960 ;
-        RECT 2.885 0.960 3.055 1.110 ;
-        RECT 3.845 0.960 4.015 1.110 ;
-        RECT 2.885 4.330 3.055 4.480 ;
-        RECT 3.845 4.330 4.015 4.480 ;
-        RECT 2.885 4.480 4.015 4.650 ;
-        RECT 2.885 4.650 3.055 4.660 ;
-        RECT 3.845 4.650 4.015 4.660 ;
+        RECT 2.885 0.780 3.055 0.860 ;
+        RECT 2.885 0.860 3.075 0.930 ;
+        RECT 3.845 0.850 4.015 0.930 ;
+        RECT 2.885 0.930 4.015 1.100 ;
+        RECT 2.885 1.100 3.055 1.110 ;
+        RECT 3.845 1.100 4.015 1.180 ;
+        RECT 2.885 4.260 3.055 4.340 ;
+        RECT 3.845 4.330 4.015 4.340 ;
+        RECT 2.885 4.340 4.015 4.510 ;
+        RECT 3.825 4.510 4.015 4.580 ;
+        RECT 2.885 4.510 3.055 4.590 ;
+        RECT 3.845 4.580 4.015 4.660 ;
+      LAYER met1 ;
+        RECT 2.830 0.815 3.150 1.075 ;
+        RECT 3.750 4.365 4.070 4.625 ;
     END
   END CLK
   PIN Q_T
@@ -48,36 +61,37 @@ MACRO dr_platch_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 4.085 0.280 4.255 0.440 ;
-        RECT 3.845 0.440 4.255 0.610 ;
-        RECT 5.285 0.780 5.455 1.110 ;
+        RECT 4.085 0.280 4.255 0.610 ;
+        RECT 5.285 0.780 5.455 1.800 ;
         RECT 4.565 2.110 4.735 2.440 ;
-        RECT 2.645 1.700 2.815 3.670 ;
-        RECT 1.925 3.640 2.095 4.590 ;
+        RECT 2.645 1.630 2.815 3.670 ;
+        RECT 1.925 3.570 2.095 4.100 ;
+        RECT 1.925 4.330 2.095 4.410 ;
+        RECT 1.925 4.410 2.155 4.580 ;
+        RECT 1.925 4.580 2.095 4.660 ;
       LAYER met1 ;
-        RECT 3.785 0.410 4.075 0.455 ;
-        RECT 3.785 0.455 5.440 0.595 ;
-        RECT 3.785 0.595 4.075 0.640 ;
-        RECT 5.300 0.595 5.440 0.830 ;
-        RECT 5.225 0.830 5.515 0.875 ;
-        RECT 5.225 0.875 5.920 1.015 ;
-        RECT 5.225 1.015 5.515 1.060 ;
-        RECT 2.585 1.670 2.875 1.715 ;
-        RECT 5.780 1.015 5.920 1.715 ;
-        RECT 5.300 1.715 5.920 1.855 ;
-        RECT 2.585 1.715 3.760 1.855 ;
-        RECT 2.585 1.855 2.875 1.900 ;
+        RECT 4.100 0.385 5.440 0.410 ;
+        RECT 4.025 0.410 5.440 0.525 ;
+        RECT 4.025 0.525 4.315 0.640 ;
+        RECT 5.300 0.525 5.440 0.830 ;
+        RECT 5.225 0.830 5.515 1.060 ;
+        RECT 2.585 1.600 2.875 1.715 ;
+        RECT 2.585 1.715 3.760 1.830 ;
+        RECT 5.225 1.600 5.515 1.830 ;
+        RECT 2.660 1.830 3.760 1.855 ;
+        RECT 5.300 1.830 5.440 2.065 ;
+        RECT 4.580 2.065 5.440 2.090 ;
         RECT 3.620 1.855 3.760 2.135 ;
-        RECT 4.505 2.090 4.795 2.135 ;
-        RECT 5.300 1.855 5.440 2.135 ;
-        RECT 3.620 2.135 5.440 2.275 ;
+        RECT 4.505 2.090 5.440 2.135 ;
+        RECT 3.620 2.135 5.440 2.205 ;
+        RECT 3.620 2.205 4.795 2.275 ;
         RECT 4.505 2.275 4.795 2.320 ;
-        RECT 2.585 3.470 2.875 3.515 ;
-        RECT 2.180 3.515 2.875 3.610 ;
-        RECT 1.865 3.610 2.875 3.655 ;
-        RECT 2.585 3.655 2.875 3.700 ;
-        RECT 1.865 3.655 2.320 3.795 ;
-        RECT 1.865 3.795 2.155 3.840 ;
+        RECT 1.865 3.540 2.155 3.585 ;
+        RECT 2.585 3.470 2.875 3.585 ;
+        RECT 1.865 3.585 2.875 3.700 ;
+        RECT 1.865 3.700 2.800 3.725 ;
+        RECT 1.865 3.725 2.155 3.770 ;
+        RECT 1.940 4.335 2.200 4.655 ;
     END
   END Q_T
   PIN Q_F
@@ -85,36 +99,37 @@ MACRO dr_platch_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 4.805 0.850 4.975 1.800 ;
+        RECT 4.805 0.780 4.975 0.860 ;
+        RECT 4.745 0.860 4.975 1.030 ;
+        RECT 4.805 1.030 4.975 1.110 ;
+        RECT 4.805 1.340 4.975 1.870 ;
         RECT 2.165 3.000 2.335 3.330 ;
-        RECT 4.085 1.770 4.255 3.740 ;
-        RECT 1.445 4.330 1.615 4.660 ;
-        RECT 2.645 4.830 3.055 5.000 ;
-        RECT 2.645 5.000 2.815 5.160 ;
+        RECT 4.085 1.770 4.255 3.810 ;
+        RECT 1.445 3.640 1.615 4.660 ;
+        RECT 2.645 4.830 2.815 5.160 ;
       LAYER met1 ;
-        RECT 4.745 1.600 5.035 1.645 ;
-        RECT 4.025 1.740 4.315 1.785 ;
-        RECT 4.580 1.645 5.035 1.785 ;
-        RECT 4.025 1.785 5.035 1.830 ;
-        RECT 4.025 1.830 4.720 1.925 ;
-        RECT 4.025 1.925 4.315 1.970 ;
+        RECT 4.700 0.785 4.960 1.105 ;
+        RECT 4.745 1.670 5.035 1.715 ;
+        RECT 4.100 1.715 5.035 1.740 ;
+        RECT 4.025 1.740 5.035 1.855 ;
+        RECT 4.745 1.855 5.035 1.900 ;
+        RECT 4.025 1.855 4.315 1.970 ;
         RECT 2.105 3.120 2.395 3.165 ;
-        RECT 1.460 3.165 3.280 3.305 ;
-        RECT 2.105 3.305 2.395 3.350 ;
-        RECT 1.460 3.305 1.600 3.585 ;
+        RECT 2.105 3.165 3.280 3.235 ;
+        RECT 1.460 3.235 3.280 3.305 ;
+        RECT 1.460 3.305 2.395 3.350 ;
+        RECT 1.460 3.350 2.320 3.375 ;
         RECT 3.140 3.305 3.280 3.585 ;
-        RECT 4.025 3.540 4.315 3.585 ;
-        RECT 0.980 3.585 1.600 3.725 ;
-        RECT 3.140 3.585 4.315 3.725 ;
-        RECT 4.025 3.725 4.315 3.770 ;
-        RECT 0.980 3.725 1.120 4.425 ;
-        RECT 1.385 4.380 1.675 4.425 ;
-        RECT 0.980 4.425 1.675 4.565 ;
-        RECT 1.385 4.565 1.675 4.610 ;
-        RECT 1.460 4.610 1.600 4.845 ;
-        RECT 2.825 4.800 3.115 4.845 ;
-        RECT 1.460 4.845 3.115 4.985 ;
-        RECT 2.825 4.985 3.115 5.030 ;
+        RECT 1.460 3.375 1.600 3.610 ;
+        RECT 3.140 3.585 4.240 3.610 ;
+        RECT 3.140 3.610 4.315 3.725 ;
+        RECT 1.385 3.610 1.675 3.840 ;
+        RECT 4.025 3.725 4.315 3.840 ;
+        RECT 1.385 4.380 1.675 4.610 ;
+        RECT 1.460 4.610 1.600 4.915 ;
+        RECT 2.585 4.800 2.875 4.915 ;
+        RECT 1.460 4.915 2.875 5.030 ;
+        RECT 1.460 5.030 2.800 5.055 ;
     END
   END Q_F
   PIN VPWR
@@ -152,41 +167,39 @@ MACRO dr_platch_1
         RECT 1.205 0.440 1.375 0.780 ;
         RECT 0.965 0.780 1.375 0.960 ;
         RECT 0.965 0.960 1.135 1.310 ;
-        RECT 5.285 1.280 6.415 1.450 ;
         RECT 1.445 1.200 1.615 1.530 ;
-        RECT 3.365 1.200 3.535 1.530 ;
+        RECT 3.365 1.270 3.535 1.600 ;
         RECT 0.245 2.110 0.415 2.440 ;
         RECT 3.125 2.110 3.295 2.440 ;
-        RECT 5.525 2.110 5.695 2.120 ;
-        RECT 5.525 2.120 6.175 2.290 ;
+        RECT 5.765 2.050 5.935 2.110 ;
+        RECT 5.525 2.110 5.935 2.290 ;
         RECT 5.525 2.290 5.695 2.440 ;
         RECT 1.205 1.830 1.375 2.500 ;
-        RECT 1.925 0.860 2.095 1.830 ;
+        RECT 1.925 0.930 2.095 1.830 ;
         RECT 1.925 1.830 2.335 2.010 ;
         RECT 2.165 2.010 2.335 2.500 ;
         RECT 0.725 2.110 0.895 2.635 ;
         RECT 0.000 2.635 1.035 2.805 ;
         RECT 5.045 2.110 5.215 2.635 ;
         RECT 4.905 2.635 5.355 2.805 ;
-        RECT 1.205 3.000 1.375 3.150 ;
-        RECT 0.725 3.150 1.375 3.320 ;
-        RECT 1.205 3.320 1.375 3.330 ;
         RECT 1.545 2.635 1.995 2.805 ;
         RECT 1.685 2.805 1.855 3.330 ;
         RECT 3.605 3.000 3.775 3.330 ;
         RECT 5.865 2.635 6.900 2.805 ;
         RECT 6.005 2.805 6.175 3.330 ;
         RECT 6.485 3.000 6.655 3.330 ;
+        RECT 1.205 3.000 1.375 3.150 ;
+        RECT 0.965 3.150 1.375 3.330 ;
+        RECT 0.965 3.330 1.135 3.390 ;
         RECT 3.605 1.830 3.775 2.635 ;
         RECT 2.985 2.635 3.915 2.805 ;
         RECT 3.125 2.805 3.295 3.610 ;
         RECT 5.525 2.940 5.695 3.610 ;
-        RECT 0.485 3.990 1.615 4.160 ;
-        RECT 3.365 3.910 3.535 4.240 ;
+        RECT 3.365 3.840 3.535 4.170 ;
         RECT 5.285 3.910 5.455 4.240 ;
         RECT 4.565 2.940 4.735 3.430 ;
         RECT 4.565 3.430 4.975 3.610 ;
-        RECT 4.805 3.610 4.975 4.580 ;
+        RECT 4.805 3.610 4.975 4.510 ;
         RECT 2.405 4.330 2.575 4.660 ;
         RECT 6.245 4.330 6.415 4.660 ;
         RECT 5.765 4.130 5.935 4.480 ;
@@ -212,74 +225,70 @@ MACRO dr_platch_1
         RECT 1.625 0.595 1.915 0.640 ;
         RECT 3.065 0.595 3.520 0.640 ;
         RECT 1.700 0.640 1.840 0.805 ;
-        RECT 3.380 0.640 3.520 0.805 ;
-        RECT 4.265 0.760 4.555 0.805 ;
         RECT 0.500 0.805 1.840 0.830 ;
-        RECT 3.380 0.805 4.555 0.945 ;
-        RECT 0.425 0.830 2.155 0.945 ;
-        RECT 4.265 0.945 4.555 0.990 ;
-        RECT 1.700 0.945 2.155 1.015 ;
+        RECT 3.380 0.640 3.520 0.875 ;
+        RECT 4.265 0.830 4.555 0.875 ;
+        RECT 0.425 0.830 1.840 0.900 ;
+        RECT 0.425 0.900 2.155 0.945 ;
+        RECT 3.380 0.875 4.555 1.015 ;
         RECT 0.425 0.945 0.715 1.060 ;
-        RECT 1.865 1.015 2.155 1.060 ;
+        RECT 4.265 1.015 4.555 1.060 ;
+        RECT 1.700 0.945 2.155 1.085 ;
+        RECT 1.865 1.085 2.155 1.130 ;
+        RECT 5.705 0.410 5.995 0.640 ;
         RECT 1.385 1.250 1.675 1.295 ;
-        RECT 3.305 1.250 3.595 1.295 ;
-        RECT 5.225 1.250 5.515 1.295 ;
-        RECT 1.385 1.295 5.515 1.435 ;
+        RECT 5.780 0.640 5.920 1.295 ;
+        RECT 1.385 1.295 3.520 1.320 ;
+        RECT 1.385 1.320 3.595 1.365 ;
+        RECT 4.820 1.295 5.920 1.365 ;
+        RECT 1.385 1.365 5.920 1.435 ;
         RECT 1.385 1.435 1.675 1.480 ;
-        RECT 3.305 1.435 3.595 1.480 ;
-        RECT 5.225 1.435 5.515 1.480 ;
+        RECT 3.305 1.435 4.960 1.505 ;
+        RECT 3.305 1.505 3.595 1.550 ;
+        RECT 5.780 1.435 5.920 2.020 ;
+        RECT 5.705 2.020 5.995 2.250 ;
         RECT 0.905 1.110 1.195 1.340 ;
         RECT 0.905 1.340 1.120 1.365 ;
         RECT 0.260 1.365 1.120 1.505 ;
         RECT 0.260 1.505 0.400 2.090 ;
         RECT 0.185 2.090 0.475 2.320 ;
-        RECT 1.145 2.020 1.435 2.065 ;
-        RECT 1.145 2.065 3.280 2.090 ;
-        RECT 1.145 2.090 3.355 2.205 ;
-        RECT 1.145 2.205 1.435 2.250 ;
-        RECT 3.065 2.205 3.355 2.320 ;
-        RECT 5.705 0.410 5.995 0.455 ;
-        RECT 5.705 0.455 6.400 0.595 ;
-        RECT 5.705 0.595 5.995 0.640 ;
-        RECT 6.260 0.595 6.400 1.250 ;
-        RECT 6.185 1.250 6.475 1.480 ;
-        RECT 6.260 1.480 6.400 2.090 ;
-        RECT 5.945 2.090 6.400 2.275 ;
-        RECT 5.945 2.275 6.235 2.320 ;
-        RECT 3.545 3.120 3.835 3.235 ;
-        RECT 5.465 3.190 5.755 3.235 ;
-        RECT 3.545 3.235 5.755 3.350 ;
-        RECT 3.620 3.350 5.755 3.375 ;
-        RECT 5.465 3.375 5.755 3.420 ;
-        RECT 1.385 3.960 1.675 4.005 ;
-        RECT 3.305 3.960 3.595 4.005 ;
-        RECT 5.225 3.960 5.515 4.005 ;
-        RECT 1.385 4.005 5.515 4.145 ;
-        RECT 1.385 4.145 1.675 4.190 ;
-        RECT 3.305 4.145 3.595 4.190 ;
-        RECT 5.225 4.145 5.515 4.190 ;
+        RECT 1.145 1.950 1.435 1.995 ;
+        RECT 1.145 1.995 3.280 2.090 ;
+        RECT 1.145 2.090 3.355 2.135 ;
+        RECT 1.145 2.135 1.435 2.180 ;
+        RECT 3.065 2.135 3.355 2.320 ;
+        RECT 3.545 3.120 3.835 3.305 ;
+        RECT 5.465 3.260 5.755 3.305 ;
+        RECT 3.545 3.305 5.755 3.350 ;
+        RECT 3.620 3.350 5.755 3.445 ;
+        RECT 5.465 3.445 5.755 3.490 ;
         RECT 6.425 3.120 6.715 3.350 ;
         RECT 6.500 3.350 6.640 3.935 ;
         RECT 5.780 3.935 6.640 4.075 ;
         RECT 5.780 4.075 5.995 4.100 ;
         RECT 5.705 4.100 5.995 4.330 ;
-        RECT 0.665 3.120 0.955 3.165 ;
-        RECT 0.500 3.165 0.955 3.350 ;
-        RECT 0.500 3.350 0.640 3.960 ;
-        RECT 0.425 3.960 0.715 4.190 ;
-        RECT 0.500 4.190 0.640 4.845 ;
-        RECT 0.905 4.800 1.195 4.845 ;
-        RECT 0.500 4.845 1.195 4.985 ;
-        RECT 0.905 4.985 1.195 5.030 ;
-        RECT 4.745 4.380 5.035 4.425 ;
-        RECT 2.345 4.450 2.635 4.495 ;
-        RECT 4.745 4.425 5.200 4.495 ;
+        RECT 0.905 3.190 1.195 3.420 ;
+        RECT 3.305 3.890 3.595 3.935 ;
+        RECT 0.980 3.420 1.120 4.005 ;
+        RECT 1.940 3.935 3.595 4.005 ;
+        RECT 5.225 3.960 5.515 4.005 ;
+        RECT 0.980 4.005 5.515 4.075 ;
+        RECT 3.305 4.075 5.515 4.120 ;
+        RECT 0.980 4.075 2.080 4.145 ;
+        RECT 3.380 4.120 5.515 4.145 ;
+        RECT 5.225 4.145 5.515 4.190 ;
+        RECT 0.980 4.145 1.120 4.800 ;
+        RECT 0.905 4.800 1.195 5.030 ;
+        RECT 4.745 4.310 5.035 4.355 ;
+        RECT 2.345 4.380 2.635 4.425 ;
+        RECT 4.745 4.355 5.200 4.495 ;
         RECT 6.185 4.380 6.475 4.495 ;
-        RECT 4.745 4.495 6.475 4.610 ;
+        RECT 4.745 4.495 6.475 4.540 ;
+        RECT 2.345 4.425 3.520 4.565 ;
+        RECT 2.345 4.565 2.635 4.610 ;
+        RECT 5.060 4.540 6.475 4.610 ;
         RECT 5.060 4.610 6.400 4.635 ;
-        RECT 2.345 4.495 3.520 4.635 ;
-        RECT 2.345 4.635 2.635 4.680 ;
-        RECT 3.380 4.635 3.520 4.800 ;
+        RECT 3.380 4.565 3.520 4.800 ;
         RECT 5.060 4.635 5.200 4.800 ;
         RECT 3.380 4.800 3.835 4.845 ;
         RECT 4.985 4.800 5.275 4.845 ;

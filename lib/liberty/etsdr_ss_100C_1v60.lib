@@ -48,17 +48,17 @@ library ("etsdr_ss_100C_1v60") {
     index_1 ("0.02, 0.05, 0.1, 0.2, 0.4");
     index_2 ("0.0005, 0.001, 0.002, 0.0035, 0.005");
   }
-  lu_table_template (constraint_data_0p1767) {
+  lu_table_template (constraint_data_0p1766) {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
     index_1 ("0.02, 0.05, 0.1, 0.2, 0.4");
-    index_2 ("0.1767");
+    index_2 ("0.1766");
   }
-  lu_table_template (constraint_data_0p3337) {
+  lu_table_template (constraint_data_0p3305) {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
     index_1 ("0.02, 0.05, 0.1, 0.2, 0.4");
-    index_2 ("0.3337");
+    index_2 ("0.3305");
   }
   power_lut_template (clock_power) {
     variable_1 : input_transition_time;
@@ -66,22 +66,22 @@ library ("etsdr_ss_100C_1v60") {
   }
   cell ("dr_nlatch_1") {
     area : 40.0384;
-    cell_leakage_power : 0.0528493;
+    cell_leakage_power : 0.0530119;
     leakage_power () {
       when : "!CLK & !D_T & D_F";
-      value : 0.0514194;
+      value : 0.0517434;
     }
     leakage_power () {
       when : "!CLK & D_T & !D_F";
-      value : 0.0514277;
+      value : 0.051746;
     }
     leakage_power () {
       when : "CLK & !D_T & D_F";
-      value : 0.0542742;
+      value : 0.0542782;
     }
     leakage_power () {
       when : "CLK & D_T & !D_F";
-      value : 0.054276;
+      value : 0.05428;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -100,12 +100,12 @@ library ("etsdr_ss_100C_1v60") {
       clock : true;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00775424;
-      rise_capacitance : 0.00762386;
-      fall_capacitance : 0.00788461;
+      capacitance : 0.0088213;
+      rise_capacitance : 0.00862323;
+      fall_capacitance : 0.00901938;
       internal_power () {
         fall_power (clock_power) {
-          values ("0.0227995, 0.02272, 0.02248, 0.02256, 0.02208");
+          values ("0.023437, 0.0230398, 0.02304, 0.02272, 0.02264");
         }
         rise_power (clock_power) {
           values ("0, 0, 0, 0, 0");
@@ -116,43 +116,43 @@ library ("etsdr_ss_100C_1v60") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.000523585;
-      rise_capacitance : 0.000501079;
-      fall_capacitance : 0.000546092;
+      capacitance : 0.000619172;
+      rise_capacitance : 0.000596814;
+      fall_capacitance : 0.00064153;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_data_0p3337) {
-          values ("-0.918945",\
-            "-0.932695",\
-            "-0.951445",\
-            "-0.983945",\
-            "-1.03957");
+        rise_constraint (constraint_data_0p3305) {
+          values ("-0.92041",\
+            "-0.936035",\
+            "-0.954785",\
+            "-0.98291",\
+            "-1.03291");
         }
-        fall_constraint (constraint_data_0p3337) {
-          values ("-0.91748",\
-            "-0.93248",\
-            "-0.950605",\
-            "-0.98248",\
-            "-1.03811");
+        fall_constraint (constraint_data_0p3305) {
+          values ("-0.919678",\
+            "-0.936553",\
+            "-0.954678",\
+            "-0.984678",\
+            "-1.03468");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (constraint_data_0p3337) {
+        rise_constraint (constraint_data_0p3305) {
           values ("0.962158",\
             "0.978408",\
-            "0.997158",\
-            "1.03091",\
-            "1.08966");
+            "0.997783",\
+            "1.02778",\
+            "1.08278");
         }
-        fall_constraint (constraint_data_0p3337) {
-          values ("0.961426",\
-            "0.975801",\
-            "0.995801",\
-            "1.0283",\
-            "1.08705");
+        fall_constraint (constraint_data_0p3305) {
+          values ("0.959961",\
+            "0.976211",\
+            "0.995586",\
+            "1.02559",\
+            "1.07809");
         }
       }
     }
@@ -160,43 +160,43 @@ library ("etsdr_ss_100C_1v60") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.000523535;
-      rise_capacitance : 0.000500983;
-      fall_capacitance : 0.000546087;
+      capacitance : 0.000619109;
+      rise_capacitance : 0.000596692;
+      fall_capacitance : 0.000641527;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_data_0p3337) {
-          values ("-0.91748",\
-            "-0.93248",\
-            "-0.950605",\
-            "-0.98248",\
-            "-1.03811");
+        rise_constraint (constraint_data_0p3305) {
+          values ("-0.919678",\
+            "-0.936553",\
+            "-0.954678",\
+            "-0.984678",\
+            "-1.03468");
         }
-        fall_constraint (constraint_data_0p3337) {
-          values ("-0.918945",\
-            "-0.932695",\
-            "-0.951445",\
-            "-0.983945",\
-            "-1.03957");
+        fall_constraint (constraint_data_0p3305) {
+          values ("-0.92041",\
+            "-0.936035",\
+            "-0.954785",\
+            "-0.98291",\
+            "-1.03291");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (constraint_data_0p3337) {
-          values ("0.961426",\
-            "0.975801",\
-            "0.995801",\
-            "1.0283",\
-            "1.08705");
+        rise_constraint (constraint_data_0p3305) {
+          values ("0.959961",\
+            "0.976211",\
+            "0.995586",\
+            "1.02559",\
+            "1.07809");
         }
-        fall_constraint (constraint_data_0p3337) {
+        fall_constraint (constraint_data_0p3305) {
           values ("0.962158",\
             "0.978408",\
-            "0.997158",\
-            "1.03091",\
-            "1.08966");
+            "0.997783",\
+            "1.02778",\
+            "1.08278");
         }
       }
     }
@@ -210,49 +210,49 @@ library ("etsdr_ss_100C_1v60") {
         related_pin : "CLK";
         timing_type : rising_edge;
         cell_rise (delay_0p5_1_2_3p5_5) {
-          values ("0.958172, 0.968678, 0.988851, 1.01809, 1.04654",\
-            "0.973531, 0.984033, 1.00337, 1.03396, 1.06216",\
-            "0.991716, 1.00234, 1.02431, 1.05449, 1.08234",\
-            "1.02411, 1.03497, 1.05618, 1.0858, 1.1141",\
-            "1.08316, 1.09456, 1.11548, 1.14396, 1.17306");
+          values ("0.95831, 0.969295, 0.988788, 1.0179, 1.04676",\
+            "0.975265, 0.986149, 1.00589, 1.03573, 1.06346",\
+            "0.993587, 1.00476, 1.02589, 1.05548, 1.08396",\
+            "1.02293, 1.03385, 1.05554, 1.08524, 1.11343",\
+            "1.07871, 1.08867, 1.11085, 1.13901, 1.16899");
         }
         rise_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.177673, 0.189241, 0.212653, 0.245332, 0.278221",\
-            "0.177533, 0.187846, 0.211483, 0.243857, 0.278847",\
-            "0.1767, 0.188982, 0.212166, 0.24576, 0.277866",\
-            "0.176701, 0.189726, 0.212076, 0.244717, 0.277872",\
-            "0.178571, 0.188347, 0.211667, 0.243878, 0.278813");
+          values ("0.177246, 0.187974, 0.211108, 0.243624, 0.27563",\
+            "0.177555, 0.187918, 0.211092, 0.242942, 0.276392",\
+            "0.177113, 0.187487, 0.210503, 0.24289, 0.277364",\
+            "0.178387, 0.188249, 0.209926, 0.242521, 0.276423",\
+            "0.176747, 0.187456, 0.208886, 0.243481, 0.275664");
         }
         cell_fall (delay_0p5_1_2_3p5_5) {
-          values ("0.102493, 0.110131, 0.125186, 0.147831, 0.170554",\
-            "0.116645, 0.124717, 0.140233, 0.162901, 0.185867",\
-            "0.138037, 0.146079, 0.161709, 0.1847, 0.207678",\
-            "0.177746, 0.18552, 0.201313, 0.224432, 0.247691",\
-            "0.240508, 0.25045, 0.269747, 0.296829, 0.322406");
+          values ("0.105262, 0.112767, 0.127706, 0.15052, 0.173311",\
+            "0.119558, 0.127531, 0.142876, 0.165912, 0.188817",\
+            "0.140799, 0.148393, 0.16438, 0.187513, 0.210418",\
+            "0.180416, 0.188135, 0.203706, 0.226868, 0.250434",\
+            "0.242379, 0.252532, 0.271871, 0.29897, 0.324538");
         }
         fall_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.108076, 0.119148, 0.139785, 0.171713, 0.204403",\
-            "0.109256, 0.120551, 0.141834, 0.173397, 0.206405",\
-            "0.11048, 0.120766, 0.142537, 0.174917, 0.207385",\
-            "0.11816, 0.127823, 0.147676, 0.178152, 0.209401",\
-            "0.148536, 0.157528, 0.173506, 0.199101, 0.226723");
+          values ("0.109458, 0.120679, 0.141779, 0.174109, 0.206373",\
+            "0.111127, 0.122252, 0.143081, 0.175407, 0.207712",\
+            "0.111592, 0.12236, 0.144162, 0.176755, 0.209308",\
+            "0.11954, 0.129006, 0.148943, 0.178944, 0.210753",\
+            "0.148532, 0.158064, 0.173637, 0.20089, 0.228503");
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (energy_0p5_1_2_3p5_5) {
-          values ("0.04352, 0.04384, 0.04448, 0.04384, 0.0448",\
-            "0.04352, 0.04384, 0.04448, 0.04384, 0.0432005",\
+          values ("0.0419211, 0.0422406, 0.0428807, 0.0422405, 0.0432005",\
+            "0.04352, 0.04384, 0.04448, 0.04384, 0.0448",\
             "0.04352, 0.04384, 0.04288, 0.04384, 0.0432",\
-            "0.04192, 0.0422405, 0.0428804, 0.04384, 0.0432002",\
-            "0.04352, 0.04384, 0.04288, 0.04384, 0.0432");
+            "0.04192, 0.04224, 0.04288, 0.04224, 0.0432",\
+            "0.04192, 0.04064, 0.04128, 0.04224, 0.0416");
         }
         fall_power (energy_0p5_1_2_3p5_5) {
-          values ("0.0448, 0.0432, 0.0448059, 0.0448, 0.0448",\
-            "0.0432, 0.0464, 0.0448, 0.0448, 0.0448",\
-            "0.0448, 0.0448, 0.0448, 0.0448, 0.0448",\
-            "0.0432, 0.0448, 0.0448, 0.0448, 0.0432",\
-            "0.0432, 0.0432, 0.0448, 0.0432, 0.0448");
+          values ("0.0448, 0.0448, 0.0432, 0.0432, 0.0432553",\
+            "0.0448, 0.0448, 0.0448, 0.0448, 0.0432",\
+            "0.0432, 0.0448, 0.0432, 0.0432, 0.0448",\
+            "0.0432, 0.0432, 0.0448, 0.0432, 0.0448",\
+            "0.0432, 0.0416, 0.0416, 0.0432, 0.0416");
         }
       }
     }
@@ -266,71 +266,71 @@ library ("etsdr_ss_100C_1v60") {
         related_pin : "CLK";
         timing_type : rising_edge;
         cell_rise (delay_0p5_1_2_3p5_5) {
-          values ("0.960531, 0.970583, 0.990919, 1.01973, 1.04769",\
-            "0.973924, 0.985997, 1.00621, 1.03521, 1.06374",\
-            "0.994027, 1.00497, 1.02663, 1.0559, 1.08422",\
-            "1.02699, 1.03835, 1.05903, 1.08822, 1.11703",\
-            "1.0862, 1.09774, 1.11792, 1.1477, 1.17544");
+          values ("0.960571, 0.971383, 0.990672, 1.0202, 1.04869",\
+            "0.977065, 0.987575, 1.0072, 1.03718, 1.06541",\
+            "0.996897, 1.00727, 1.02765, 1.05648, 1.08593",\
+            "1.02654, 1.03788, 1.05775, 1.08757, 1.11626",\
+            "1.08126, 1.09225, 1.11308, 1.1434, 1.17151");
         }
         rise_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.179442, 0.189993, 0.211131, 0.244355, 0.276782",\
-            "0.17835, 0.189996, 0.211087, 0.243925, 0.277215",\
-            "0.179211, 0.189229, 0.211278, 0.243317, 0.277114",\
-            "0.179284, 0.189376, 0.21163, 0.244006, 0.277229",\
-            "0.17861, 0.189366, 0.209819, 0.244423, 0.277226");
+          values ("0.177948, 0.187509, 0.209797, 0.242766, 0.276166",\
+            "0.176179, 0.18727, 0.209766, 0.242957, 0.274517",\
+            "0.177065, 0.187251, 0.209225, 0.241784, 0.274794",\
+            "0.17662, 0.187197, 0.210129, 0.242208, 0.274559",\
+            "0.177246, 0.187321, 0.20981, 0.242969, 0.276409");
         }
         cell_fall (delay_0p5_1_2_3p5_5) {
-          values ("0.102135, 0.10978, 0.12479, 0.147418, 0.170195",\
-            "0.116588, 0.124088, 0.139307, 0.162359, 0.185262",\
-            "0.137167, 0.145277, 0.160789, 0.183772, 0.206956",\
-            "0.176504, 0.184282, 0.199898, 0.22274, 0.246135",\
-            "0.238182, 0.247148, 0.268186, 0.293618, 0.320668");
+          values ("0.104739, 0.112509, 0.127489, 0.150211, 0.172984",\
+            "0.1189, 0.126797, 0.142339, 0.165334, 0.188429",\
+            "0.140057, 0.147964, 0.163301, 0.18677, 0.210083",\
+            "0.178666, 0.186485, 0.202204, 0.224963, 0.248715",\
+            "0.240978, 0.250293, 0.269271, 0.2967, 0.320996");
         }
         fall_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.107592, 0.118024, 0.139394, 0.171148, 0.203534",\
-            "0.109017, 0.119344, 0.140669, 0.172739, 0.204995",\
-            "0.109806, 0.120317, 0.141451, 0.174053, 0.206358",\
-            "0.117907, 0.127866, 0.147266, 0.177212, 0.208479",\
-            "0.147726, 0.160031, 0.172575, 0.199935, 0.227603");
+          values ("0.109121, 0.119755, 0.140752, 0.173205, 0.205357",\
+            "0.110124, 0.121113, 0.142628, 0.17503, 0.206592",\
+            "0.111139, 0.121836, 0.143249, 0.175765, 0.207933",\
+            "0.11926, 0.128945, 0.148104, 0.178923, 0.209735",\
+            "0.151361, 0.159885, 0.173767, 0.200136, 0.228943");
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (energy_0p5_1_2_3p5_5) {
-          values ("0.04352, 0.0438443, 0.04448, 0.04384, 0.0448",\
-            "0.04352, 0.04384, 0.04288, 0.04384, 0.0448",\
-            "0.04352, 0.04384, 0.04448, 0.04384, 0.0432",\
+          values ("0.04352, 0.042244, 0.04448, 0.0422565, 0.0432266",\
+            "0.04352, 0.04224, 0.04288, 0.04384, 0.0432047",\
             "0.04192, 0.04384, 0.04288, 0.04384, 0.0432",\
-            "0.04192, 0.04224, 0.04288, 0.04384, 0.0432");
+            "0.04192, 0.04224, 0.04288, 0.04384, 0.0432",\
+            "0.04192, 0.04224, 0.04288, 0.04224, 0.0416");
         }
         fall_power (energy_0p5_1_2_3p5_5) {
-          values ("0.0432, 0.0448, 0.0448, 0.0448, 0.0432009",\
-            "0.0432, 0.0448, 0.0448, 0.0448004, 0.0464",\
-            "0.0448, 0.0448, 0.0432, 0.0432, 0.0448",\
-            "0.0432, 0.0432, 0.0432, 0.0448, 0.0432",\
-            "0.0448, 0.0432, 0.0448, 0.0416, 0.0416");
+          values ("0.0416007, 0.0448, 0.0432005, 0.0432, 0.0432",\
+            "0.0448, 0.0432, 0.0432006, 0.0448, 0.0432",\
+            "0.0448, 0.0432, 0.0448, 0.0448, 0.0448",\
+            "0.0416, 0.0416, 0.0448, 0.0432, 0.0448",\
+            "0.0432, 0.0416, 0.0432, 0.0416, 0.0432");
         }
       }
     }
   }
   cell ("dr_platch_1") {
     area : 37.5360;
-    cell_leakage_power : 0.0561825;
+    cell_leakage_power : 0.0565391;
     leakage_power () {
       when : "!CLK & !D_T & D_F";
       value : 0.0572062;
     }
     leakage_power () {
       when : "!CLK & D_T & !D_F";
-      value : 0.0572064;
+      value : 0.0572053;
     }
     leakage_power () {
       when : "CLK & !D_T & D_F";
-      value : 0.0551778;
+      value : 0.0558827;
     }
     leakage_power () {
       when : "CLK & D_T & !D_F";
-      value : 0.0551396;
+      value : 0.0558623;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -349,12 +349,12 @@ library ("etsdr_ss_100C_1v60") {
       clock : true;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00485429;
-      rise_capacitance : 0.0046617;
-      fall_capacitance : 0.00504689;
+      capacitance : 0.00502599;
+      rise_capacitance : 0.00480468;
+      fall_capacitance : 0.00524729;
       internal_power () {
         rise_power (clock_power) {
-          values ("0.00645648, 0.00635226, 0.00623701, 0.00616008, 0.00684002");
+          values ("0.00632859, 0.00622427, 0.00608265, 0.00597961, 0.00636077");
         }
         fall_power (clock_power) {
           values ("0, 0, 0, 0, 0");
@@ -365,43 +365,43 @@ library ("etsdr_ss_100C_1v60") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.000644906;
-      rise_capacitance : 0.000646355;
-      fall_capacitance : 0.000643458;
+      capacitance : 0.000749341;
+      rise_capacitance : 0.000750822;
+      fall_capacitance : 0.00074786;
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
-        rise_constraint (constraint_data_0p1767) {
-          values ("-1.10059",\
-            "-1.11809",\
-            "-1.14059",\
-            "-1.17934",\
-            "-1.25246");
+        rise_constraint (constraint_data_0p1766) {
+          values ("-1.07715",\
+            "-1.0959",\
+            "-1.11715",\
+            "-1.15715",\
+            "-1.23027");
         }
-        fall_constraint (constraint_data_0p1767) {
-          values ("-1.10205",\
-            "-1.12018",\
-            "-1.14268",\
-            "-1.18205",\
-            "-1.25768");
+        fall_constraint (constraint_data_0p1766) {
+          values ("-1.07861",\
+            "-1.09674",\
+            "-1.11924",\
+            "-1.15861",\
+            "-1.23236");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_falling;
-        rise_constraint (constraint_data_0p1767) {
-          values ("1.24927",\
-            "1.26739",\
-            "1.28989",\
-            "1.32989",\
-            "1.40489");
+        rise_constraint (constraint_data_0p1766) {
+          values ("1.2207",\
+            "1.23883",\
+            "1.26195",\
+            "1.30258",\
+            "1.37695");
         }
-        fall_constraint (constraint_data_0p1767) {
-          values ("1.24854",\
-            "1.26604",\
-            "1.28854",\
-            "1.32916",\
-            "1.40229");
+        fall_constraint (constraint_data_0p1766) {
+          values ("1.22144",\
+            "1.23894",\
+            "1.26144",\
+            "1.29956",\
+            "1.37519");
         }
       }
     }
@@ -409,43 +409,43 @@ library ("etsdr_ss_100C_1v60") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.000645223;
-      rise_capacitance : 0.000646369;
-      fall_capacitance : 0.000644077;
+      capacitance : 0.000749629;
+      rise_capacitance : 0.000750831;
+      fall_capacitance : 0.000748427;
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
-        rise_constraint (constraint_data_0p1767) {
-          values ("-1.10205",\
-            "-1.12018",\
-            "-1.14268",\
-            "-1.18205",\
-            "-1.25768");
+        rise_constraint (constraint_data_0p1766) {
+          values ("-1.07861",\
+            "-1.09674",\
+            "-1.11924",\
+            "-1.15861",\
+            "-1.23236");
         }
-        fall_constraint (constraint_data_0p1767) {
-          values ("-1.10059",\
-            "-1.11809",\
-            "-1.14059",\
-            "-1.17934",\
-            "-1.25246");
+        fall_constraint (constraint_data_0p1766) {
+          values ("-1.07715",\
+            "-1.0959",\
+            "-1.11715",\
+            "-1.15715",\
+            "-1.23027");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_falling;
-        rise_constraint (constraint_data_0p1767) {
-          values ("1.24854",\
-            "1.26604",\
-            "1.28854",\
-            "1.32916",\
-            "1.40229");
+        rise_constraint (constraint_data_0p1766) {
+          values ("1.22144",\
+            "1.23894",\
+            "1.26144",\
+            "1.29956",\
+            "1.37519");
         }
-        fall_constraint (constraint_data_0p1767) {
-          values ("1.24927",\
-            "1.26739",\
-            "1.28989",\
-            "1.32989",\
-            "1.40489");
+        fall_constraint (constraint_data_0p1766) {
+          values ("1.2207",\
+            "1.23883",\
+            "1.26195",\
+            "1.30258",\
+            "1.37695");
         }
       }
     }
@@ -459,49 +459,49 @@ library ("etsdr_ss_100C_1v60") {
         related_pin : "CLK";
         timing_type : falling_edge;
         cell_rise (delay_0p5_1_2_3p5_5) {
-          values ("0.251918, 0.27034, 0.306532, 0.361212, 0.414805",\
-            "0.269216, 0.287482, 0.323794, 0.378674, 0.43258",\
-            "0.290873, 0.309858, 0.346474, 0.400973, 0.456173",\
-            "0.331816, 0.350304, 0.387417, 0.442499, 0.496952",\
-            "0.40733, 0.425508, 0.463302, 0.519032, 0.573344");
+          values ("0.247569, 0.265898, 0.302463, 0.357178, 0.410345",\
+            "0.264849, 0.282974, 0.31954, 0.374144, 0.4279",\
+            "0.286729, 0.30506, 0.342114, 0.397098, 0.451941",\
+            "0.326862, 0.345836, 0.383119, 0.438114, 0.492171",\
+            "0.402344, 0.421951, 0.459344, 0.514185, 0.569329");
         }
         rise_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.358923, 0.384895, 0.43709, 0.513752, 0.588359",\
-            "0.359199, 0.384971, 0.437112, 0.513713, 0.588334",\
-            "0.358455, 0.384949, 0.437542, 0.513787, 0.588558",\
-            "0.358074, 0.384558, 0.436873, 0.513826, 0.588366",\
-            "0.367241, 0.392185, 0.44147, 0.514459, 0.587681");
+          values ("0.354197, 0.380262, 0.43149, 0.507666, 0.581522",\
+            "0.354511, 0.379989, 0.432216, 0.507614, 0.581566",\
+            "0.353885, 0.38047, 0.431716, 0.507665, 0.58149",\
+            "0.353452, 0.379603, 0.43176, 0.507668, 0.581499",\
+            "0.364333, 0.388014, 0.436483, 0.508856, 0.580773");
         }
         cell_fall (delay_0p5_1_2_3p5_5) {
-          values ("1.25998, 1.27104, 1.2914, 1.31803, 1.34316",\
-            "1.27806, 1.28916, 1.30948, 1.33678, 1.36152",\
-            "1.30148, 1.31235, 1.33289, 1.35984, 1.38501",\
-            "1.34249, 1.3532, 1.37352, 1.40086, 1.42606",\
-            "1.41831, 1.42763, 1.44948, 1.47567, 1.50168");
+          values ("1.2439, 1.25454, 1.2751, 1.30228, 1.32734",\
+            "1.26234, 1.2734, 1.29293, 1.32073, 1.34648",\
+            "1.28585, 1.29671, 1.31793, 1.34483, 1.37059",\
+            "1.32681, 1.33756, 1.35815, 1.38564, 1.41111",\
+            "1.40117, 1.41322, 1.43167, 1.46132, 1.48517");
         }
         fall_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.211977, 0.217541, 0.229617, 0.247449, 0.261861",\
-            "0.21161, 0.216409, 0.230844, 0.24685, 0.263923",\
-            "0.210579, 0.216652, 0.229295, 0.248246, 0.261936",\
-            "0.21062, 0.216918, 0.229702, 0.247429, 0.263504",\
-            "0.211083, 0.217099, 0.230491, 0.24637, 0.264861");
+          values ("0.209433, 0.21621, 0.229314, 0.245448, 0.261849",\
+            "0.210055, 0.215377, 0.228804, 0.246565, 0.262401",\
+            "0.210937, 0.216417, 0.22761, 0.245958, 0.261041",\
+            "0.20908, 0.214804, 0.229243, 0.245218, 0.26341",\
+            "0.208589, 0.215215, 0.227638, 0.245219, 0.261464");
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (energy_0p5_1_2_3p5_5) {
-          values ("0.0639999, 0.0641598, 0.0641599, 0.0641599, 0.0641599",\
-            "0.06416, 0.06416, 0.06416, 0.0643199, 0.06416",\
-            "0.06416, 0.06432, 0.06432, 0.06416, 0.06432",\
-            "0.06416, 0.06416, 0.06416, 0.06416, 0.064",\
-            "0.06352, 0.06336, 0.0632, 0.06272, 0.0616");
+          values ("0.0627199, 0.0627199, 0.0627199, 0.06272, 0.0628799",\
+            "0.06272, 0.06288, 0.06288, 0.0630398, 0.0630399",\
+            "0.06288, 0.06288, 0.06288, 0.06304, 0.06288",\
+            "0.06272, 0.06288, 0.06272, 0.06288, 0.06288",\
+            "0.0624, 0.06224, 0.06208, 0.0616, 0.06096");
         }
         fall_power (energy_0p5_1_2_3p5_5) {
-          values ("0.06528, 0.06528, 0.0652783, 0.065278, 0.065278",\
-            "0.0654393, 0.0654395, 0.0654389, 0.0654391, 0.0652798",\
-            "0.06544, 0.06544, 0.06528, 0.06544, 0.06528",\
-            "0.0652799, 0.0654396, 0.06528, 0.0652797, 0.06528",\
-            "0.06464, 0.06464, 0.06464, 0.06432, 0.0641599");
+          values ("0.0639988, 0.063999, 0.0638388, 0.0638395, 0.0639988",\
+            "0.064, 0.064, 0.0639998, 0.064, 0.0641585",\
+            "0.06416, 0.06416, 0.06416, 0.064, 0.06416",\
+            "0.064, 0.064, 0.0641598, 0.064, 0.0639999",\
+            "0.06352, 0.06352, 0.06352, 0.06336, 0.06304");
         }
       }
     }
@@ -515,49 +515,49 @@ library ("etsdr_ss_100C_1v60") {
         related_pin : "CLK";
         timing_type : falling_edge;
         cell_rise (delay_0p5_1_2_3p5_5) {
-          values ("0.252812, 0.27087, 0.30738, 0.3618, 0.415489",\
-            "0.269996, 0.288343, 0.325368, 0.379372, 0.43344",\
-            "0.293267, 0.311541, 0.348533, 0.402737, 0.456982",\
-            "0.333954, 0.352534, 0.388993, 0.444164, 0.498149",\
-            "0.411327, 0.429381, 0.466649, 0.521417, 0.576162");
+          values ("0.248357, 0.266512, 0.302742, 0.357192, 0.411225",\
+            "0.265644, 0.28432, 0.32083, 0.375331, 0.429015",\
+            "0.289195, 0.307084, 0.344106, 0.398572, 0.452854",\
+            "0.329887, 0.348414, 0.384998, 0.43967, 0.493997",\
+            "0.407602, 0.424802, 0.461886, 0.517146, 0.571925");
         }
         rise_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.359268, 0.385644, 0.437765, 0.514165, 0.588694",\
-            "0.359273, 0.385653, 0.437725, 0.51424, 0.588717",\
-            "0.359195, 0.385878, 0.438003, 0.514213, 0.588849",\
-            "0.358711, 0.385172, 0.437353, 0.514187, 0.58876",\
-            "0.367081, 0.392465, 0.441218, 0.514972, 0.588169");
+          values ("0.354837, 0.380623, 0.432172, 0.507946, 0.581931",\
+            "0.354603, 0.381087, 0.432665, 0.508288, 0.58191",\
+            "0.354506, 0.380907, 0.43255, 0.508174, 0.582059",\
+            "0.354122, 0.380427, 0.432126, 0.508069, 0.581838",\
+            "0.363641, 0.388247, 0.436862, 0.509179, 0.58131");
         }
         cell_fall (delay_0p5_1_2_3p5_5) {
-          values ("1.25994, 1.27101, 1.29022, 1.319, 1.34206",\
-            "1.2779, 1.28886, 1.30891, 1.33513, 1.36034",\
-            "1.29963, 1.3105, 1.33093, 1.35843, 1.38347",\
-            "1.34114, 1.35059, 1.37259, 1.40006, 1.42507",\
-            "1.41416, 1.42527, 1.44556, 1.47299, 1.49864");
+          values ("1.24435, 1.25476, 1.27527, 1.3026, 1.32817",\
+            "1.26166, 1.27304, 1.29315, 1.32103, 1.34532",\
+            "1.28389, 1.29497, 1.31674, 1.34322, 1.36847",\
+            "1.32424, 1.33544, 1.35535, 1.38333, 1.40864",\
+            "1.39816, 1.40891, 1.43033, 1.45685, 1.4825");
         }
         fall_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.211426, 0.2193, 0.230811, 0.246975, 0.262992",\
-            "0.211381, 0.21936, 0.229053, 0.247969, 0.262626",\
-            "0.211465, 0.219487, 0.229282, 0.246962, 0.264495",\
-            "0.211447, 0.217846, 0.231356, 0.247782, 0.264159",\
-            "0.211272, 0.217809, 0.231347, 0.246955, 0.261631");
+          values ("0.209455, 0.217538, 0.228494, 0.245935, 0.262217",\
+            "0.209701, 0.216402, 0.228397, 0.245861, 0.260501",\
+            "0.210079, 0.216909, 0.227566, 0.245444, 0.262218",\
+            "0.209386, 0.216092, 0.229125, 0.246289, 0.260964",\
+            "0.209688, 0.216225, 0.229807, 0.246008, 0.260203");
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (energy_0p5_1_2_3p5_5) {
-          values ("0.064158, 0.0641584, 0.064159, 0.0641594, 0.0641591",\
-            "0.0641598, 0.0641596, 0.0641595, 0.0643192, 0.06416",\
-            "0.06432, 0.06416, 0.06432, 0.06416, 0.06416",\
-            "0.064, 0.064, 0.0641598, 0.0641598, 0.0639999",\
-            "0.06336, 0.06336, 0.06304, 0.06256, 0.0615999");
+          values ("0.0627188, 0.0627191, 0.0628784, 0.0628792, 0.0628795",\
+            "0.06272, 0.0628783, 0.0628796, 0.0630388, 0.0630392",\
+            "0.06288, 0.06288, 0.06288, 0.06288, 0.06304",\
+            "0.06272, 0.0628796, 0.0628799, 0.0628799, 0.0628798",\
+            "0.0624, 0.0624, 0.06224, 0.06176, 0.06112");
         }
         fall_power (energy_0p5_1_2_3p5_5) {
-          values ("0.0652799, 0.06528, 0.06528, 0.0652799, 0.0652799",\
-            "0.06544, 0.06528, 0.0654399, 0.06528, 0.06544",\
-            "0.06544, 0.06544, 0.06528, 0.06544, 0.06544",\
-            "0.06544, 0.0654399, 0.06528, 0.06528, 0.06528",\
-            "0.0648, 0.06464, 0.06448, 0.06448, 0.064");
+          values ("0.0639999, 0.0638399, 0.0639998, 0.0639999, 0.0639999",\
+            "0.064, 0.0639999, 0.0641599, 0.0641599, 0.064",\
+            "0.06416, 0.06416, 0.06416, 0.064, 0.06416",\
+            "0.064, 0.064, 0.06416, 0.064, 0.064",\
+            "0.06368, 0.06368, 0.06352, 0.0632, 0.0632");
         }
       }
     }

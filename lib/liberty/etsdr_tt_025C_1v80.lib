@@ -48,17 +48,17 @@ library ("etsdr_tt_025C_1v80") {
     index_1 ("0.02, 0.05, 0.1, 0.2, 0.4");
     index_2 ("0.0005, 0.001, 0.002, 0.0035, 0.005");
   }
-  lu_table_template (constraint_data_0p1111) {
+  lu_table_template (constraint_data_0p1110) {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
     index_1 ("0.02, 0.05, 0.1, 0.2, 0.4");
-    index_2 ("0.1111");
+    index_2 ("0.111");
   }
-  lu_table_template (constraint_data_0p2246) {
+  lu_table_template (constraint_data_0p2213) {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
     index_1 ("0.02, 0.05, 0.1, 0.2, 0.4");
-    index_2 ("0.2246");
+    index_2 ("0.2213");
   }
   power_lut_template (clock_power) {
     variable_1 : input_transition_time;
@@ -66,22 +66,22 @@ library ("etsdr_tt_025C_1v80") {
   }
   cell ("dr_nlatch_1") {
     area : 40.0384;
-    cell_leakage_power : 0.0529762;
+    cell_leakage_power : 0.0530378;
     leakage_power () {
       when : "!CLK & !D_T & D_F";
-      value : 0.0490207;
+      value : 0.0491475;
     }
     leakage_power () {
       when : "!CLK & D_T & !D_F";
-      value : 0.0490106;
+      value : 0.0491309;
     }
     leakage_power () {
       when : "CLK & !D_T & D_F";
-      value : 0.0569306;
+      value : 0.0569328;
     }
     leakage_power () {
       when : "CLK & D_T & !D_F";
-      value : 0.0569429;
+      value : 0.0569399;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -100,12 +100,12 @@ library ("etsdr_tt_025C_1v80") {
       clock : true;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00822888;
-      rise_capacitance : 0.00842715;
-      fall_capacitance : 0.0080306;
+      capacitance : 0.00946814;
+      rise_capacitance : 0.00977116;
+      fall_capacitance : 0.00916513;
       internal_power () {
         fall_power (clock_power) {
-          values ("0.0290692, 0.028889, 0.02862, 0.02799, 0.0279");
+          values ("0.029654, 0.0293756, 0.0291094, 0.0288101, 0.028593");
         }
         rise_power (clock_power) {
           values ("0, 0, 0, 0, 0");
@@ -116,43 +116,43 @@ library ("etsdr_tt_025C_1v80") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.000516755;
-      rise_capacitance : 0.000490048;
-      fall_capacitance : 0.000543461;
+      capacitance : 0.000612505;
+      rise_capacitance : 0.000586043;
+      fall_capacitance : 0.000638966;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_data_0p2246) {
-          values ("-0.512451",\
-            "-0.521826",\
-            "-0.533701",\
-            "-0.553076",\
-            "-0.586201");
+        rise_constraint (constraint_data_0p2213) {
+          values ("-0.513916",\
+            "-0.523291",\
+            "-0.533291",\
+            "-0.548916",\
+            "-0.580791");
         }
-        fall_constraint (constraint_data_0p2246) {
-          values ("-0.513184",\
-            "-0.522559",\
-            "-0.535059",\
-            "-0.553184",\
-            "-0.588809");
+        fall_constraint (constraint_data_0p2213) {
+          values ("-0.514648",\
+            "-0.524023",\
+            "-0.534648",\
+            "-0.550898",\
+            "-0.582773");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (constraint_data_0p2246) {
+        rise_constraint (constraint_data_0p2213) {
           values ("0.539551",\
-            "0.550176",\
-            "0.562676",\
-            "0.583301",\
-            "0.619551");
+            "0.549551",\
+            "0.560801",\
+            "0.578926",\
+            "0.612676");
         }
-        fall_constraint (constraint_data_0p2246) {
-          values ("0.538818",\
-            "0.548818",\
-            "0.561318",\
-            "0.581943",\
-            "0.616943");
+        fall_constraint (constraint_data_0p2213) {
+          values ("0.538086",\
+            "0.548086",\
+            "0.559336",\
+            "0.576836",\
+            "0.608711");
         }
       }
     }
@@ -160,43 +160,43 @@ library ("etsdr_tt_025C_1v80") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.000516856;
-      rise_capacitance : 0.000490243;
-      fall_capacitance : 0.00054347;
+      capacitance : 0.000612399;
+      rise_capacitance : 0.000585844;
+      fall_capacitance : 0.000638953;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_data_0p2246) {
-          values ("-0.513184",\
-            "-0.522559",\
-            "-0.535059",\
-            "-0.553184",\
-            "-0.588809");
+        rise_constraint (constraint_data_0p2213) {
+          values ("-0.514648",\
+            "-0.524023",\
+            "-0.534648",\
+            "-0.550898",\
+            "-0.582773");
         }
-        fall_constraint (constraint_data_0p2246) {
-          values ("-0.512451",\
-            "-0.521826",\
-            "-0.533701",\
-            "-0.553076",\
-            "-0.586201");
+        fall_constraint (constraint_data_0p2213) {
+          values ("-0.513916",\
+            "-0.523291",\
+            "-0.533291",\
+            "-0.548916",\
+            "-0.580791");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (constraint_data_0p2246) {
-          values ("0.538818",\
-            "0.548818",\
-            "0.561318",\
-            "0.581943",\
-            "0.616943");
+        rise_constraint (constraint_data_0p2213) {
+          values ("0.538086",\
+            "0.548086",\
+            "0.559336",\
+            "0.576836",\
+            "0.608711");
         }
-        fall_constraint (constraint_data_0p2246) {
+        fall_constraint (constraint_data_0p2213) {
           values ("0.539551",\
-            "0.550176",\
-            "0.562676",\
-            "0.583301",\
-            "0.619551");
+            "0.549551",\
+            "0.560801",\
+            "0.578926",\
+            "0.612676");
         }
       }
     }
@@ -210,49 +210,49 @@ library ("etsdr_tt_025C_1v80") {
         related_pin : "CLK";
         timing_type : rising_edge;
         cell_rise (delay_0p5_1_2_3p5_5) {
-          values ("0.541038, 0.547806, 0.560886, 0.580602, 0.599076",\
-            "0.550841, 0.5571, 0.57065, 0.590321, 0.609014",\
-            "0.563169, 0.570031, 0.583647, 0.603168, 0.621962",\
-            "0.584102, 0.590707, 0.604388, 0.623732, 0.641856",\
-            "0.618624, 0.62551, 0.639914, 0.659259, 0.678752");
+          values ("0.54174, 0.548555, 0.561311, 0.580828, 0.599902",\
+            "0.551784, 0.558634, 0.572212, 0.591616, 0.610238",\
+            "0.562711, 0.569882, 0.583443, 0.602388, 0.621332",\
+            "0.580496, 0.587303, 0.600364, 0.620449, 0.63921",\
+            "0.614179, 0.620814, 0.633816, 0.654035, 0.672659");
         }
         rise_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.118024, 0.125441, 0.140223, 0.164152, 0.187587",\
-            "0.118421, 0.125215, 0.140754, 0.163674, 0.18785",\
-            "0.11771, 0.125768, 0.14039, 0.163746, 0.18723",\
-            "0.118879, 0.12581, 0.141602, 0.163771, 0.187879",\
-            "0.118403, 0.125625, 0.140293, 0.164403, 0.187513");
+          values ("0.117522, 0.124258, 0.140419, 0.163131, 0.186122",\
+            "0.117274, 0.124316, 0.13919, 0.163292, 0.186378",\
+            "0.117447, 0.124694, 0.140892, 0.163041, 0.186384",\
+            "0.117163, 0.124097, 0.140946, 0.163069, 0.186493",\
+            "0.116426, 0.12413, 0.140558, 0.163599, 0.186316");
         }
         cell_fall (delay_0p5_1_2_3p5_5) {
-          values ("0.0607409, 0.0649523, 0.0734079, 0.0859217, 0.0982157",\
-            "0.0718835, 0.0761196, 0.0846944, 0.0971944, 0.109905",\
-            "0.0886901, 0.0928189, 0.101408, 0.114149, 0.126964",\
-            "0.113156, 0.118353, 0.129341, 0.144076, 0.158045",\
-            "0.14431, 0.151725, 0.166039, 0.185191, 0.203223");
+          values ("0.0621563, 0.0665006, 0.0746849, 0.087305, 0.0999352",\
+            "0.0731191, 0.0774664, 0.0860411, 0.098703, 0.111319",\
+            "0.0897935, 0.0940468, 0.102542, 0.115443, 0.128138",\
+            "0.114366, 0.119886, 0.130363, 0.145175, 0.159352",\
+            "0.14482, 0.152669, 0.166248, 0.185928, 0.203612");
         }
         fall_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.0606544, 0.0665319, 0.0781889, 0.0960931, 0.113728",\
-            "0.0610881, 0.0671047, 0.0789512, 0.097057, 0.114536",\
-            "0.0652484, 0.0704841, 0.0818987, 0.098568, 0.115546",\
-            "0.0816326, 0.0867344, 0.0966661, 0.109433, 0.125442",\
-            "0.111136, 0.116359, 0.1263, 0.141173, 0.156529");
+          values ("0.0614879, 0.0674031, 0.0790707, 0.0967421, 0.114722",\
+            "0.0617769, 0.067893, 0.0798042, 0.0979769, 0.115891",\
+            "0.0658614, 0.0712636, 0.0824235, 0.0991442, 0.116553",\
+            "0.0823786, 0.0872941, 0.0971622, 0.110566, 0.126552",\
+            "0.110408, 0.116103, 0.127095, 0.143232, 0.157833");
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (energy_0p5_1_2_3p5_5) {
-          values ("0.05418, 0.05436, 0.05472, 0.05526, 0.0540005",\
-            "0.05418, 0.05436, 0.05472, 0.05346, 0.054",\
-            "0.05418, 0.05436, 0.05472, 0.05526, 0.0558",\
-            "0.05238, 0.05256, 0.05292, 0.05346, 0.054",\
-            "0.05238, 0.05256, 0.05292, 0.05346, 0.0522");
+          values ("0.0536402, 0.0538201, 0.0540001, 0.0541802, 0.0543601",\
+            "0.05364, 0.0536401, 0.054, 0.05418, 0.0543601",\
+            "0.05292, 0.0531, 0.05328, 0.05346, 0.05364",\
+            "0.0520202, 0.0522, 0.05238, 0.05256, 0.05274",\
+            "0.0513, 0.0513, 0.05166, 0.05202, 0.05202");
         }
         fall_power (energy_0p5_1_2_3p5_5) {
-          values ("0.054, 0.0540054, 0.0576, 0.0558, 0.054",\
-            "0.0558, 0.0558, 0.054, 0.054, 0.054",\
-            "0.054, 0.054, 0.054, 0.0558, 0.054",\
-            "0.0558, 0.054, 0.054, 0.0558, 0.054",\
-            "0.054, 0.0522, 0.054, 0.054, 0.054");
+          values ("0.0552612, 0.0552637, 0.0536423, 0.0538221, 0.0538216",\
+            "0.0552605, 0.0534605, 0.05544, 0.0538205, 0.0538204",\
+            "0.05472, 0.0531, 0.05508, 0.05508, 0.05526",\
+            "0.05202, 0.0520203, 0.05238, 0.05256, 0.0545404",\
+            "0.05292, 0.0513, 0.0513, 0.05346, 0.05184");
         }
       }
     }
@@ -266,71 +266,71 @@ library ("etsdr_tt_025C_1v80") {
         related_pin : "CLK";
         timing_type : rising_edge;
         cell_rise (delay_0p5_1_2_3p5_5) {
-          values ("0.541714, 0.548483, 0.561946, 0.581462, 0.599863",\
-            "0.552292, 0.558614, 0.572459, 0.591767, 0.610708",\
-            "0.56477, 0.571647, 0.585218, 0.604588, 0.622948",\
-            "0.584943, 0.591799, 0.60528, 0.625045, 0.643679",\
-            "0.621517, 0.628282, 0.642035, 0.661287, 0.679972");
+          values ("0.542796, 0.549358, 0.562508, 0.581672, 0.600398",\
+            "0.55287, 0.559967, 0.573113, 0.592655, 0.611239",\
+            "0.563808, 0.571151, 0.58444, 0.603932, 0.622417",\
+            "0.582492, 0.588945, 0.602482, 0.621563, 0.640677",\
+            "0.616101, 0.622652, 0.636362, 0.65633, 0.674407");
         }
         rise_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.117322, 0.125418, 0.140047, 0.164078, 0.18724",\
-            "0.117712, 0.125401, 0.140348, 0.163801, 0.18726",\
-            "0.117065, 0.125285, 0.140591, 0.164293, 0.187317",\
-            "0.116591, 0.125446, 0.140622, 0.164253, 0.187285",\
-            "0.117279, 0.125476, 0.140452, 0.164275, 0.187281");
+          values ("0.115994, 0.12456, 0.13968, 0.163196, 0.186394",\
+            "0.115607, 0.124385, 0.139754, 0.163177, 0.186173",\
+            "0.117131, 0.124094, 0.139607, 0.162753, 0.186421",\
+            "0.116727, 0.124426, 0.139738, 0.163186, 0.186402",\
+            "0.117807, 0.124247, 0.139533, 0.163315, 0.186425");
         }
         cell_fall (delay_0p5_1_2_3p5_5) {
-          values ("0.060548, 0.0648247, 0.0730792, 0.0856294, 0.0981993",\
-            "0.0715181, 0.0756916, 0.0841793, 0.0969148, 0.109507",\
-            "0.0878517, 0.0923045, 0.100937, 0.11333, 0.126193",\
-            "0.112211, 0.117809, 0.127443, 0.142682, 0.1566",\
-            "0.141823, 0.149352, 0.163596, 0.183003, 0.200783");
+          values ("0.0618846, 0.0661756, 0.0746509, 0.0871543, 0.0996836",\
+            "0.0727926, 0.0769281, 0.0854872, 0.0982817, 0.1109",\
+            "0.0890916, 0.0933044, 0.101896, 0.114553, 0.127371",\
+            "0.113268, 0.118503, 0.129139, 0.14362, 0.157386",\
+            "0.143571, 0.15072, 0.164724, 0.183793, 0.20027");
         }
         fall_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.0603219, 0.0661939, 0.0778663, 0.0954842, 0.113376",\
-            "0.0607713, 0.0665985, 0.0783861, 0.0964294, 0.114056",\
-            "0.0654595, 0.0707812, 0.0816937, 0.0983777, 0.115082",\
-            "0.0813044, 0.0861679, 0.0959944, 0.11021, 0.125594",\
-            "0.112009, 0.116205, 0.126933, 0.142469, 0.157807");
+          values ("0.0611624, 0.0671181, 0.078845, 0.0967353, 0.114374",\
+            "0.0614253, 0.0674154, 0.0793282, 0.0974313, 0.115138",\
+            "0.0659777, 0.0714357, 0.0822329, 0.0990075, 0.11602",\
+            "0.0825725, 0.087164, 0.0961613, 0.111166, 0.126452",\
+            "0.110396, 0.116534, 0.127438, 0.143322, 0.158908");
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (energy_0p5_1_2_3p5_5) {
-          values ("0.0541857, 0.0543644, 0.05472, 0.05526, 0.054",\
-            "0.05418, 0.05436, 0.05292, 0.05526, 0.0558",\
-            "0.05418, 0.05436, 0.05472, 0.05526, 0.054",\
-            "0.05418, 0.05436, 0.05292, 0.05526, 0.054",\
-            "0.05238, 0.05256, 0.05292, 0.05346, 0.054");
+          values ("0.0536412, 0.05382, 0.054002, 0.0541821, 0.0543619",\
+            "0.0536405, 0.0538205, 0.0538235, 0.0541805, 0.05436",\
+            "0.0531, 0.0531, 0.05328, 0.05346, 0.05382",\
+            "0.05202, 0.0522, 0.05238, 0.05274, 0.05292",\
+            "0.0513, 0.05148, 0.05166, 0.05202, 0.05202");
         }
         fall_power (energy_0p5_1_2_3p5_5) {
-          values ("0.0558, 0.054, 0.0558005, 0.0558, 0.0558",\
-            "0.054, 0.0558, 0.054, 0.0576, 0.054",\
-            "0.054, 0.054, 0.0558, 0.054, 0.0558",\
-            "0.0522, 0.0522, 0.0558, 0.0540001, 0.0558",\
-            "0.0522, 0.054, 0.054, 0.054, 0.054");
+          values ("0.0534601, 0.0536403, 0.0554402, 0.0536403, 0.0556202",\
+            "0.0534601, 0.05526, 0.0554401, 0.0554402, 0.0536401",\
+            "0.05454, 0.05472, 0.05328, 0.05526, 0.05526",\
+            "0.0536402, 0.05202, 0.05238, 0.05256, 0.05454",\
+            "0.05292, 0.05292, 0.05148, 0.05328, 0.05184");
         }
       }
     }
   }
   cell ("dr_platch_1") {
     area : 37.5360;
-    cell_leakage_power : 0.0501241;
+    cell_leakage_power : 0.0502951;
     leakage_power () {
       when : "!CLK & !D_T & D_F";
-      value : 0.0558488;
+      value : 0.0558619;
     }
     leakage_power () {
       when : "!CLK & D_T & !D_F";
-      value : 0.0558479;
+      value : 0.0558573;
     }
     leakage_power () {
       when : "CLK & !D_T & D_F";
-      value : 0.0443871;
+      value : 0.044706;
     }
     leakage_power () {
       when : "CLK & D_T & !D_F";
-      value : 0.0444125;
+      value : 0.0447554;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -349,12 +349,12 @@ library ("etsdr_tt_025C_1v80") {
       clock : true;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00507872;
-      rise_capacitance : 0.00498247;
-      fall_capacitance : 0.00517497;
+      capacitance : 0.00526827;
+      rise_capacitance : 0.00516225;
+      fall_capacitance : 0.00537429;
       internal_power () {
         rise_power (clock_power) {
-          values ("0.00778604, 0.00761239, 0.007398, 0.00711082, 0.006921");
+          values ("0.00761477, 0.00743432, 0.007245, 0.00691208, 0.00674967");
         }
         fall_power (clock_power) {
           values ("0, 0, 0, 0, 0");
@@ -365,43 +365,43 @@ library ("etsdr_tt_025C_1v80") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.000635477;
-      rise_capacitance : 0.000641085;
-      fall_capacitance : 0.000629869;
+      capacitance : 0.000739839;
+      rise_capacitance : 0.000745546;
+      fall_capacitance : 0.000734131;
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
-        rise_constraint (constraint_data_0p1111) {
-          values ("-0.6604",\
-            "-0.674775",\
-            "-0.693525",\
-            "-0.7279",\
-            "-0.796025");
+        rise_constraint (constraint_data_0p1110) {
+          values ("-0.647217",\
+            "-0.660967",\
+            "-0.680342",\
+            "-0.714717",\
+            "-0.781592");
         }
-        fall_constraint (constraint_data_0p1111) {
-          values ("-0.661133",\
-            "-0.674883",\
-            "-0.694258",\
-            "-0.729883",\
-            "-0.796758");
+        fall_constraint (constraint_data_0p1110) {
+          values ("-0.647217",\
+            "-0.662217",\
+            "-0.681592",\
+            "-0.717217",\
+            "-0.784092");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_falling;
-        rise_constraint (constraint_data_0p1111) {
-          values ("0.749756",\
-            "0.764131",\
-            "0.783506",\
-            "0.819131",\
-            "0.887881");
+        rise_constraint (constraint_data_0p1110) {
+          values ("0.732178",\
+            "0.747178",\
+            "0.767178",\
+            "0.802178",\
+            "0.871553");
         }
-        fall_constraint (constraint_data_0p1111) {
-          values ("0.749756",\
-            "0.764131",\
-            "0.782256",\
-            "0.818506",\
-            "0.885381");
+        fall_constraint (constraint_data_0p1110) {
+          values ("0.73291",\
+            "0.74666",\
+            "0.76666",\
+            "0.801035",\
+            "0.869785");
         }
       }
     }
@@ -409,43 +409,43 @@ library ("etsdr_tt_025C_1v80") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.000635351;
-      rise_capacitance : 0.000641077;
-      fall_capacitance : 0.000629625;
+      capacitance : 0.000739512;
+      rise_capacitance : 0.000745536;
+      fall_capacitance : 0.000733487;
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
-        rise_constraint (constraint_data_0p1111) {
-          values ("-0.661133",\
-            "-0.674883",\
-            "-0.694258",\
-            "-0.729883",\
-            "-0.796758");
+        rise_constraint (constraint_data_0p1110) {
+          values ("-0.647217",\
+            "-0.662217",\
+            "-0.681592",\
+            "-0.717217",\
+            "-0.784092");
         }
-        fall_constraint (constraint_data_0p1111) {
-          values ("-0.6604",\
-            "-0.674775",\
-            "-0.693525",\
-            "-0.7279",\
-            "-0.796025");
+        fall_constraint (constraint_data_0p1110) {
+          values ("-0.647217",\
+            "-0.660967",\
+            "-0.680342",\
+            "-0.714717",\
+            "-0.781592");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_falling;
-        rise_constraint (constraint_data_0p1111) {
-          values ("0.749756",\
-            "0.764131",\
-            "0.782256",\
-            "0.818506",\
-            "0.885381");
+        rise_constraint (constraint_data_0p1110) {
+          values ("0.73291",\
+            "0.74666",\
+            "0.76666",\
+            "0.801035",\
+            "0.869785");
         }
-        fall_constraint (constraint_data_0p1111) {
-          values ("0.749756",\
-            "0.764131",\
-            "0.783506",\
-            "0.819131",\
-            "0.887881");
+        fall_constraint (constraint_data_0p1110) {
+          values ("0.732178",\
+            "0.747178",\
+            "0.767178",\
+            "0.802178",\
+            "0.871553");
         }
       }
     }
@@ -459,49 +459,49 @@ library ("etsdr_tt_025C_1v80") {
         related_pin : "CLK";
         timing_type : falling_edge;
         cell_rise (delay_0p5_1_2_3p5_5) {
-          values ("0.174921, 0.187433, 0.211896, 0.248772, 0.285062",\
-            "0.188924, 0.201102, 0.226141, 0.262709, 0.299579",\
-            "0.207664, 0.220285, 0.245185, 0.28219, 0.318765",\
-            "0.243205, 0.256213, 0.281169, 0.318038, 0.355026",\
-            "0.314966, 0.328685, 0.354508, 0.39139, 0.428343");
+          values ("0.172133, 0.184601, 0.209206, 0.245896, 0.282268",\
+            "0.186106, 0.198486, 0.222954, 0.260018, 0.296548",\
+            "0.205001, 0.217429, 0.242451, 0.279432, 0.316158",\
+            "0.240936, 0.253604, 0.278625, 0.31547, 0.351721",\
+            "0.312095, 0.326563, 0.351212, 0.389362, 0.425922");
         }
         rise_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.260047, 0.276408, 0.308543, 0.355704, 0.40239",\
-            "0.260059, 0.276326, 0.308634, 0.355729, 0.402611",\
-            "0.259853, 0.276191, 0.308511, 0.355757, 0.402514",\
-            "0.261948, 0.277305, 0.308393, 0.355449, 0.402233",\
-            "0.283383, 0.295458, 0.325355, 0.367872, 0.411016");
+          values ("0.254977, 0.27132, 0.303212, 0.350142, 0.396682",\
+            "0.255116, 0.271226, 0.303259, 0.350253, 0.39677",\
+            "0.254871, 0.270954, 0.303203, 0.350255, 0.396729",\
+            "0.256924, 0.272368, 0.303109, 0.349818, 0.396405",\
+            "0.277336, 0.291094, 0.319389, 0.362737, 0.404921");
         }
         cell_fall (delay_0p5_1_2_3p5_5) {
-          values ("0.755332, 0.761818, 0.774495, 0.791466, 0.806689",\
-            "0.769828, 0.776103, 0.789009, 0.806237, 0.820945",\
-            "0.789232, 0.796341, 0.808498, 0.82564, 0.840964",\
-            "0.824754, 0.831611, 0.844327, 0.861533, 0.876703",\
-            "0.893954, 0.900048, 0.913305, 0.929852, 0.945306");
+          values ("0.746104, 0.752893, 0.765253, 0.782643, 0.797707",\
+            "0.760378, 0.767264, 0.779897, 0.79712, 0.812561",\
+            "0.780341, 0.786995, 0.799473, 0.816495, 0.832713",\
+            "0.816061, 0.822965, 0.835314, 0.852565, 0.868096",\
+            "0.884762, 0.891248, 0.904148, 0.921506, 0.936625");
         }
         fall_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.129724, 0.13466, 0.141258, 0.151651, 0.162105",\
-            "0.129681, 0.134637, 0.141837, 0.151914, 0.162097",\
-            "0.129667, 0.134595, 0.141286, 0.151508, 0.162102",\
-            "0.129754, 0.134594, 0.141363, 0.151652, 0.162102",\
-            "0.129681, 0.13475, 0.141413, 0.152027, 0.162374");
+          values ("0.129456, 0.133547, 0.140621, 0.150633, 0.160313",\
+            "0.129605, 0.133447, 0.14054, 0.150753, 0.160676",\
+            "0.128329, 0.133688, 0.140332, 0.150628, 0.160805",\
+            "0.129404, 0.132891, 0.140157, 0.150843, 0.161011",\
+            "0.12876, 0.132989, 0.140072, 0.150783, 0.160969");
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (energy_0p5_1_2_3p5_5) {
-          values ("0.0811798, 0.0811799, 0.0813599, 0.0815398, 0.0817197",\
-            "0.0813598, 0.08136, 0.08154, 0.08154, 0.0817199",\
-            "0.08136, 0.08136, 0.08154, 0.08154, 0.08172",\
-            "0.08136, 0.08136, 0.08136, 0.08154, 0.08154",\
-            "0.08082, 0.081, 0.08118, 0.08136, 0.08136");
+          values ("0.0795598, 0.0795599, 0.0797399, 0.0797399, 0.0799199",\
+            "0.07956, 0.0797399, 0.07992, 0.0800999, 0.0802799",\
+            "0.07974, 0.07974, 0.07992, 0.0801, 0.0801",\
+            "0.07974, 0.07974, 0.07974, 0.07992, 0.07992",\
+            "0.07938, 0.07938, 0.07956, 0.07974, 0.07974");
         }
         fall_power (energy_0p5_1_2_3p5_5) {
-          values ("0.0827986, 0.0829784, 0.0829779, 0.0827994, 0.0827987",\
-            "0.0827997, 0.0829797, 0.0829794, 0.0829797, 0.0829794",\
-            "0.08298, 0.08298, 0.08298, 0.08316, 0.08298",\
-            "0.0828, 0.0829796, 0.0829798, 0.0828, 0.0827999",\
-            "0.08262, 0.08262, 0.08262, 0.08262, 0.08262");
+          values ("0.0811786, 0.0811786, 0.0811792, 0.0813584, 0.0813579",\
+            "0.08118, 0.08118, 0.0811797, 0.0813594, 0.081359",\
+            "0.08136, 0.08136, 0.08136, 0.08136, 0.08136",\
+            "0.0813597, 0.0813598, 0.0813598, 0.08136, 0.0813599",\
+            "0.081, 0.081, 0.081, 0.081, 0.08118");
         }
       }
     }
@@ -515,49 +515,49 @@ library ("etsdr_tt_025C_1v80") {
         related_pin : "CLK";
         timing_type : falling_edge;
         cell_rise (delay_0p5_1_2_3p5_5) {
-          values ("0.175158, 0.187362, 0.212358, 0.248863, 0.285385",\
-            "0.189273, 0.201769, 0.226396, 0.263275, 0.299847",\
-            "0.208845, 0.221637, 0.246066, 0.282923, 0.319473",\
-            "0.244765, 0.257689, 0.28188, 0.318901, 0.355602",\
-            "0.317709, 0.330761, 0.355999, 0.392871, 0.429672");
+          values ("0.172401, 0.184792, 0.209457, 0.246001, 0.282601",\
+            "0.186488, 0.198897, 0.223515, 0.260441, 0.297133",\
+            "0.206334, 0.218845, 0.24349, 0.280341, 0.316933",\
+            "0.242511, 0.255268, 0.279527, 0.316799, 0.353321",\
+            "0.315374, 0.328337, 0.353936, 0.390535, 0.42688");
         }
         rise_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.260406, 0.276503, 0.308594, 0.355675, 0.40221",\
-            "0.260316, 0.276599, 0.308586, 0.355742, 0.402233",\
-            "0.260182, 0.276493, 0.308547, 0.355683, 0.402154",\
-            "0.26201, 0.277766, 0.308364, 0.35538, 0.401974",\
-            "0.282209, 0.296466, 0.325173, 0.367762, 0.410126");
+          values ("0.255229, 0.27142, 0.303127, 0.350126, 0.396537",\
+            "0.255304, 0.27146, 0.303165, 0.350091, 0.396585",\
+            "0.25513, 0.271313, 0.303179, 0.350112, 0.39657",\
+            "0.257173, 0.272763, 0.303144, 0.349733, 0.396353",\
+            "0.277421, 0.29112, 0.319807, 0.362773, 0.404807");
         }
         cell_fall (delay_0p5_1_2_3p5_5) {
-          values ("0.755242, 0.761908, 0.774498, 0.791282, 0.806625",\
-            "0.769651, 0.776263, 0.788878, 0.805864, 0.821255",\
-            "0.788724, 0.795485, 0.808252, 0.824986, 0.840503",\
-            "0.823511, 0.829905, 0.842729, 0.860009, 0.8757",\
-            "0.891121, 0.897951, 0.910562, 0.927647, 0.943615");
+          values ("0.746236, 0.753156, 0.765788, 0.782869, 0.798082",\
+            "0.760567, 0.76744, 0.78003, 0.797325, 0.812654",\
+            "0.779217, 0.786447, 0.799241, 0.81653, 0.831614",\
+            "0.814508, 0.821599, 0.833887, 0.851087, 0.867242",\
+            "0.881977, 0.888807, 0.901444, 0.91849, 0.934233");
         }
         fall_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.129958, 0.134591, 0.141425, 0.151943, 0.161725",\
-            "0.129969, 0.134746, 0.141543, 0.151926, 0.16174",\
-            "0.130058, 0.134774, 0.14118, 0.152029, 0.16157",\
-            "0.130882, 0.134978, 0.140962, 0.151844, 0.161718",\
-            "0.130242, 0.134465, 0.141279, 0.152102, 0.161808");
+          values ("0.129666, 0.133389, 0.140224, 0.151153, 0.160487",\
+            "0.129651, 0.133387, 0.140043, 0.150244, 0.160425",\
+            "0.129657, 0.133167, 0.140327, 0.150305, 0.160421",\
+            "0.129861, 0.13356, 0.140484, 0.151075, 0.160038",\
+            "0.129848, 0.132788, 0.140766, 0.151112, 0.160324");
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (energy_0p5_1_2_3p5_5) {
-          values ("0.0813574, 0.0811793, 0.0813588, 0.0815381, 0.0817137",\
-            "0.0811797, 0.0813596, 0.0815391, 0.0815396, 0.0817178",\
-            "0.08136, 0.08154, 0.08154, 0.08154, 0.08172",\
-            "0.08118, 0.0813596, 0.0813599, 0.0815398, 0.0817196",\
-            "0.081, 0.081, 0.08118, 0.08136, 0.08136");
+          values ("0.0797383, 0.0795588, 0.0797385, 0.0799184, 0.080098",\
+            "0.0797397, 0.0797394, 0.0799187, 0.0800987, 0.0800997",\
+            "0.07974, 0.07992, 0.07992, 0.0801, 0.0801",\
+            "0.0797397, 0.07974, 0.0797399, 0.0799198, 0.0800998",\
+            "0.07938, 0.07938, 0.07956, 0.07974, 0.07974");
         }
         fall_power (energy_0p5_1_2_3p5_5) {
-          values ("0.0827999, 0.0829798, 0.0827998, 0.0829798, 0.0827999",\
-            "0.0829798, 0.0829799, 0.0828, 0.0829799, 0.0828",\
-            "0.08298, 0.08298, 0.08298, 0.08298, 0.08298",\
-            "0.08298, 0.0828, 0.0828, 0.0828, 0.0828",\
-            "0.08244, 0.08262, 0.08262, 0.08244, 0.08262");
+          values ("0.0813597, 0.0811797, 0.0811799, 0.0811799, 0.0813598",\
+            "0.08136, 0.0813599, 0.0811799, 0.0813599, 0.08136",\
+            "0.08136, 0.08136, 0.08136, 0.08136, 0.08136",\
+            "0.08136, 0.08118, 0.08136, 0.08118, 0.08136",\
+            "0.081, 0.081, 0.081, 0.081, 0.081");
         }
       }
     }

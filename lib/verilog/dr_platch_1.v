@@ -18,12 +18,12 @@ module dr_platch_1 (D_T, D_F, CLK, Q_T, Q_F);
   assign Q_F = ~q;
 
   specify
-    (negedge CLK => (Q_T : D_T)) = (0.2452, 0.8085);
-    (negedge CLK => (Q_F : D_T)) = (0.2461, 0.8083);
-    $setuphold(negedge CLK, posedge D_T, -0.6935, 0.7835, notifier);
-    $setuphold(negedge CLK, negedge D_T, -0.6943, 0.7823, notifier);
-    $setuphold(negedge CLK, posedge D_F, -0.6943, 0.7823, notifier);
-    $setuphold(negedge CLK, negedge D_F, -0.6935, 0.7835, notifier);
+    (negedge CLK => (Q_T : D_T)) = (0.2425, 0.7995);
+    (negedge CLK => (Q_F : D_T)) = (0.2435, 0.7992);
+    $setuphold(negedge CLK, posedge D_T, -0.6803, 0.7672, notifier);
+    $setuphold(negedge CLK, negedge D_T, -0.6816, 0.7667, notifier);
+    $setuphold(negedge CLK, posedge D_F, -0.6816, 0.7667, notifier);
+    $setuphold(negedge CLK, negedge D_F, -0.6803, 0.7672, notifier);
   endspecify
 endmodule
 `endcelldefine

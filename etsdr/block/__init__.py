@@ -1,0 +1,1 @@
+# Routed blocks of the library's cells

@@ -4,7 +4,7 @@ Etsdr is a SKY130 library of dual-rail precharge cells, clocked by a single cloc
 
 Each cell is a double-height KLayout PCell on the kit's unithddbl site (0.46 um by 5.44 um), with VGND at the top and bottom edges and VPWR in the middle. The Python package `etsdr` holds each circuit once, as a device list, and draws the layout, the CDL netlist and the LEF abstract from it. The drawing places the devices of the cell's placement table on four rows, nfets and pfets of rail T below VPWR, and draws the upper half as the lower half turned by 180 degrees about the cell's centre, with _T and _F exchanged, so the devices and wiring of rail F are an exact image of rail T's. It routes every net on li1 and met1. A device wider than its row (0.42 um for nfets, 0.64 um for pfets) is drawn as equal fingers that share their diffusion, so an nfet must be 0.42 um or a multiple of it, and a pfet 0.42 to 0.64 um or a multiple of such a width. The CDL keeps such a device whole, because sign-off's LVS merges parallel fingers and compares their summed width. A device whose image is not in the device list, such as a fault planted on one rail, is drawn once, where the table places it. The layout guide in `doc/layout.rst` gives the wiring capacitance of both nets of every pair, which must agree within 1%.
 
-Signal pins are on li1. Where a pin's net is wired on met1 inside the cell, the LEF gives that met1 as part of the pin, and every pin keeps at least one place on its li1 where a block's router can drop a contact clear of the cell's other met1.
+Signal pins are on li1. Where a pin's net is wired on met1 inside the cell, the LEF gives that met1 as part of the pin. Every pin reaches at least one point on a met2 track of sky130hd (x = 0.23 + 0.46k um) where a block's router can stack the kit's li1-to-met1 contact and met1-to-met2 via, with their met1 0.14 um clear of every other net's met1 and 0.07 um inside the cell's edge. Because the cell's width is a multiple of the track pitch, the point stays on a track when a block flips the cell. The router picks such a point for every pin and draws the li1 from the pin to the track, the contact and the via's met1 pad there, so that OpenROAD's detailed router finds the pad on a met2 track as its access point. `etsdr build` refuses a cell in which `etsdr.layout.access` finds a pin without such a point.
 
 ## Building
 
@@ -47,7 +47,7 @@ The delay tables are indexed by the CLK transition (20% to 80%) and the load on 
 | `etsdr balance CELL_DRIVE [--corner tt,ss] [--load latch,max,both]` | runs the balance bench and prints Q min, Q max, the mean charge of repeat and change cycles, NED, NSD, the target and the verdict; it exits with 1 when a target is missed or a run fails |
 | `etsdr datasheet [CELL_DRIVE ...]` | writes the datasheets into build/datasheets |
 | `etsdr list` | every cell and drive, drawn or not, with its area and CLK capacitance |
-| `etsdr block` | not built yet |
+| `etsdr block chain [-o DIR] [--build DIR]` | writes the netlist of the chain block, in which every drawn cell sits between latches of the other form and kit NANDs and flops take single true rails, and routes it with OpenROAD-flow-scripts (`FLOW_HOME`) on sky130hd in build/block/chain, with the LEF from lib/lef and the GDS from build/gds, or both from DIR; it fails when the detailed router leaves a violation or a net on an etsdr data pin holds a pin or buffer that the netlist does not put there. `etsdr block mult4` is not built yet |
 
 CELL is the base name, as in `etsdr build dr_nlatch --drive 1 -o build`, and CELL_DRIVE the full name, as in `dr_nlatch_1`. An unknown cell, drive or corner, a drive that is not drawn yet, a missing tool, a missing `PDK_ROOT` or a `PDK` other than sky130A stops the command with exit code 2, and nothing is written into DIR. Builds into different folders do not touch each other, because extraction writes only inside DIR.
 
@@ -72,6 +72,11 @@ Besides the Python packages, the project needs these programs on `PATH`:
 | magic, netgen | extraction and LVS, run by signoff |
 | klayout | the kit's DRC deck, run by signoff |
 | ngspice | characterisation, the benches and the retention run |
+| openroad, yosys, make | the chain block, through OpenROAD-flow-scripts, whose flow folder `FLOW_HOME` must name |
+
+## The chain block
+
+Until the multiplier mult4 is routed, the routed block is `chain`, which `make block` (`etsdr block chain`) writes and routes. Each of its four lanes runs every drawn cell twice, and each cell sits between latches of the other form, one on each input pair and one on each output pair, so no cell is fed by its own form and no two of its inputs are tied. The true rails at the end of the lanes feed kit NANDs (sky130_fd_sc_hd__nand2_1) into kit flip-flops (sky130_fd_sc_hd__dfxtp_1), and the false rails leave as ports. The flow places the cells on the even rows of a sky130hd floorplan with the site unithddbl beside unithd, builds the clock tree from the kit's clock buffers and keeps every dual-rail net dont_touch, because a buffer on one rail would break both the protocol's timing and the balance. The run fails when the detailed router leaves a violation, when a report it reads is missing or cannot be parsed, or when a net on a data pin of a cell in `6_final.odb` holds anything that the netlist does not put there. Sign-off's routed check reads `6_final.odb` and `6_final.gds` of the run.
 
 `make signoff` runs `signoff run signoff/etsdr.toml`. The library is signed off only when the last line of that run is `SIGNOFF PASS`. A last line of `SIGNOFF OPEN` means that every check that failed is on the pending list in `signoff/pending`, which is not a sign-off.
 
@@ -79,4 +84,4 @@ Sign-off runs three benches of the project on every cell at both corners: `balan
 
 `make layout-doc` writes the layout guide `doc/layout.rst` from the route records in `build/layout` and the netlists in `build/extracted`, and fails when a pair over 1% is not in the pending list. `make cases` draws the changed circuits in `tests/cases/generator` with `etsdr build --circuit`, runs sign-off's drc and lvs on each in a variant run of its own (`etsdr-NAME`), and writes `doc/generator_cases.rst`; it takes up to about 40 minutes on 8 cores, because a case that does not route tries two placements at each of three widths with four seeds each, so it is not part of CI.
 
-`.ci/run` installs the package, checks the tools, draws, extracts and characterises every cell from source, runs `make test`, then the whole sign-off, compares the committed datasheets with the ones written from that run, checks the pair capacitances against the pending list, and prints the pending list and the time of each step.
+`.ci/run` installs the package, checks the tools and `FLOW_HOME`, draws, extracts and characterises every cell from source, routes the chain block with `make block`, runs `make test`, then the whole sign-off, compares the committed datasheets with the ones written from that run, checks the pair capacitances against the pending list, and prints the pending list and the time of each step.

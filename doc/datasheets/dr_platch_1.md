@@ -8,9 +8,9 @@ dr_platch_1 is the P-form dual-rail cell dr_platch at drive 1, with Q = D on the
 
 | Pin | Direction | Capacitance, tt_025C_1v80 (fF) | Capacitance, ss_100C_1v60 (fF) |
 |---|---|---|---|
-| D_T | input | 0.635 | 0.645 |
-| D_F | input | 0.635 | 0.645 |
-| CLK | input, clock | 5.08 | 4.85 |
+| D_T | input | 0.74 | 0.749 |
+| D_F | input | 0.74 | 0.75 |
+| CLK | input, clock | 5.27 | 5.03 |
 | Q_T | output, at most 5 fF | | |
 | Q_F | output, at most 5 fF | | |
 | VPWR, VGND | supply | | |
@@ -22,17 +22,17 @@ Delays, setup and hold are taken at a CLK transition of 0.1 ns and 2 fF on each 
 | Figure | tt_025C_1v80 | ss_100C_1v60 | Made by |
 |---|---|---|---|
 | Area (um2) | 37.54 |  | LEF |
-| CLK to Q_T, rise / fall (ns) | 0.245 / 0.808 | 0.346 / 1.333 | Liberty |
-| CLK to Q_F, rise / fall (ns) | 0.246 / 0.808 | 0.349 / 1.331 | Liberty |
-| Setup of D_T, rise / fall (ns) | -0.694 / -0.694 | -1.141 / -1.143 | Liberty |
-| Hold of D_T, rise / fall (ns) | 0.784 / 0.782 | 1.290 / 1.289 | Liberty |
-| Energy per cycle from VPWR (fJ) | 95.7 | 75.9 | etsdr char |
-| Leakage (pW) | 50.1 | 56.2 | Liberty |
-| CLK pin capacitance (fF) | 5.08 | 4.85 | Liberty |
+| CLK to Q_T, rise / fall (ns) | 0.242 / 0.799 | 0.342 / 1.318 | Liberty |
+| CLK to Q_F, rise / fall (ns) | 0.243 / 0.799 | 0.344 / 1.317 | Liberty |
+| Setup of D_T, rise / fall (ns) | -0.680 / -0.682 | -1.117 / -1.119 | Liberty |
+| Hold of D_T, rise / fall (ns) | 0.767 / 0.767 | 1.262 / 1.261 | Liberty |
+| Energy per cycle from VPWR (fJ) | 94.0 | 74.4 | etsdr char |
+| Leakage (pW) | 50.3 | 56.5 | Liberty |
+| CLK pin capacitance (fF) | 5.27 | 5.03 | Liberty |
 | sky130_fd_sc_hd__dfxtp_1 CLK capacitance (fF) | 1.794 | 1.657 | the kit's Liberty |
-| Clock load, edge to edge (fF) | 5.02 | none (1) | margins_dr_platch_1 |
-| NED, one latch as load (%) | 0.13 | none (2) | balance_dr_platch_1 |
-| NSD, one latch as load (%) | 0.05 | none (2) | balance_dr_platch_1 |
+| Clock load, edge to edge (fF) | 5.2 | none (1) | margins_dr_platch_1 |
+| NED, one latch as load (%) | 0.49 | none (2) | balance_dr_platch_1 |
+| NSD, one latch as load (%) | 0.23 | none (2) | balance_dr_platch_1 |
 | NED, max_capacitance as load (%) | none (3) | none (4) | balance_max_dr_platch_1 |
 | Droop from power-up, inputs at the spacer (%) | 0.01 | none (1) | margins_dr_platch_1 |
 | Outputs upset by a 1 fF aggressor | 2 | none (1) | margins_dr_platch_1 |
@@ -42,7 +42,7 @@ The Liberty figures come from `etsdr char` on the netlists that `signoff extract
 
 Figures without a value:
 
-1. margins_dr_platch_1 at ss_100C_1v60: margins dr_platch_1: dr_platch_1 at ss_100C_1v60: 3 of 12 outputs are more than 10% of the supply from their rail at the end of the 1 ns evaluation phase (first: Q_T is 1.566 V against 0 V at the end of evaluation 1 (D=0)), so the cell is late or wrong and its clock charge is not measured (also measured: clock_cap_ff 5.01, early_droop_pct 0.0128, keeper_upsets 2, keeper_droop_pct 14.4, slow_clock_errors 2)
-2. balance_dr_platch_1 at ss_100C_1v60: balance dr_platch_1: recording of dr_nlatch_1, cycle 2 (D=0): Q_F is 0.762 V at 6.450 ns, not within 10% of the high rail; the value is wrong or late
-3. balance_max_dr_platch_1 at tt_025C_1v80: balance_max dr_platch_1: piece 0 cycle 2 (D=0): Q_T is 0.719 V at 7.450 ns, not within 10% of the low rail; the value is wrong or late
-4. balance_max_dr_platch_1 at ss_100C_1v60: balance_max dr_platch_1: recording of dr_nlatch_1, cycle 2 (D=0): Q_F is 0.762 V at 6.450 ns, not within 10% of the high rail; the value is wrong or late
+1. margins_dr_platch_1 at ss_100C_1v60: margins dr_platch_1: dr_platch_1 at ss_100C_1v60: 3 of 12 outputs are more than 10% of the supply from their rail at the end of the 1 ns evaluation phase (first: Q_T is 1.562 V against 0 V at the end of evaluation 1 (D=0)), so the cell is late or wrong and its clock charge is not measured (also measured: clock_cap_ff 5.225, early_droop_pct 0.01363, keeper_upsets 2, keeper_droop_pct 14.28, slow_clock_errors 2)
+2. balance_dr_platch_1 at ss_100C_1v60: balance dr_platch_1: recording of dr_nlatch_1, cycle 2 (D=0): Q_F is 0.698 V at 6.450 ns, not within 10% of the high rail; the value is wrong or late
+3. balance_max_dr_platch_1 at tt_025C_1v80: balance_max dr_platch_1: piece 0 cycle 2 (D=0): Q_T is 0.641 V at 7.450 ns, not within 10% of the low rail; the value is wrong or late
+4. balance_max_dr_platch_1 at ss_100C_1v60: balance_max dr_platch_1: recording of dr_nlatch_1, cycle 2 (D=0): Q_F is 0.698 V at 6.450 ns, not within 10% of the high rail; the value is wrong or late
