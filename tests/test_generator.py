@@ -103,3 +103,41 @@ def test_committed_placement_routes_with_the_build_seeds(gds_files):
         record = json.loads((path.parent.parent / "layout" / f"{name}.json").read_text())
         print(f"{name}: seed {record['seed']} after {record['tries']} tries, {record['route_seconds']} s")
         assert record["seed"] in router.SEEDS and 1 <= record["tries"] <= len(router.SEEDS)
+
+
+@pytest.fixture(scope="module")
+def pin_contact_case():
+    """The grid of dr_platch_1, one of its pin access places and the contacts near it."""
+    cell = cells.get("dr_platch", 1)
+    plan = template.plan(cell)
+    shapes = geometry.devices_shapes(plan)
+    grid = router.Grid(plan, shapes)
+    access = next(u for u in range(grid.routable) if grid.units[u].kind == "access"
+                  and grid.unit("via", "via", grid.units[u].key[:2]) is not None
+                  and grid.units[u].key[2] == 7)
+    node = grid.units[access].key[:2]
+    own = grid.unit("via", "via", node)
+    beside = next(v for v in grid.vias_near[access] if grid.units[v].kind == "via" and grid.units[v].key != node)
+    return cell, shapes, grid, access, own, beside
+
+
+def test_pin_contact_near_a_contact_of_its_own_net_fails_the_seed(pin_contact_case):
+    _, shapes, grid, access, own, beside = pin_contact_case
+    routing = router.Router(grid, shapes)
+    routing.claims = {("D_T", "pair"): {"D_T": {access, own}}}
+    assert routing.crowded_contacts() == []
+    routing.claims = {("D_T", "pair"): {"D_T": {access, beside}}}
+    assert routing.crowded_contacts() == ["D_T"]
+    routing.claims = {("D_T", "pair"): {"D_T": {access}, "D_F": {beside}}}
+    assert routing.crowded_contacts() == []
+
+
+def test_contact_at_the_pin_node_gives_way_to_the_pin_contact(pin_contact_case):
+    _, _, grid, access, own, _ = pin_contact_case
+    shapes = geometry.Shapes()
+    draw.add_wiring(shapes, grid, {"D_T": {access, own}})
+    contacts = [rect for rect, net in shapes.layers["mcon"] if net == "D_T"]
+    print(f"pin contact {dict(grid.units[access].rects)['mcon']}, contacts drawn {contacts}")
+    assert contacts == [dict(grid.units[access].rects)["mcon"]]
+    metal = [rect for rect, net in shapes.layers["met1"] if net == "D_T"]
+    assert dict(grid.units[own].rects)["met1"] in metal and dict(grid.units[access].rects)["met1"] in metal

@@ -913,15 +913,17 @@ class Router:
         for number, seed in enumerate(SEEDS, start=1):
             self.tries = number
             if self.attempt(seed, log):
-                crowded = self.crowded_contacts()
-                if not crowded:
+                nets = self.crowded_contacts()
+                if not nets:
                     return self.routes()
+                count = len(nets)
                 if log:
-                    log(f"seed {seed}: the pin contact of {', '.join(crowded)} is too near a contact of its own net")
-            count = len(self.clashes()) + len(self.unrouted)
-            nets = self.nets_in_conflict()
-            if log:
-                log(f"seed {seed}: {count} conflicts left, on {', '.join(nets)}")
+                    log(f"seed {seed}: the pin contact of {', '.join(nets)} is too near a contact of its own net")
+            else:
+                count = len(self.clashes()) + len(self.unrouted)
+                nets = self.nets_in_conflict()
+                if log:
+                    log(f"seed {seed}: {count} conflicts left, on {', '.join(nets)}")
             if best is None or count < best[0]:
                 best = (count, seed, nets)
         count, seed, nets = best
