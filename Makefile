@@ -6,7 +6,7 @@ OUT ?= build
 drive_of = $(lastword $(subst _, ,$(1)))
 base_of = $(patsubst %_$(call drive_of,$(1)),%,$(1))
 
-.PHONY: cells extract char views lib datasheets docs layout-doc test signoff block retention cases
+.PHONY: cells extract char views lib datasheets docs layout-doc test signoff block retention cases routes
 
 # draw every drawn cell into build/, one job per cell
 cells:
@@ -65,6 +65,10 @@ signoff:
 # route the chain block with OpenROAD-flow-scripts in build/block/chain; needs make cells first
 block:
 	$(PYTHON) -m etsdr block chain
+
+# search every cell's routes again and compare them with the committed records; not part of CI
+routes:
+	$(PYTHON) -m etsdr routes -j $(JOBS)
 
 # every held node through 500 ns phases at ss, 1.60 V, 125 C; not part of CI
 retention:

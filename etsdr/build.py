@@ -26,32 +26,43 @@ def gds_options():
     return options
 
 
-def provenance(circuit=None):
+def provenance(circuit=None, drawn=None):
     source = f"the circuit in {Path(circuit).name}" if circuit else "the cell's device list"
-    return f"Written by etsdr {__version__} (etsdr build) from {source} and placement table."
+    routes = f" and {drawn.source}" if drawn is not None and drawn.source != "router" else ""
+    return f"Written by etsdr {__version__} (etsdr build) from {source}, placement table{routes}."
 
 
 def drawing(cell, log):
     """Route the cell with its placement table, or search one where the table is missing, names other
     devices than the device list or does not route a changed circuit. A cell of the library never
     searches, because its committed table must route."""
-    from .layout import place, template
+    from .layout import place, proof, record
     from .layout.router import RoutingError
 
-    if cell.placement() is not None:
+    drawn = record.drawing(cell, log)
+    if drawn is not None:
+        return drawn
+    library_cell = cell.table is None and cell.module.__name__.startswith(__package__ + ".cells")
+    if cell.placement() is None:
+        log("no placement table; searching one")
+    else:
         try:
-            template.plan(cell)
+            prepared = draw.prepare(cell)
         except ValueError as error:
+            prepared = None
             log(f"the placement table does not fit the circuit ({error}); searching one")
-        else:
+        except RoutingError as error:
+            if library_cell:
+                raise
+            prepared = None
+            log(f"the placement table does not route the circuit ({error}); searching one")
+        if prepared is not None:
             try:
-                return draw.route(cell, log=log)
+                return draw.route(cell, log=log, prepared=prepared)
             except RoutingError as error:
-                if cell.table is None and cell.module.__name__.startswith(__package__ + ".cells"):
+                if library_cell:
                     raise
                 log(f"the placement table does not route the circuit ({error}); searching one")
-    else:
-        log("no placement table; searching one")
 
     # start from the width of the library cell's own table, because a changed circuit seldom fits in less,
     # and widen by a column after each width whose best orders do not route
@@ -69,7 +80,7 @@ def drawing(cell, log):
             continue
         try:
             chosen, drawn = place.route_candidates(cell.with_placement(None), candidates[:BUILD_CANDIDATES],
-                                                   log=log)
+                                                   log=log, limit=proof.LIMIT)
         except place.NoRoute as error:
             failures.append(str(error))
             columns = candidates[0].columns + 1
@@ -81,7 +92,7 @@ def drawing(cell, log):
 
 
 def build(cell, out_dir, log=print, circuit=None):
-    """Draw one cell and write out_dir/gds, cdl and lef, and the routing record in out_dir/layout;
+    """Draw one cell and write out_dir/gds, cdl and lef, and a note of how it was drawn in out_dir/layout;
     returns {view: path}."""
     out_dir = Path(out_dir)
 
@@ -93,7 +104,7 @@ def build(cell, out_dir, log=print, circuit=None):
     drawn = drawing(cell, say)
     layout = draw.new_layout()
     top = layout.create_cell(cell.name)
-    draw.write_layout(drawn, layout, top, provenance(circuit))
+    draw.write_layout(drawn, layout, top, provenance(circuit, drawn))
 
     # refuse a cell whose pin a block's router can't reach
     unreachable = access.missing(layout, top)
@@ -122,13 +133,13 @@ def build(cell, out_dir, log=print, circuit=None):
     finally:
         shutil.rmtree(scratch, ignore_errors=True)
 
-    # record how the routing went, for the layout guide
+    # note how the cell was drawn, for the layout guide
     record = out_dir / "layout" / f"{cell.name}.json"
     record.parent.mkdir(parents=True, exist_ok=True)
     command = f"etsdr build {cell.base} --drive {cell.drive}" + (f" --circuit {circuit}" if circuit else "")
     record.write_text(json.dumps({"cell": cell.name, "seed": drawn.seed, "tries": drawn.tries,
-                                  "route_seconds": round(drawn.route_seconds, 2), "command": command},
-                                 indent=1) + "\n")
+                                  "route_seconds": round(drawn.route_seconds, 2), "command": command,
+                                  "drawn_from": drawn.source}, indent=1) + "\n")
 
     for view, path in written.items():
         say(f"wrote {path}")

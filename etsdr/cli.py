@@ -336,6 +336,11 @@ def run_place(args):
 
     args.candidates = place.CANDIDATES if args.candidates is None else args.candidates
     args.orders = place.ORDERS if args.orders is None else args.orders
+    if args.proof_limit is None:
+        from .layout import proof
+        args.proof_limit = proof.LIMIT
+    if args.jobs < 1 or args.proof_limit < 0:
+        raise Stop("--jobs must be at least 1 and --proof-limit at least 0")
     if args.candidates < 1 or args.orders < args.candidates:
         raise Stop("--candidates must be at least 1 and --orders at least --candidates")
     cell, path = placing_cell(args)
@@ -359,7 +364,8 @@ def run_place(args):
               f"({candidates[0].describe()}) might find one with a wider --columns", file=sys.stderr)
         return 1
     try:
-        chosen, _ = place.route_candidates(cell, open_orders[:args.candidates], log=say)
+        chosen, _ = place.route_candidates(cell, open_orders[:args.candidates], log=say, jobs=args.jobs,
+                                           limit=args.proof_limit)
     except place.NoRoute as error:
         print(f"etsdr place: {cell.name}: {error}; {path} is unchanged", file=sys.stderr)
         return 1
@@ -393,8 +399,112 @@ def add_place(commands):
     place.add_argument("--seed", type=int, default=1, metavar="S", help="seed of the search (default 1)")
     place.add_argument("--columns", type=int, default=0, metavar="C",
                        help="least width in contact columns (default: the longest row)")
+    place.add_argument("--jobs", "-j", type=int, default=1, metavar="J",
+                       help="candidates proven and routed side by side (default 1)")
+    place.add_argument("--proof-limit", type=float, default=None, metavar="S",
+                       help="deterministic time in s of the proof filter on each candidate, 0 for none "
+                            "(default: the filter's own limit)")
     place.add_argument("--dry-run", action="store_true", help="print the table and write nothing")
     place.set_defaults(run=run_place)
+
+
+# routes
+
+def route_cell(name):
+    """Route one cell from its placement table: its fresh record, or why it did not route."""
+    from .layout import draw, proof, record
+    from .layout.router import RoutingError
+
+    cell = cells.get(*cells.split(name))
+    try:
+        prepared = draw.prepare(cell)
+        drawn = draw.route(cell, prepared=prepared)
+    except RoutingError as error:
+        # ask the filter whether the placement is blocked outright
+        return {"name": name, "error": str(error), "proof": proof.prove(cell).describe()}
+    except (ValueError, KeyError) as error:
+        return {"name": name, "error": f"{type(error).__name__}: {error}", "proof": None}
+    return {"name": name, "record": record.make(cell, drawn, prepared.grid), "seconds": drawn.route_seconds}
+
+
+def compare_routes(cell, fresh, path):
+    """How a cell's committed record stands against a fresh route: the words printed, and the
+    failure they mean without --write, or None."""
+    from .layout import record
+
+    try:
+        committed = record.load(cell, path)
+    except record.RecordError as error:
+        return f"unreadable ({error})", "has an unreadable record"
+    if committed is None:
+        return "no record", None
+    reasons = record.differences(committed, fresh)
+    if reasons:
+        return f"stale ({'; '.join(reasons)})", "has a stale record"
+    nets = record.changed_nets(committed, fresh)
+    if nets:
+        return f"differs on {', '.join(nets)}", "differs"
+    if (committed["seed"], committed["tries"]) != (fresh["seed"], fresh["tries"]):
+        return (f"differs in seed and tries (recorded: seed {committed['seed']} after {committed['tries']})",
+                "differs")
+    return "same", None
+
+
+def run_routes(args):
+    names = named_cells(args.cells)
+    if args.jobs is not None and args.jobs < 1:
+        raise Stop("-j must be at least 1")
+    folder = Path(args.records) if args.records else None
+    if folder is not None and not args.write and not folder.is_dir():
+        raise Stop(f"no records folder {folder}")
+
+    from concurrent.futures import ProcessPoolExecutor
+    from contextlib import nullcontext
+
+    from .layout import record
+
+    # route every cell again, one process each
+    jobs = min(args.jobs or os.cpu_count() or 1, len(names))
+    say(f"etsdr routes: routing {', '.join(names)} with {jobs} {'job' if jobs == 1 else 'jobs'}")
+    failures = []
+    with ProcessPoolExecutor(max_workers=jobs) if jobs > 1 else nullcontext() as pool:
+        results = pool.map(route_cell, names) if pool else map(route_cell, names)
+        for result in results:
+            name = result["name"]
+            cell = cells.get(*cells.split(name))
+            if "error" in result:
+                say(f"{name}: not routed: {result['error']}")
+                if result["proof"]:
+                    say(f"{name}: proof of the grid: {result['proof']}")
+                failures.append(f"{name} did not route")
+                continue
+
+            # compare with the committed record
+            fresh = result["record"]
+            path = folder / f"{name}.json" if folder else record.path_of(cell)
+            state, failure = compare_routes(cell, fresh, path)
+            tries = f"{fresh['tries']} {'try' if fresh['tries'] == 1 else 'tries'}"
+            say(f"{name}: seed {fresh['seed']} after {tries}, routed in {result['seconds']:.1f} s, {state}")
+            if args.write:
+                say(f"wrote {record.save(fresh, path)}")
+            elif failure:
+                failures.append(f"{name} {failure}")
+
+    if failures:
+        print(f"etsdr routes: {'; '.join(failures)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def add_routes(commands):
+    routes = commands.add_parser("routes", help="route cells again from their placement tables and compare "
+                                 "the routes with the committed records")
+    routes.add_argument("cells", nargs="*", metavar="CELL_DRIVE", help="cells, as in dr_nlatch_1 (default: every drawn cell)")
+    routes.add_argument("--write", action="store_true", help="write the record of every cell that routed")
+    routes.add_argument("-j", "--jobs", type=int, default=None, metavar="N", help="cells routed at once (default: cores)")
+    routes.add_argument("--records", default=None, metavar="DIR",
+                        help="folder of the records (default: the package's etsdr/cells/routes)")
+    routes.set_defaults(run=run_routes)
 
 
 # block
@@ -497,6 +607,7 @@ def parser():
     balance.set_defaults(run=run_balance)
 
     add_place(commands)
+    add_routes(commands)
 
     block = commands.add_parser("block", help="write a block's netlist and run it through OpenROAD-flow-scripts")
     block.add_argument("name", metavar="NAME", help="chain (mult4 is not built yet)")

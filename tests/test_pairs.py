@@ -16,7 +16,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 SMALL = CASES / "pairs_small.spice"
 
 RUN = {"cell": "pairs_small", "seed": 3, "tries": 2, "route_seconds": 41.3,
-       "command": "python3 -m etsdr build pairs_small --drive 1 --layout-only -o build"}
+       "command": "python3 -m etsdr build pairs_small --drive 1 --layout-only -o build", "drawn_from": "router"}
 
 
 def small_cell():
@@ -54,7 +54,7 @@ def small_build(tmp_path, record=RUN):
 
 
 def result(name, *figures):
-    return Result(name, [Pair(f"P{n}", t, f) for n, (t, f) in enumerate(figures)], Run(name, 1, 1, 1.0, "draw"))
+    return Result(name, [Pair(f"P{n}", t, f) for n, (t, f) in enumerate(figures)], Run(name, 1, 1, 1.0, "draw", "router"))
 
 
 # netlist reader
@@ -175,7 +175,7 @@ def test_pending_rows_malformed(tmp_path):
         pairs.read_pending(tmp_path / "none")
 
 
-# route records
+# build notes
 
 @pytest.mark.parametrize("record, message", [
     ("{not json", "not JSON"),
@@ -195,7 +195,7 @@ def test_bad_route_record_fails(tmp_path, record, message):
 def test_missing_route_record_fails(tmp_path):
     build = small_build(tmp_path)
     (build / "layout" / "pairs_small.json").unlink()
-    with pytest.raises(PairError, match="no route record"):
+    with pytest.raises(PairError, match="no build note"):
         pairs.measure(small_cell(), build, log=print)
 
 
@@ -228,3 +228,12 @@ def test_page(tmp_path):
     assert out.read_text() == text
     rows.write_text("# none\n")
     assert len(pairs.generate([small_cell()], build, out, rows, command, log=print)) == 1
+
+
+def test_a_cell_drawn_from_its_route_record_says_so():
+    run = pairs.Run("dr_x_1", 3, 2, 0.4, "etsdr build dr_x --drive 1", "route record etsdr/cells/routes/dr_x_1.json")
+    text = pairs.sentence(run)
+    print(text)
+    assert "from the route record etsdr/cells/routes/dr_x_1.json" in text and "seed 3 after 2 tries" in text
+    assert "The router took" in pairs.sentence(pairs.Run("dr_x_1", 1, 1, 2.5, "draw", "router"))
+

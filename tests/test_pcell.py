@@ -1,10 +1,12 @@
 # KLayout library and PCells
+import time
+
 import klayout.db as db
 import pytest
 
 import etsdr
 from etsdr import cells, tech
-from etsdr.layout import draw, pcell
+from etsdr.layout import draw, pcell, record
 
 DRAWN_BASES = [base for base in cells.SPECIFIED if cells.drawn(base)]
 
@@ -19,6 +21,7 @@ def quick_drawing(monkeypatch):
         box = db.Box(0, 0, 460 * cell.drive, 5440)
         top.shapes(layout.layer(*tech.LAYERS["prBoundary"])).insert(box)
 
+    monkeypatch.setattr(record, "drawing", lambda cell, log: None)
     monkeypatch.setattr(draw, "route", route)
     monkeypatch.setattr(draw, "write_layout", write_layout)
 
@@ -26,11 +29,15 @@ def quick_drawing(monkeypatch):
     return pcell.Library()
 
 
-def test_library_cell_equals_the_built_gds(layouts):
-    # draw the last base, because the PCell routes again and dr_nlatch takes minutes
-    base = DRAWN_BASES[-1]
+@pytest.mark.parametrize("base", DRAWN_BASES)
+def test_library_cell_equals_the_built_gds(base, layouts):
     name = f"{base}_1"
+    print(f"drawing {name} through the library and comparing it with the built GDS")
+    started = time.perf_counter()
     cell = etsdr.Library().create_cell(base, {"drive": 1})
+    seconds = time.perf_counter() - started
+    print(f"{name}: create_cell took {seconds:.2f} s")
+    assert seconds < 10, f"{name}: create_cell took {seconds:.1f} s"
     layout, top = layouts[name]
     for layer, numbers in tech.LAYERS.items():
         drawn = db.Region(cell.begin_shapes_rec(cell.layout().layer(*numbers)))

@@ -102,7 +102,7 @@ class StandIn:
         self.success = success
         self.tables = []
 
-    def __call__(self, cell, log=None):
+    def __call__(self, cell, log=None, prepared=None):
         self.tables.append(dict(cell.placement()))
         if len(self.tables) == self.success:
             return type("Routed", (), {"seed": 5, "tries": 2})()
@@ -111,6 +111,8 @@ class StandIn:
 
 def run_place(path, router, monkeypatch, *extra):
     monkeypatch.setattr(draw, "route", router)
+    if "--proof-limit" not in extra:
+        extra = ("--proof-limit", "0", *extra)
     arguments = ["place", "dr_platch", "--drive", "1", "--circuit", str(path), "--candidates", "4",
                  "--orders", str(ORDERS), *extra]
     print("etsdr " + " ".join(arguments))
@@ -152,6 +154,39 @@ def test_a_dry_run_writes_nothing(tmp_path, monkeypatch, capsys):
     assert run_place(path, router, monkeypatch, "--dry-run") == 0
     assert router.tables[0]["n"] in capsys.readouterr().out
     assert path.read_bytes() == before
+
+
+class Verdicts:
+    """A stand-in proof filter that proves the first candidate unroutable and leaves the rest undecided."""
+
+    def __init__(self):
+        self.calls = 0
+
+    def __call__(self, grid, router, limit, log=None):
+        from etsdr.layout.proof import Proof
+
+        self.calls += 1
+        verdict = "unroutable" if self.calls == 1 else "undecided"
+        return Proof(verdict, limit, 0.0, 1, 1)
+
+
+def test_a_candidate_that_the_filter_proves_unroutable_is_not_routed(tmp_path, monkeypatch, capsys):
+    from etsdr.layout import proof
+
+    path = circuit_file(tmp_path, "dr_platch")
+    router = StandIn(success=1)
+    verdicts = Verdicts()
+    monkeypatch.setattr(proof, "prove_grid", verdicts)
+    assert run_place(path, router, monkeypatch, "--proof-limit", "0.5", "--dry-run") == 0
+    output = capsys.readouterr().out
+    print(output)
+    assert verdicts.calls == 2 and len(router.tables) == 1
+    assert "proves it unroutable" in output and "undecided" in output
+
+
+def test_a_negative_proof_limit_is_refused(tmp_path, monkeypatch):
+    path = circuit_file(tmp_path, "dr_platch")
+    assert run_place(path, StandIn(success=1), monkeypatch, "--proof-limit", "-1") == 2
 
 
 def entry(text, drive):

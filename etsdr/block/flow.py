@@ -40,6 +40,10 @@ OUTPUT_DELAY_NS = 0.2
 # 5 fF max_capacitance of a drive-1 output after placement. At 35, 36 and 38% some did.
 UTILIZATION = 42
 SEED = 1
+
+# Pins go on the top and bottom edges, on met2. Pins on the side edges are met3, where the detailed
+# router left met3 spacing faults beside them that only the GDS check finds.
+PIN_PLACEMENT = "-exclude left:* -exclude right:*"
 CORES = 4
 CLOCK_BUFFERS = ("sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__clkbuf_8", "sky130_fd_sc_hd__clkbuf_16")
 
@@ -153,6 +157,7 @@ puts "dont_touch.tcl: the {len(nets)} dual-rail nets are dont_touch"
         "export DONT_BUFFER_PORTS = 1",
         f"export CTS_BUF_LIST = {' '.join(CLOCK_BUFFERS)}",
         f"export CORE_UTILIZATION = {UTILIZATION}",
+        f"export PLACE_PINS_ARGS = {PIN_PLACEMENT}",
         f"export OR_SEED = {SEED}",
         f"export NUM_CORES = {CORES}",
     ]

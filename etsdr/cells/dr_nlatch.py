@@ -25,8 +25,8 @@ def devices(drive):
 # exchanged.
 PLACEMENT = {
     1: {
-        "n": "hinvn_T hold_T~ foot_T~ net_T~ . en_T keepn_T~ down_T clk_T norn_T~",
-        "p": "hinvp_T keepx_T~ keepe_T~ pre_T . norpb_T norpa_T up_T~",
-        "columns": 14,
+        "n": "norn_T keepn_T~ down_T clk_T hinvn_T~ . . hold_T~ en_T . foot_T~ net_T~",
+        "p": "norpb_T norpa_T up_T~ . keepx_T~ keepe_T~ pre_T hinvp_T~",
+        "columns": 15,
     },
 }

@@ -5,16 +5,10 @@ import klayout.db as db
 
 from .. import tech
 from . import image, template as t
+from .rules import CONTACT_PADS, MET1_SPACE, MCON, TRACK_OFFSET, TRACK_PITCH, VIA_PADS
 
-TRACK_OFFSET = 230             # met2 tracks of sky130hd, x = 0.23 + 0.46k um
-TRACK_PITCH = 460
-MET1_SPACE = 140
-EDGE_CLEAR = 70                # half the met1 space, to a neighbour's met1 across the cell edge
-CONTACT_HALF = 85
-
-# met1 halves (x, y) of the kit's contact (L1M1_PR, L1M1_PR_R) and via (M1M2_PR, M1M2_PR_R)
-CONTACT_PADS = ((145, 115), (115, 145))
-VIA_PADS = ((160, 130), (130, 160))
+EDGE_CLEAR = MET1_SPACE // 2   # to a neighbour's met1 across the cell edge
+CONTACT_HALF = MCON // 2
 
 CONNECTED = ("li1", "mcon", "met1", "licon1", "poly")
 

@@ -5,9 +5,10 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from .. import tech
-from . import template as t
+from . import rules as r, template as t
 from .geometry import Rect, Shapes, centre_crossings, devices_shapes
-from .router import Grid, Router, RoutingError, SPACING
+from .router import Grid, Router, RoutingError
+from .rules import SPACING
 
 DYNAMIC = {"N": ("X_T", "X_F"), "P": ("Z_T", "Z_F")}
 PROVENANCE_ATTRIBUTE = 1
@@ -22,28 +23,51 @@ class Drawn:
     seed: int = None
     tries: int = 0
     route_seconds: float = 0.0
+    source: str = "router"     # or the route record it was drawn from
 
 
-def route(cell, log=None):
-    start = time.perf_counter()
+@dataclass
+class Prepared:
+    """A cell's placement, device shapes and routing grid, before routing."""
+    cell: object
+    plan: object
+    shapes: Shapes
+    grid: Grid
+
+
+def prepare(cell):
+    """Place the devices, draw their shapes and build the grid. A placement with no way across the
+    centre line for some net is refused here, before the grid is built."""
     plan = t.plan(cell)
     missing = centre_crossings(plan)
     if missing:
         raise RoutingError(f"{cell.name}: the placement leaves no way across the centre line for "
                            f"{', '.join(missing)}")
     shapes = devices_shapes(plan)
-    grid = Grid(plan, shapes)
-    router = Router(grid, shapes)
+    return Prepared(cell, plan, shapes, Grid(plan, shapes))
+
+
+def route(cell, log=None, prepared=None):
+    """Route a prepared cell, or prepare it first, and draw the routes."""
+    start = time.perf_counter()
+    prepared = prepared or prepare(cell)
+    router = Router(prepared.grid, prepared.shapes)
     routes = router.run(log)
+    drawn = finish(prepared, routes, router.seed, router.tries, time.perf_counter() - start)
+    if log:
+        log(f"routed with seed {router.seed} after {router.tries} tries in {drawn.route_seconds:.1f} s")
+    return drawn
+
+
+def finish(prepared, routes, seed=None, tries=0, seconds=0.0):
+    """Gates, wiring, rails and markers of a routed cell."""
+    shapes, grid = prepared.shapes, prepared.grid
     add_gates(shapes, grid, routes)
     add_wiring(shapes, grid, routes)
     close_gaps(shapes)
-    add_rails(shapes, plan.width)
-    add_markers(shapes, plan.width)
-    seconds = time.perf_counter() - start
-    if log:
-        log(f"routed with seed {router.seed} after {router.tries} tries in {seconds:.1f} s")
-    return Drawn(cell, plan, shapes, routes, router.seed, router.tries, seconds)
+    add_rails(shapes, prepared.plan.width)
+    add_markers(shapes, prepared.plan.width)
+    return Drawn(prepared.cell, prepared.plan, shapes, routes, seed, tries, seconds)
 
 
 def add_gates(shapes, grid, routes):
@@ -141,16 +165,16 @@ def gap_fill(a, b, space):
 def add_rails(shapes, width):
     """VGND and VPWR on met1 with li1 under them, the VPWR li1 cut where a net crosses."""
     for y in (0, t.HEIGHT):
-        shapes.add("li1", Rect(0, y - t.LI_HALF, width, y + t.LI_HALF), "VGND")
+        shapes.add("li1", Rect(0, y - r.LI_HALF, width, y + r.LI_HALF), "VGND")
     for y, net in ((0, "VGND"), (t.MIDDLE, "VPWR"), (t.HEIGHT, "VGND")):
-        shapes.add("met1", Rect(0, y - t.RAIL_HALF, width, y + t.RAIL_HALF), net)
+        shapes.add("met1", Rect(0, y - r.RAIL_HALF, width, y + r.RAIL_HALF), net)
 
-    rail = db.Region(db.Box(0, t.MIDDLE - t.LI_HALF, width, t.MIDDLE + t.LI_HALF))
+    rail = db.Region(db.Box(0, t.MIDDLE - r.LI_HALF, width, t.MIDDLE + r.LI_HALF))
     keep_out = db.Region()
     space = SPACING["li1"]
     others = [rect for rect, net in shapes.layers.get("li1", []) if net != "VPWR"]
     others += [rect for term in shapes.terminals if term.net != "VPWR" for rect in term.rects]
-    band = (t.MIDDLE - t.LI_HALF, t.MIDDLE + t.LI_HALF)
+    band = (t.MIDDLE - r.LI_HALF, t.MIDDLE + r.LI_HALF)
     for rect in others:
         if rect.y1 - space < band[1] and rect.y2 + space > band[0]:
             keep_out.insert(db.Box(rect.x1 - space, band[0], rect.x2 + space, band[1]))
@@ -273,7 +297,7 @@ def write_layout(drawn, layout, top, command=None):
         boundary = top.shapes(index["prBoundary"]).each().__next__()
         boundary.prop_id = layout.properties_id([[PROVENANCE_ATTRIBUTE, command]])
     for y, net in ((0, "VGND"), (t.MIDDLE, "VPWR"), (t.HEIGHT, "VGND")):
-        rail = db.Box(0, y - t.RAIL_HALF, width, y + t.RAIL_HALF)
+        rail = db.Box(0, y - r.RAIL_HALF, width, y + r.RAIL_HALF)
         top.shapes(index["met1.pin"]).insert(rail)
         top.shapes(index["met1.label"]).insert(db.Text(net, db.Trans(db.Point(t.SITE // 2, y))))
 

@@ -1,7 +1,7 @@
 # Device shapes, terminals and gate groups
 from dataclasses import dataclass, field
 
-from . import template as t
+from . import rules as r, template as t
 
 
 @dataclass(frozen=True)
@@ -113,7 +113,7 @@ def half_shapes(plan, items, count, extra):
         for slot in (item.left, item.right):
             others = [o for o, _ in slots[(item.row, slot)] if o is not item]
             wider = any(item.width > o.width for o in others)
-            ends.append(t.LONG_STEP if wider else t.CONTACT // 2 + t.DIFF_ENCLOSURE)
+            ends.append(t.LONG_STEP if wider else r.LICON // 2 + r.DIFF_LICON)
         lower.add("diff", Rect(plan.slot_x(item.left) - ends[0], bottom, plan.slot_x(item.right) + ends[1], top))
 
     # contacts and li1 strips where the net leaves the slot
@@ -127,14 +127,14 @@ def half_shapes(plan, items, count, extra):
         x = plan.slot_x(slot)
         centres = t.contacts(bottom, top)
         for y in centres:
-            lower.add("licon1", box(x, y, t.CONTACT // 2, t.CONTACT // 2))
-        strip_bottom = centres[0] - t.CONTACT // 2 - t.LI_EXTENSION
-        strip_top = centres[-1] + t.CONTACT // 2 + t.LI_EXTENSION
+            lower.add("licon1", box(x, y, r.LICON // 2, r.LICON // 2))
+        strip_bottom = centres[0] - r.LICON // 2 - r.LI_LICON_END
+        strip_top = centres[-1] + r.LICON // 2 + r.LI_LICON_END
         if row == "n" and net == "VGND":
-            strip_bottom = -t.LI_HALF
+            strip_bottom = -r.LI_HALF
         if row == "p" and net == "VPWR":
-            strip_top = t.MIDDLE + t.LI_HALF
-        lower.terminals.append(Terminal(net, [Rect(x - t.LI_HALF, strip_bottom, x + t.LI_HALF, strip_top)],
+            strip_top = t.MIDDLE + r.LI_HALF
+        lower.terminals.append(Terminal(net, [Rect(x - r.LI_HALF, strip_bottom, x + r.LI_HALF, strip_top)],
                                         True, False, extra))
 
     # gates
@@ -195,7 +195,7 @@ def gate_groups(gates):
                 continue
             same_half = a.upper == b.upper
             joined = (same_half and a.x == b.x) \
-                or (same_half and a.row == b.row and abs(a.x - b.x) == t.SLOT_PITCH) \
+                or (same_half and a.row == b.row and abs(a.x - b.x) == r.SLOT_PITCH) \
                 or (not same_half and a.row == b.row == "p" and a.x == b.x)
             if joined:
                 parent[find(i)] = find(j)
@@ -207,17 +207,17 @@ def gate_groups(gates):
     for members in groups.values():
         group = GateGroup(members[0].net, members)
         for g in members:
-            group.poly.append(placed(Rect(g.x - g.half_length, g.bottom - t.POLY_ENDCAP,
-                                          g.x + g.half_length, g.top + t.POLY_ENDCAP), g.upper))
+            group.poly.append(placed(Rect(g.x - g.half_length, g.bottom - r.POLY_ENDCAP,
+                                          g.x + g.half_length, g.top + r.POLY_ENDCAP), g.upper))
             for o in members:
                 if o.upper != g.upper:
                     if not g.upper and o.x == g.x and g.row == o.row == "p":
-                        top = t.PDIFF_TOP + t.POLY_ENDCAP
+                        top = t.PDIFF_TOP + r.POLY_ENDCAP
                         group.poly.append(Rect(g.x - g.half_length, top, g.x + g.half_length, t.flip(top)))
                     continue
                 if o.x == g.x and g.row == "n" and o.row == "p":
                     group.poly.append(placed(Rect(g.x - 75, g.top, g.x + 75, o.bottom), g.upper))
-                if o.row == g.row and o.x - g.x == t.SLOT_PITCH:
+                if o.row == g.row and o.x - g.x == r.SLOT_PITCH:
                     group.poly += [placed(r, g.upper) for r in strap(g, o)]
         result.append(group)
     return result
@@ -248,6 +248,15 @@ def contact_slots(plan, row):
             members.setdefault(item.left, []).append(item.left_net)
             members.setdefault(item.right, []).append(item.right_net)
     return {slot for slot, nets in members.items() if needs_contact(nets[0], len(nets), ports, count)}
+
+
+def split_columns(plan):
+    """Gate columns of the lower half whose n gate and p gate belong to different nets. Both gate
+    contacts must then fit in the band between the rows, at its lowest and highest places."""
+    gates = {}
+    for item in plan.placed:
+        gates.setdefault(item.gate_slot, {})[item.row] = item.device.gate
+    return sorted(column for column, rows in gates.items() if len(rows) == 2 and rows["n"] != rows["p"])
 
 
 def centre_crossings(plan):

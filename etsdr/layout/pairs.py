@@ -16,7 +16,7 @@ PENDING_PREFIX = "layout:pairs:"
 
 EXTRACT_COMMAND = "signoff extract signoff/etsdr.toml -D out={build} -j N --out {build}/extract --to {build}/extracted"
 
-RUN_KEYS = {"cell": str, "seed": int, "tries": int, "route_seconds": float, "command": str}
+RUN_KEYS = {"cell": str, "seed": int, "tries": int, "route_seconds": float, "command": str, "drawn_from": str}
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "mil": 25.4e-6, "u": 1e-6, "n": 1e-9,
          "p": 1e-12, "f": 1e-15, "a": 1e-18}
@@ -28,7 +28,7 @@ DOT_COMMANDS = (".subckt", ".ends", ".end", ".global")
 
 
 class PairError(RuntimeError):
-    """A netlist, route record or pending list that can't be read, or a net that is not there."""
+    """A netlist, build note or pending list that can't be read, or a net that is not there."""
 
 
 @dataclass(frozen=True)
@@ -77,6 +77,7 @@ class Run:
     tries: int
     route_seconds: float
     command: str
+    drawn_from: str
 
 
 @dataclass(frozen=True)
@@ -202,10 +203,10 @@ def compare(netlist, names):
 
 
 def read_run(build, name):
-    """Route record of a cell, as etsdr build writes it into BUILD/layout, and the path of its file."""
+    """Build note of a cell, as etsdr build writes it into BUILD/layout, and the path of its file."""
     path = Path(build) / "layout" / f"{name}.json"
     if not path.is_file():
-        raise PairError(f"no route record {path}; draw the cell with `make cells`")
+        raise PairError(f"no build note {path}; draw the cell with `make cells`")
     try:
         record = json.loads(path.read_text())
     except (json.JSONDecodeError, UnicodeDecodeError) as error:
@@ -231,6 +232,14 @@ def read_run(build, name):
     return Run(**{key: record[key] for key in RUN_KEYS}), path
 
 
+def sentence(run):
+    tries = f"{run.tries} {'try' if run.tries == 1 else 'tries'}"
+    if run.drawn_from == "router":
+        return f"Drawn by ``{run.command}`` with seed {run.seed}. The router took {run.route_seconds:.1f} s in {tries}."
+    return (f"Drawn by ``{run.command}`` from the {run.drawn_from}, whose routes were found with seed "
+            f"{run.seed} after {tries}.")
+
+
 def measure(cell, build, log=print):
     build = Path(build)
     run, record = read_run(build, cell.name)
@@ -238,7 +247,7 @@ def measure(cell, build, log=print):
     log(f"pairs: reading {path}")
     netlist = read_netlist(path, cell.name)
 
-    # A netlist older than the route record belongs to an earlier drawing of the cell.
+    # A netlist older than the build note belongs to an earlier drawing of the cell.
     if path.stat().st_mtime < record.stat().st_mtime:
         raise PairError(f"{path} is older than {record}, so it was extracted from an earlier drawing; "
                         f"run `make extract`")
@@ -342,7 +351,7 @@ def page(results, build, command):
         "#. Each cell was drawn by the command given under its table.",
         f"#. ``{make}`` extracted every cell into ``{build}/extracted``. It runs "
         f"``{EXTRACT_COMMAND.format(build=build)}``.",
-        f"#. ``{command}`` read those netlists and the route records in ``{build}/layout``, "
+        f"#. ``{command}`` read those netlists and the build notes in ``{build}/layout``, "
         "and wrote this page.",
         "",
         f"A cell with a pair over {limit} must have a row ``{PENDING_PREFIX}CELL`` in the pending list "
@@ -359,8 +368,7 @@ def page(results, build, command):
             result.cell,
             "-" * len(result.cell),
             "",
-            f"Drawn by ``{run.command}`` with seed {run.seed}. The router took {run.route_seconds:.1f} s "
-            f"in {run.tries} {'try' if run.tries == 1 else 'tries'}.",
+            sentence(run),
             "",
             *table(result),
             "",

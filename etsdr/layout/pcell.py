@@ -2,7 +2,7 @@
 import klayout.db as db
 
 from .. import cells
-from . import draw
+from . import draw, record
 
 NAME = "etsdr"
 
@@ -26,7 +26,7 @@ class CellPCell(db.PCellDeclarationHelper):
 
     def produce_impl(self):
         cell = cells.get(self.base, self.drive)
-        drawn = draw.route(cell)
+        drawn = record.drawing(cell, lambda text: None) or draw.route(cell)
 
         # Draw at 1 nm and copy, because the target layout can have a database unit of its own.
         scratch = draw.new_layout()

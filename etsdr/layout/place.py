@@ -8,7 +8,7 @@ from collections import defaultdict
 from dataclasses import dataclass
 
 from ..circuit import swap_net
-from . import geometry, template
+from . import geometry, rules, template
 
 ROWS = ("n", "p")
 POWER = ("VPWR", "VGND")
@@ -24,6 +24,9 @@ ROW_WEIGHT = 2.0
 HOT = 10.0
 COLD = 0.2
 LI1_CROSSING = 8.0             # wiring charged, in columns, for a net that crosses the centre on li1
+SPLIT_COLUMN = 20.0            # wiring charged, in columns, for a gate column with gates of two nets
+CUT_FREE = 3                   # nets that may pass a column of the lower half at no charge
+CROWDING = 4.0                 # wiring charged, in columns, for the square of each net past CUT_FREE
 CANDIDATES = 8                 # orders routed, best first
 ORDERS = 4000                  # orders scored
 
@@ -146,7 +149,25 @@ def wiring(plan, twice):
     span = sum(max(xs) - min(xs) for net, xs in points.items() if net not in POWER)
     apart = sum(min(len(rows["n"]), len(rows["p"])) - len(rows["n"] & rows["p"])
                 for net, rows in gates.items() if net not in POWER)
-    return span / template.SLOT_PITCH + ALIGN * apart
+    return span / rules.SLOT_PITCH + ALIGN * apart
+
+
+def crowding(plan):
+    """Sum over the column edges of the lower half of the square of the nets that pass each edge
+    beyond CUT_FREE, so that orders which pile nets over a few columns rank lower."""
+    points = defaultdict(list)
+    for item in plan.placed:
+        if item.extra:
+            continue
+        points[item.left_net].append(2 * item.left)
+        points[item.right_net].append(2 * item.right)
+        points[item.device.gate].append(item.gate_slot)
+    spans = [(min(xs), max(xs)) for net, xs in points.items() if net not in POWER and len(set(xs)) > 1]
+    total = 0
+    for edge in range(2 * plan.columns):
+        passing = sum(1 for low, high in spans if low <= edge < high)
+        total += max(0, passing - CUT_FREE) ** 2
+    return total
 
 
 def score(cell, table, twice):
@@ -158,7 +179,8 @@ def score(cell, table, twice):
     table = dict(table, columns=plan.columns)
     slots = sum(max((p.right for p in plan.placed if p.row == row), default=0) for row in ROWS)
     blocked, on_li1 = geometry.crossing_plan(plan)
-    cost = wiring(plan, twice) + LI1_CROSSING * len(on_li1)
+    cost = (wiring(plan, twice) + LI1_CROSSING * len(on_li1) + SPLIT_COLUMN * len(geometry.split_columns(plan))
+            + CROWDING * crowding(plan))
     return Candidate(table, (len(blocked), plan.width, plan.columns, round(cost, 3)), plan, slots,
                      tuple(blocked))
 
@@ -368,36 +390,114 @@ def search(cell, orders=ORDERS, starts=CANDIDATES, seed=1, columns=0, log=None):
     return [candidate for _, candidate in ranked]
 
 
-def route_candidates(cell, candidates, log=print):
-    """Route the candidates in order and return the first that routes with its router result."""
+def cell_source(cell):
+    """What a worker process needs to load the cell again: its base, drive and module file."""
+    return cell.base, cell.drive, getattr(cell.module, "__file__", None), cell.module.__name__
+
+
+def load_cell(source, table):
+    from .. import cells
+
+    base, drive, path, module_name = source
+    if module_name.startswith("etsdr.cells."):
+        cell = cells.get(base, drive)
+    else:
+        cell = cells.from_file(path, drive)
+    return cell.with_placement(table)
+
+
+def filtered(prepared, limit):
+    """The proof filter's verdict on a prepared candidate, or None where limit is 0."""
+    from . import proof
+
+    if not limit:
+        return None
+    from .router import Router
+
+    return proof.prove_grid(prepared.grid, Router(prepared.grid, prepared.shapes), limit=limit)
+
+
+def route_one(source, table, limit=0, cell=None):
+    """Prove and route one candidate: the outcome, the drawing (in this process) or the routes as unit
+    numbers (in a worker) or the error text, the proof's line and the routing time."""
     from . import draw
     from .router import RoutingError
 
-    failures = []
-    for number, candidate in enumerate(candidates, 1):
-        log(f"try {number} of {len(candidates)}: {candidate.describe()}")
-        for row in ROWS:
-            log(f"  {row}: {candidate.table[row]}")
+    worker = cell is None
+    cell = load_cell(source, table) if worker else cell.with_placement(table)
+    proven = None
+    started = time.monotonic()
+    try:
+        prepared = draw.prepare(cell)
+        proven = filtered(prepared, limit)
+        if proven is not None and proven.verdict == "unroutable":
+            return "refused", "proven unroutable", proven.describe(), 0.0
         started = time.monotonic()
-        try:
-            result = draw.route(cell.with_placement(candidate.table))
-        except RoutingError as error:
-            log(f"  not routed: {error} ({time.monotonic() - started:.1f} s)")
-            failures.append((candidate, error))
-            continue
-        except ValueError as error:
-            log(f"  cannot be drawn: {error} ({time.monotonic() - started:.1f} s)")
-            continue
-        seed = getattr(result, "seed", None)
-        tries = getattr(result, "tries", None)
-        log(f"  routed with seed {seed} after {tries} tries ({time.monotonic() - started:.1f} s)")
-        return candidate, result
+        drawn = draw.route(cell, prepared=prepared)
+    except RoutingError as error:
+        return "not routed", str(error), proven and proven.describe(), time.monotonic() - started
+    except ValueError as error:
+        return "cannot be drawn", str(error), proven and proven.describe(), 0.0
+    seconds = time.monotonic() - started
+    if worker:
+        return "routed", (drawn.routes, drawn.seed, drawn.tries), proven and proven.describe(), seconds
+    return "routed", drawn, proven and proven.describe(), seconds
+
+
+def route_candidates(cell, candidates, log=print, jobs=1, limit=0):
+    """Route the candidates and return the first in order that routes, with its drawing. With limit
+    above 0 the proof filter runs first on each candidate, with that much deterministic time, and a
+    candidate that it proves unroutable is not routed. With jobs above one the candidates are proven
+    and routed side by side, one process each, and the first in order still wins, so the result does
+    not depend on jobs."""
+    from . import draw
+
+    failures = []
+    refused = 0
+    source = cell_source(cell)
+    if jobs > 1:
+        import multiprocessing
+
+        pool = multiprocessing.get_context("fork").Pool(jobs)
+        pending = [pool.apply_async(route_one, (source, c.table, limit)) for c in candidates]
+        outcomes = (result.get() for result in pending)
+    else:
+        pool = None
+        outcomes = (route_one(source, c.table, limit, cell) for c in candidates)
+    try:
+        for number, (candidate, (state, outcome, proven, seconds)) in enumerate(zip(candidates, outcomes), 1):
+            log(f"try {number} of {len(candidates)}: {candidate.describe()}")
+            for row in ROWS:
+                log(f"  {row}: {candidate.table[row]}")
+            if proven:
+                log(f"  proof filter: {proven}")
+            if state == "refused":
+                refused += 1
+                log("  not routed, because the filter proves it unroutable")
+                continue
+            if state != "routed":
+                log(f"  {state}: {outcome} ({seconds:.1f} s)")
+                if state == "not routed":
+                    failures.append((candidate, outcome))
+                continue
+            if pool is None:
+                drawn = outcome
+            else:
+                routes, seed, tries = outcome
+                drawn = draw.finish(draw.prepare(cell.with_placement(candidate.table)), routes, seed, tries, seconds)
+            log(f"  routed with seed {drawn.seed} after {drawn.tries} tries ({seconds:.1f} s)")
+            return candidate, drawn
+    finally:
+        if pool is not None:
+            pool.terminate()
 
     if not failures:
-        raise NoRoute(f"none of the {len(candidates)} candidates could be drawn")
+        raise NoRoute(f"none of the {len(candidates)} candidates could be drawn"
+                      + (f"; the filter proved {refused} unroutable" if refused else ""))
     candidate, error = failures[0]
-    raise NoRoute(f"none of the {len(candidates)} candidates routed; the best of them "
-                  f"({candidate.describe()}) left this: {error}")
+    raise NoRoute(f"none of the {len(candidates)} candidates routed"
+                  + (f" ({refused} proven unroutable)" if refused else "")
+                  + f"; the best of them ({candidate.describe()}) left this: {error}")
 
 
 # module file

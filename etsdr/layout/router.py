@@ -5,31 +5,26 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import template as t
+from . import rules as r, template as t
 from .geometry import Rect, box
+from .rules import SPACING, STEP_TO_TRACK, TRACK_OFFSET, TRACK_PITCH
 
-SPACING = {"li1": 170, "met1": 140, "mcon": 190, "poly": 210, "licon1": 170}
 COST = {"li1": 2.0, "met1": 1.0, "via": 2.0, "pad": 1.0, "access": 1.0}
-STEP = 70
-FIRST_LEVEL = 385              # puts levels at both via rows and at the poly contacts nearest the rows
-SEEDS = (1, 2, 3, 4)
-NEGOTIATION = 300
-PATIENCE = 40                  # passes without a new least conflict count before a seed is given up
+SEEDS = (1, 2, 3, 4, 5, 6, 7, 8)
+NEGOTIATION = 600
+PATIENCE = 80                  # passes without a new least conflict count before a seed is given up
 REPAIRS = 30
 JITTER = 0.3
-PAD_REACH = 0.3
-GROWTH = 1.3                   # of the price of a conflict, each negotiation pass
+PAD_REACH = 1.5                # cost of a gate contact per row pitch away from its own diffusion
+GROWTH = 1.1                   # of the price of a conflict, each negotiation pass
 FACTOR_CAP = 1e4
 HISTORY = 1.0                  # added to a unit's cost for each pass it ends in conflict
 BEND = 1.0                     # cost of a bend, as much as a step of met1
 CENTRE_PULL = 0.1              # cost of a pin's access place, per grid column from the centre
+CONTACT_STEP = 5               # search step of the lowest and highest gate contact in a column
 
-# pin access on the met2 tracks of sky130hd (x = 0.23 + 0.46k um), with the met1 of the kit's contact and
-# via stacked: M1M2_PR covers L1M1_PR, and M1M2_PR_R covers L1M1_PR_R
-TRACK_OFFSET = 230
-TRACK_PITCH = 460
-STEP_TO_TRACK = 120            # half the grid pitch, so every track has a grid column this near
-ACCESS_PADS = ((160, 130), (130, 160))
+# li1 halves over a gate contact, with the li.5 end on two facing edges
+PAD_LI = ((r.LI_HALF, r.PAD_HALF_Y), (r.PAD_HALF_Y, r.LI_HALF))
 
 
 class RoutingError(RuntimeError):
@@ -47,8 +42,16 @@ class Unit:
     net: str = None            # the net of a fixed unit, or the only net that may use a pad
 
 
-def grown(r, d):
-    return Rect(r.x1 - d, r.y1 - d, r.x2 + d, r.y2 + d)
+def grown(rect, d):
+    return Rect(rect.x1 - d, rect.y1 - d, rect.x2 + d, rect.y2 + d)
+
+
+def rows():
+    """Track rows of the whole cell: the centre line and every 0.34 um from it that keeps li1 clear of
+    the li1 under the VGND rails."""
+    lowest = r.LI_HALF + r.LI_SPACE + r.LI_HALF
+    lower = [y for y in range(t.MIDDLE - r.ROW_PITCH, lowest - 1, -r.ROW_PITCH)]
+    return sorted(lower) + [t.MIDDLE] + [t.flip(y) for y in reversed(sorted(lower))]
 
 
 def overlapping(a, b):
@@ -61,10 +64,9 @@ class Grid:
     def __init__(self, plan, shapes):
         self.plan = plan
         self.width = plan.width
-        self.xs = [plan.x0 + 240 * k for k in range(2 * plan.columns + 1)]
-        lower = list(range(FIRST_LEVEL, t.MIDDLE, STEP))
-        self.ys = lower + [t.MIDDLE] + [t.flip(y) for y in reversed(lower)]
-        self.middle = len(lower)
+        self.xs = [plan.x0 + r.COLUMN_PITCH * k for k in range(2 * plan.columns + 1)]
+        self.ys = rows()
+        self.middle = self.ys.index(t.MIDDLE)
         self.units = []
         self.index = {}
         self._turns = {}
@@ -80,11 +82,13 @@ class Grid:
 
     def wire_ok(self, y):
         low = min(y, t.flip(y))
-        return t.RAIL_HALF + 140 + 70 <= low <= t.MIDDLE - t.RAIL_HALF - 140 - 70
+        clear = r.RAIL_HALF + r.MET1_SPACE + r.MET1_WIDTH // 2
+        return clear <= low <= t.MIDDLE - clear
 
     def via_ok(self, y):
         low = min(y, t.flip(y))
-        return t.RAIL_HALF + 140 + 115 <= low <= t.MIDDLE - t.RAIL_HALF - 140 - 115
+        clear = r.RAIL_HALF + r.MET1_SPACE + r.CONTACT_PADS[0][1]
+        return clear <= low <= t.MIDDLE - clear
 
     def add(self, unit):
         self.index[(unit.kind, unit.layer, unit.key)] = len(self.units)
@@ -96,7 +100,7 @@ class Grid:
 
     def _build(self, shapes):
         xs, ys = self.xs, self.ys
-        half = {"li1": t.LI_HALF, "met1": 70}
+        half = {"li1": r.LI_HALF, "met1": r.MET1_WIDTH // 2}
         for layer in ("li1", "met1"):
             h = half[layer]
             for j, y in enumerate(ys):
@@ -111,42 +115,53 @@ class Grid:
         for j, y in enumerate(ys):
             if self.via_ok(y):
                 for k, x in enumerate(xs):
-                    self.add(Unit("via", "via", (k, j), (("mcon", box(x, y, 85, 85)), ("met1", box(x, y, 145, 115)),
-                                                         ("li1", box(x, y, 85, 85)))))
+                    self.add(Unit("via", "via", (k, j), (("mcon", box(x, y, r.MCON // 2, r.MCON // 2)),
+                                                         ("met1", box(x, y, *r.CONTACT_PADS[0])),
+                                                         ("li1", box(x, y, r.LI_HALF, r.LI_HALF)))))
         self._add_access()
 
-        # gate contacts: every height in the channel that keeps clear of the diffusion
+        # gate contacts: the rows of the channel and, off the rows, the lowest and highest place that
+        # keeps clear of the diffusion, each joined by a stub of li1 to its nearest row
         diffs = [rect for rect, _ in shapes.layers.get("diff", [])]
         pdiff = [d for d in diffs if t.NWELL_LOW <= d.y1 and d.y2 <= t.flip(t.NWELL_LOW)]
+
+        def clear(x, level, upper):
+            y = t.flip(level) if upper else level
+            contact = box(x, y, r.LICON // 2, r.LICON // 2)
+            return not any(overlapping(grown(contact, r.POLY_LICON_NDIFF), d) for d in diffs) and \
+                not any(overlapping(grown(contact, r.POLY_LICON_PDIFF), d) for d in pdiff)
+
         self.pads = []
         self.pads_at = {}
         self.reach = {}
         for number, group in enumerate(shapes.groups):
             ids = []
             for gate in group.gates:
-                for j, y in enumerate(ys):
-                    if (y > t.MIDDLE) != gate.upper or not self.via_ok(y):
+                k = self.xs.index(gate.x)
+                legal = [level for level in range(t.NPC_LOW, t.NPC_HIGH + 1, CONTACT_STEP)
+                         if clear(gate.x, level, gate.upper)]
+                if not legal:
+                    continue
+                for level in sorted({y for y in self.ys if y in legal} | {legal[0], legal[-1]}):
+                    y = t.flip(level) if gate.upper else level
+                    j = min(range(len(self.ys)), key=lambda j: (abs(self.ys[j] - y), j))
+                    if any(self.units[u].key[:4] == (k, j, number, y) for u in ids):
                         continue
-                    contact = box(gate.x, y, 85, 85)
-                    if any(overlapping(grown(contact, t.POLY_CONTACT_NDIFF), d) for d in diffs) or \
-                            any(overlapping(grown(contact, t.POLY_CONTACT_PDIFF), d) for d in pdiff):
-                        continue
-                    if not t.NPC_LOW <= min(y, t.flip(y)) <= t.NPC_HIGH:
-                        continue
-                    k = self.xs.index(gate.x)
-                    if (k, j) in [self.units[u].key[:2] for u in ids]:
-                        continue
-                    rects = [("li1", box(gate.x, y, t.LI_HALF, t.PAD_HALF_Y)),
-                             ("poly", box(gate.x, y, t.PAD_HALF_X, t.PAD_HALF_Y)),
-                             ("licon1", box(gate.x, y, 85, 85))]
-                    rects += [("poly", r) for r in neck(group, gate.x, y)]
-                    u = self.add(Unit("pad", "pad", (k, j, number), tuple(rects), group.net))
-                    # a contact far from its own gate costs more, to leave the middle of the channel free
-                    level = min(y, t.flip(y))
-                    edge = gate.top if gate.row == "n" else gate.bottom
-                    self.reach[u] = PAD_REACH * abs(level - edge) / STEP
-                    ids.append(u)
-                    self.pads_at.setdefault((k, j), []).append(u)
+
+                    # the li1 over the contact runs along the column, or across it and within one row
+                    stub = ("li1", Rect(gate.x - r.LI_HALF, min(y, self.ys[j]), gate.x + r.LI_HALF, max(y, self.ys[j])))
+                    common = [("poly", box(gate.x, y, r.PAD_HALF_X, r.PAD_HALF_Y)),
+                              ("licon1", box(gate.x, y, r.LICON // 2, r.LICON // 2))]
+                    common += [("poly", rect) for rect in neck(group, gate.x, y)]
+                    for shape, (half_x, half_y) in enumerate(PAD_LI):
+                        rects = [("li1", box(gate.x, y, half_x, half_y)), stub] + common
+                        u = self.add(Unit("pad", "pad", (k, j, number, y, shape), tuple(rects), group.net))
+
+                        # a contact far from its own gate costs more, to leave the middle of the channel free
+                        edge = gate.top if gate.row == "n" else gate.bottom
+                        self.reach[u] = PAD_REACH * abs(level - edge) / r.ROW_PITCH
+                        ids.append(u)
+                        self.pads_at.setdefault((k, j), []).append(u)
             if not ids:
                 raise RoutingError(f"gate of {group.net} has no room for a contact")
             self.pads.append(ids)
@@ -161,10 +176,10 @@ class Grid:
                 self.add(Unit("fixed", "poly", (group.net, rect), (("poly", rect),), group.net))
         w = self.width
         for y in (0, t.HEIGHT):
-            self.add(Unit("fixed", "li1", ("VGND", y), (("li1", Rect(0, y - t.LI_HALF, w, y + t.LI_HALF)),), "VGND"))
-            self.add(Unit("fixed", "met1", ("VGND", y), (("met1", Rect(0, y - t.RAIL_HALF, w, y + t.RAIL_HALF)),), "VGND"))
+            self.add(Unit("fixed", "li1", ("VGND", y), (("li1", Rect(0, y - r.LI_HALF, w, y + r.LI_HALF)),), "VGND"))
+            self.add(Unit("fixed", "met1", ("VGND", y), (("met1", Rect(0, y - r.RAIL_HALF, w, y + r.RAIL_HALF)),), "VGND"))
         self.add(Unit("fixed", "met1", ("VPWR", t.MIDDLE),
-                      (("met1", Rect(0, t.MIDDLE - t.RAIL_HALF, w, t.MIDDLE + t.RAIL_HALF)),), "VPWR"))
+                      (("met1", Rect(0, t.MIDDLE - r.RAIL_HALF, w, t.MIDDLE + r.RAIL_HALF)),), "VPWR"))
         for layer, clear in (("li1", 85), ("met1", 70)):
             for rect in (Rect(-2000, -2000, -clear, t.HEIGHT + 2000), Rect(w + clear, -2000, w + 2000, t.HEIGHT + 2000)):
                 self.add(Unit("fixed", layer, ("edge", rect), ((layer, rect),), "#edge"))
@@ -181,9 +196,13 @@ class Grid:
                 for k, x in enumerate(self.xs):
                     if abs(x - x_track) > STEP_TO_TRACK:
                         continue
-                    stub = Rect(min(x, x_track) - t.LI_HALF, y - t.LI_HALF, max(x, x_track) + t.LI_HALF, y + t.LI_HALF)
-                    for shape, (half_x, half_y) in enumerate(ACCESS_PADS):
-                        if not t.RAIL_HALF + 140 + half_y <= low <= t.MIDDLE - t.RAIL_HALF - 140 - half_y:
+                    # the stub alone meets li.6 where the route reaches the pin on met1
+                    left, right = min(x, x_track) - r.LI_HALF, max(x, x_track) + r.LI_HALF
+                    grow = max(0, r.LI_LENGTH - (right - left))
+                    left, right = left - grow // 10 * 5, right + (grow - grow // 10 * 5)
+                    stub = Rect(left, y - r.LI_HALF, right, y + r.LI_HALF)
+                    for shape, (half_x, half_y) in enumerate(r.VIA_PADS):
+                        if not r.RAIL_HALF + 140 + half_y <= low <= t.MIDDLE - r.RAIL_HALF - 140 - half_y:
                             continue
                         u = self.add(Unit("access", "access", (k, j, m, shape),
                                           (("li1", stub), ("mcon", box(x_track, y, 85, 85)),
@@ -246,6 +265,20 @@ class Grid:
                         self.facing[ua].add(ub)
         self.close = [frozenset(c) for c in self.close]
 
+        # contacts of one net too near each other, except a pin contact and the contact at its own grid
+        # node, which the drawing leaves out
+        contacts = ("via", "pad", "access")
+        self.crowd = [frozenset() for _ in self.units]
+        for u, near in enumerate(self.vias_near):
+            if self.units[u].kind not in contacts:
+                continue
+            self.crowd[u] = frozenset(v for v in near if self.units[v].kind in contacts
+                                      and not self.own_node_pair(u, v))
+
+    def own_node_pair(self, u, v):
+        a, b = sorted((self.units[u], self.units[v]), key=lambda unit: unit.kind != "access")
+        return a.kind == "access" and b.kind == "via" and a.key[:2] == b.key
+
     def turn(self, u):
         """The unit at the place of u turned about the cell's centre, or None."""
         if u not in self._turns:
@@ -256,12 +289,12 @@ class Grid:
         unit = self.units[u]
         last_k, last_j = len(self.xs) - 1, len(self.ys) - 1
         if unit.kind == "pad":
-            k, j, number = unit.key
+            k, j, number, y, shape = unit.key
             image = self.image_group.get(number)
             if image is None:
                 return None
             for v in self.pads_at.get((last_k - k, last_j - j), ()):
-                if self.units[v].key[2] == image:
+                if self.units[v].key[2:] == (image, t.flip(y), shape):
                     return v
             return None
         if unit.kind == "access":
@@ -320,12 +353,12 @@ def neck(group, x, y):
             continue
         level = t.flip(y) if g.upper else y
         if g.row == "n" and level > g.top:
-            r = Rect(x - 75, g.top, x + 75, level)
+            piece = Rect(x - 75, g.top, x + 75, level)
         elif g.row == "p" and level < g.bottom:
-            r = Rect(x - 75, level, x + 75, g.bottom)
+            piece = Rect(x - 75, level, x + 75, g.bottom)
         else:
             continue
-        rects.append(r.flipped() if g.upper else r)
+        rects.append(piece.flipped() if g.upper else piece)
     return rects
 
 
@@ -394,12 +427,14 @@ class Router:
         grid = self.grid
         nodes = set()
         for rect in term.rects:
-            for u in range(grid.routable):
-                unit = grid.units[u]
-                if unit.kind == "node" and unit.layer == "li1":
-                    r = unit.rects[0][1]
-                    if r.x1 >= rect.x1 and r.x2 <= rect.x2 and r.y1 >= rect.y1 and r.y2 <= rect.y2:
-                        nodes.add(u)
+            x = (rect.x1 + rect.x2) // 2
+            if x not in grid.xs:
+                continue
+            k = grid.xs.index(x)
+            for j, y in enumerate(grid.ys):
+                u = grid.unit("node", "li1", (k, j))
+                if u is not None and rect.y1 <= y <= rect.y2:
+                    nodes.add(u)
         if not nodes:
             raise RoutingError(f"contact of {term.net} at {term.rects[0]} has no grid node")
         return nodes
@@ -438,9 +473,8 @@ class Router:
         grid = self.grid
         for v in grid.close[u] | {u}:
             self.influence[v][net] = self.influence[v].get(net, 0) + 1
-        if grid.units[u].kind in ("via", "pad"):
-            for v in grid.vias_near[u]:
-                self.via_influence[v][net] = self.via_influence[v].get(net, 0) + 1
+        for v in grid.crowd[u]:
+            self.via_influence[v][net] = self.via_influence[v].get(net, 0) + 1
 
     def drop(self, u, net):
         claims = self.owner[u]
@@ -453,11 +487,10 @@ class Router:
             self.influence[v][net] -= 1
             if not self.influence[v][net]:
                 del self.influence[v][net]
-        if grid.units[u].kind in ("via", "pad"):
-            for v in grid.vias_near[u]:
-                self.via_influence[v][net] -= 1
-                if not self.via_influence[v][net]:
-                    del self.via_influence[v][net]
+        for v in grid.crowd[u]:
+            self.via_influence[v][net] -= 1
+            if not self.via_influence[v][net]:
+                del self.via_influence[v][net]
 
     def conflicts(self, u, net):
         """How many units of other nets lie too close to u, or None where a fixed shape forbids it."""
@@ -467,10 +500,7 @@ class Router:
         blocked = self.blocked[u]
         if blocked and (len(blocked) > 1 or net not in blocked):
             return None
-        count = sum(c for m, c in self.influence[u].items() if m != net)
-        if unit.kind in ("via", "pad"):
-            count += self.via_influence[u].get(net, 0)
-        return count
+        return sum(c for m, c in self.influence[u].items() if m != net) + self.via_influence[u].get(net, 0)
 
     def base_costs(self):
         """Cost of each unit before conflicts and history, with the seed's jitter."""
@@ -748,12 +778,13 @@ class Router:
         return result
 
     def reserve(self):
-        """Nets near each contact place, so that early nets leave room for later ones."""
+        """Nets near each diffusion contact, so that early nets leave room for later ones. Gate contact
+        places are left out, because they cover the whole channel and would price every unit alike."""
         grid = self.grid
         near = {}
         for net, goals in self.goals.items():
             for goal in goals:
-                if goal.kind == "access":
+                if goal.kind != "terminal":
                     continue
                 for u in goal.units:
                     for v in grid.close[u] | {u}:
@@ -893,8 +924,8 @@ class Router:
 
     def crowded_contacts(self):
         """Nets whose pin contact lies near a contact of the same net at another grid node. The drawing
-        leaves out a contact at the pin's own node, which the pin contact replaces. The negotiation does
-        not price this, because it seldom happens and pricing it costs the N-form its routes."""
+        leaves out a contact at the pin's own node, which the pin contact replaces. The negotiation
+        prices such a pair as a conflict, and this check is kept on the routes that it returns."""
         grid = self.grid
         nets = set()
         for net, units in self.routes().items():

@@ -4,12 +4,12 @@ from dataclasses import dataclass, field, replace
 
 from ..circuit import swap_net
 from .. import tech
+from .rules import LICON, LICON_GATE, LICON_SPACE, DIFF_LICON, SLOT_PITCH
 
 # all lengths in nm
 HEIGHT = 5440
 MIDDLE = 2720
 SITE = 460
-SLOT_PITCH = 480
 EDGE = 280                     # boundary to the first contact column, half a diffusion space clear
 NDIFF_BOTTOM = 235
 NDIFF_MAX = 420
@@ -18,22 +18,8 @@ PDIFF_MAX = 640
 MIN_WIDTH = 420
 NPC_LOW = 805                  # lowest poly contact, 0.09 um of npc clear of n contacts
 NPC_HIGH = 1635                # highest poly contact, likewise for p contacts
-
-CONTACT = 170
-CONTACT_SPACE = 170
-DIFF_ENCLOSURE = 60
-LI_EXTENSION = 80
-POLY_ENDCAP = 130
-PAD_HALF_X = 135               # poly around a poly contact, 0.05 um in x
-PAD_HALF_Y = 165               # and 0.08 um in y
-GATE_CLEAR = 55                # diffusion contact to gate
-POLY_CONTACT_NDIFF = 190       # poly contact to n diffusion
-POLY_CONTACT_PDIFF = 235       # poly contact to p diffusion, with the psdm enclosure added
 NWELL_LOW = round(tech.NWELL[0] * 1000)
 LONG_STEP = 85                 # a wider device stops short of its narrower neighbour's gate
-RAIL_HALF = 240
-LI_HALF = 85
-
 
 def nm(value_um):
     return int(round(value_um * 1000))
@@ -83,7 +69,7 @@ def span_of(device):
     """Gate columns for a device: odd, so that its gate stays on a gate column."""
     length = nm(device.length)
     span = 1
-    while span * SLOT_PITCH < length + 2 * (GATE_CLEAR + CONTACT // 2):
+    while span * SLOT_PITCH < length + 2 * (LICON_GATE + LICON // 2):
         span += 2
     return span
 
@@ -185,9 +171,9 @@ def check_columns(plan):
 
 def contacts(bottom, top):
     """Centres of the diffusion contacts that fit between bottom and top."""
-    room = top - bottom - 2 * DIFF_ENCLOSURE
-    count = max(1, (room + CONTACT_SPACE) // (CONTACT + CONTACT_SPACE))
-    pitch = CONTACT + CONTACT_SPACE
+    room = top - bottom - 2 * DIFF_LICON
+    count = max(1, (room + LICON_SPACE) // (LICON + LICON_SPACE))
+    pitch = LICON + LICON_SPACE
     first = (bottom + top) // 2 - (count - 1) * pitch // 2
     return [first + i * pitch for i in range(count)]
 

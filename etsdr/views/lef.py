@@ -2,7 +2,7 @@
 import klayout.db as db
 
 from .. import __version__, tech
-from ..layout import template as t
+from ..layout import rules as r, template as t
 
 RAILS = ("VPWR", "VGND")
 
@@ -59,7 +59,7 @@ def macro(cell, drawn, layout, top):
     rails = db.Region()
     for net, use in (("VPWR", "POWER"), ("VGND", "GROUND")):
         ys = (0, t.HEIGHT) if net == "VGND" else (t.MIDDLE,)
-        boxes = [db.Box(0, y - t.RAIL_HALF, width, y + t.RAIL_HALF) for y in ys]
+        boxes = [db.Box(0, y - r.RAIL_HALF, width, y + r.RAIL_HALF) for y in ys]
         for b in boxes:
             rails.insert(b)
         lines += [f"  PIN {net}",
