@@ -95,9 +95,10 @@ output rail). Charges are in fC.
 The extracted rows of this study were run on the layout drawn before the upper half became the turned image of
 the lower half, when the two rails of a pair carried different wiring. The turned layout gives both nets of
 every pair the same extracted wiring (see the layout guide). The table gives the figures at tt of the sign-off
-run (``signoff run signoff/etsdr.toml``) on the turned layout, first as drawn when the halves were turned and
-then with the pin contacts on met2 tracks, which lengthen the wiring of every pin net. At ss no bench gives a
-figure, as before.
+run (``signoff run signoff/etsdr.toml``) on the turned layout, first as drawn when the halves were turned, then
+with the pin contacts on met2 tracks, which lengthen the wiring of every pin net, and last as routed on tracks,
+where dr_nlatch_1 is one column wider (17 sites) and its CLK wiring shorter. At ss no bench gives a figure, as
+before.
 
 .. list-table:: Sign-off benches on the turned layout, tt
    :header-rows: 1
@@ -124,6 +125,13 @@ figure, as before.
      - 47.34 / 47.95
      - 9.23 fF
    * - dr_nlatch_1
+     - one latch
+     - tracks
+     - 1.35%
+     - 0.67%
+     - 50.71 / 51.39
+     - 7.44 fF
+   * - dr_nlatch_1
      - 5 fF
      - turned
      - 1.42%
@@ -136,6 +144,13 @@ figure, as before.
      - 1.26%
      - 0.63%
      - 55.11 / 55.81
+     -
+   * - dr_nlatch_1
+     - 5 fF
+     - tracks
+     - 1.28%
+     - 0.64%
+     - 58.23 / 58.98
      -
    * - dr_platch_1
      - one latch
@@ -152,6 +167,13 @@ figure, as before.
      - 47.84 / 48.06
      - 5.20 fF
    * - dr_platch_1
+     - one latch
+     - tracks
+     - 0.45%
+     - 0.21%
+     - 48.48 / 48.28
+     - 5.20 fF
+   * - dr_platch_1
      - 5 fF
      - turned
      - no figure, Q_T at 0.72 V at the end of evaluation
@@ -162,6 +184,13 @@ figure, as before.
      - 5 fF
      - pin contacts
      - no figure, Q_T at 0.64 V at the end of evaluation
+     -
+     -
+     -
+   * - dr_platch_1
+     - 5 fF
+     - tracks
+     - no figure, Q_T at 0.87 V at the end of evaluation
      -
      -
      -

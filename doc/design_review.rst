@@ -331,3 +331,76 @@ the probe block behind the pin-access rule of the architecture's section "Layout
      - The access test on the drawn layout of every cell in its four placements, with a case 5 nm past the
        clearance and a pin between tracks, and the chain block's detailed route.
      - closed
+
+Review of the router on tracks
+------------------------------
+
+The layout generator moved from a 70 nm grid to routing tracks, with an exact model of the same grid as a
+filter and route records for the library's cells. Rows 28 and 29 are the probes behind that change, and rows 30
+to 32 are findings 22, 26 and 28 of the architecture's design review (sections "Review of the track router,
+timing views and block balance" and "Review of the router on tracks and the frames").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - State
+   * - 28
+     - On the 70 nm grid, where every li1 point clashes with 26 others, dr_nlatch_1 routed with one seed of
+       four in 140 to 240 s, ``create_cell`` took 127 s, and three of the four changed circuits were not drawn
+       after about 2,000 s each.
+     - high
+     - li1, met1 and contacts lie on rows 0.34 um apart with the centre line on a row, and on the device
+       columns 0.24 um apart. The pitches come from the kit's rules in ``etsdr.layout.rules``, which the
+       router, the access check and the template read. A gate contact sits on one of the two rows of the
+       band between the device rows or, with a stub to its row, at the band's lowest or highest place, with
+       its li1 along the column or across it. A pin stub is at least as long as li.6 needs alone. The
+       negotiation tries eight seeds, raises the price of a conflict by 10% a pass, and reserves room only
+       around diffusion contacts, because gate contact places cover the whole channel.
+     - The pitch tests (each pitch against its rules, and 5 nm short of them), drc and lvs of both latches
+       in every CI run, and the routing times that ``etsdr routes`` prints.
+     - closed
+   * - 29
+     - A gate column that holds an n gate and a p gate of two nets needs two gate contacts in a band that
+       holds two track rows, whose li1 pads then clash. dr_nlatch_1's 14-column table had three such
+       columns.
+     - high
+     - The placement search charges each such column as 20 columns of wiring, and charges the square of the
+       nets that pass a column edge of the lower half beyond three. No 14-column placement of dr_nlatch_1
+       routed on tracks, so the cell grew by one column to 17 sites (see the layout guide).
+     - The placement tests, and the table of dr_nlatch_1 written by
+       ``etsdr place dr_nlatch --drive 1 --columns 15 -j 8 --candidates 8``.
+     - closed
+   * - 30
+     - Route records saved no CI time, because CI routed a recorded cell again.
+     - high
+     - Each cell of the library is drawn from its route record in ``etsdr/cells/routes``, which carries
+       digests of the device list, the table and the grid, so a record that no longer fits stops the build.
+       ``make routes`` routes every cell again and compares the records, outside CI.
+     - The record tests (a round trip, stale and garbled records, ``etsdr routes`` on a same and a changed
+       record), and the drawing step of every CI run.
+     - closed
+   * - 31
+     - The exact model, measured on strict tracks, proved dr_nlatch_1's committed placement unroutable, so as
+       a filter it would refuse the only N-form placement drawn.
+     - high
+     - The model holds every unit that the router may use, off-row gate contacts and their stubs included,
+       and leaves out what it can't state exactly (the wiring of devices without a twin, and pin contacts
+       among contacts of their own net), so that it stays a relaxation of the router.
+     - The filter's tests: it proves no committed placement unroutable, it proves a hand-made one
+       unroutable, a tiny limit gives undecided, and the routes of dr_platch_1 solve the model.
+     - closed
+   * - 32
+     - The model can't prove a placement routable, so as a filter before every route it would spend its
+       whole limit on every good placement.
+     - medium
+     - The filter runs in ``etsdr place`` (on each candidate, side by side with ``-j``) and in ``make routes``
+       (on a cell that the router fails), with 5 s of deterministic time, never on a committed placement in
+       CI. A placement that it neither proves nor solves is reported as undecided and counts as not routed.
+     - The CI drawing step, and the filter's verdicts in the output of ``etsdr place``.
+     - closed

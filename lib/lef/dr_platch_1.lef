@@ -15,11 +15,9 @@ MACRO dr_platch_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.405 0.780 2.575 0.860 ;
-        RECT 2.405 0.860 2.615 1.030 ;
-        RECT 2.405 1.030 2.575 1.110 ;
+        RECT 1.405 1.275 2.655 1.445 ;
       LAYER met1 ;
-        RECT 2.400 0.785 2.660 1.105 ;
+        RECT 1.450 1.230 1.770 1.490 ;
     END
   END D_T
   PIN D_F
@@ -27,11 +25,9 @@ MACRO dr_platch_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 4.325 4.330 4.495 4.410 ;
-        RECT 4.285 4.410 4.495 4.580 ;
-        RECT 4.325 4.580 4.495 4.660 ;
+        RECT 4.245 3.995 5.495 4.165 ;
       LAYER met1 ;
-        RECT 4.240 4.335 4.500 4.655 ;
+        RECT 5.130 3.950 5.450 4.210 ;
     END
   END D_F
   PIN CLK
@@ -39,21 +35,15 @@ MACRO dr_platch_1
     USE CLOCK ;
     PORT
       LAYER li1 ;
-        RECT 2.885 0.780 3.055 0.860 ;
-        RECT 2.885 0.860 3.075 0.930 ;
-        RECT 3.845 0.850 4.015 0.930 ;
-        RECT 2.885 0.930 4.015 1.100 ;
-        RECT 2.885 1.100 3.055 1.110 ;
-        RECT 3.845 1.100 4.015 1.180 ;
-        RECT 2.885 4.260 3.055 4.340 ;
-        RECT 3.845 4.330 4.015 4.340 ;
-        RECT 2.885 4.340 4.015 4.510 ;
-        RECT 3.825 4.510 4.015 4.580 ;
-        RECT 2.885 4.510 3.055 4.590 ;
-        RECT 3.845 4.580 4.015 4.660 ;
+        RECT 2.805 0.845 3.135 0.935 ;
+        RECT 2.805 0.935 4.095 1.015 ;
+        RECT 2.815 1.015 4.095 1.105 ;
+        RECT 2.805 4.335 4.085 4.425 ;
+        RECT 2.805 4.425 4.095 4.505 ;
+        RECT 3.765 4.505 4.095 4.595 ;
       LAYER met1 ;
-        RECT 2.830 0.815 3.150 1.075 ;
-        RECT 3.750 4.365 4.070 4.625 ;
+        RECT 2.830 0.890 3.150 1.150 ;
+        RECT 3.750 4.290 4.070 4.550 ;
     END
   END CLK
   PIN Q_T
@@ -61,37 +51,33 @@ MACRO dr_platch_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 4.085 0.280 4.255 0.610 ;
-        RECT 5.285 0.780 5.455 1.800 ;
-        RECT 4.565 2.110 4.735 2.440 ;
-        RECT 2.645 1.630 2.815 3.670 ;
-        RECT 1.925 3.570 2.095 4.100 ;
-        RECT 1.925 4.330 2.095 4.410 ;
-        RECT 1.925 4.410 2.155 4.580 ;
-        RECT 1.925 4.580 2.095 4.660 ;
+        RECT 3.845 0.255 4.255 0.610 ;
+        RECT 3.845 0.610 4.015 0.765 ;
+        RECT 5.285 1.470 5.455 1.800 ;
+        RECT 4.565 1.955 4.735 2.465 ;
+        RECT 2.645 1.615 2.815 3.655 ;
+        RECT 1.925 3.655 2.815 3.825 ;
+        RECT 1.925 3.825 2.095 4.335 ;
+        RECT 1.405 4.335 2.175 4.505 ;
       LAYER met1 ;
-        RECT 4.100 0.385 5.440 0.410 ;
-        RECT 4.025 0.410 5.440 0.525 ;
-        RECT 4.025 0.525 4.315 0.640 ;
-        RECT 5.300 0.525 5.440 0.830 ;
-        RECT 5.225 0.830 5.515 1.060 ;
-        RECT 2.585 1.600 2.875 1.715 ;
-        RECT 2.585 1.715 3.760 1.830 ;
-        RECT 5.225 1.600 5.515 1.830 ;
-        RECT 2.660 1.830 3.760 1.855 ;
-        RECT 5.300 1.830 5.440 2.065 ;
-        RECT 4.580 2.065 5.440 2.090 ;
-        RECT 3.620 1.855 3.760 2.135 ;
-        RECT 4.505 2.090 5.440 2.135 ;
-        RECT 3.620 2.135 5.440 2.205 ;
-        RECT 3.620 2.205 4.795 2.275 ;
-        RECT 4.505 2.275 4.795 2.320 ;
-        RECT 1.865 3.540 2.155 3.585 ;
-        RECT 2.585 3.470 2.875 3.585 ;
-        RECT 1.865 3.585 2.875 3.700 ;
-        RECT 1.865 3.700 2.800 3.725 ;
-        RECT 1.865 3.725 2.155 3.770 ;
-        RECT 1.940 4.335 2.200 4.655 ;
+        RECT 3.785 0.565 4.075 0.610 ;
+        RECT 3.785 0.610 5.920 0.750 ;
+        RECT 3.785 0.750 4.075 0.795 ;
+        RECT 5.780 0.750 5.920 0.950 ;
+        RECT 5.780 0.950 6.400 1.090 ;
+        RECT 2.585 1.585 2.875 1.630 ;
+        RECT 5.225 1.585 5.515 1.630 ;
+        RECT 6.260 1.090 6.400 1.630 ;
+        RECT 5.225 1.630 6.400 1.770 ;
+        RECT 2.585 1.630 4.720 1.770 ;
+        RECT 2.585 1.770 2.875 1.815 ;
+        RECT 5.225 1.770 5.515 1.815 ;
+        RECT 4.580 1.770 4.720 1.925 ;
+        RECT 4.505 1.925 4.795 1.970 ;
+        RECT 5.300 1.815 5.440 1.970 ;
+        RECT 4.505 1.970 5.440 2.110 ;
+        RECT 4.505 2.110 4.795 2.155 ;
+        RECT 1.450 4.290 1.770 4.550 ;
     END
   END Q_T
   PIN Q_F
@@ -99,37 +85,33 @@ MACRO dr_platch_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 4.805 0.780 4.975 0.860 ;
-        RECT 4.745 0.860 4.975 1.030 ;
-        RECT 4.805 1.030 4.975 1.110 ;
-        RECT 4.805 1.340 4.975 1.870 ;
-        RECT 2.165 3.000 2.335 3.330 ;
-        RECT 4.085 1.770 4.255 3.810 ;
-        RECT 1.445 3.640 1.615 4.660 ;
-        RECT 2.645 4.830 2.815 5.160 ;
+        RECT 2.165 2.975 2.335 3.485 ;
+        RECT 4.725 0.935 5.495 1.105 ;
+        RECT 4.805 1.105 4.975 1.615 ;
+        RECT 4.085 1.615 4.975 1.785 ;
+        RECT 4.085 1.785 4.255 3.825 ;
+        RECT 1.445 3.640 1.615 3.970 ;
+        RECT 2.885 4.675 3.055 4.830 ;
+        RECT 2.645 4.830 3.055 5.185 ;
       LAYER met1 ;
-        RECT 4.700 0.785 4.960 1.105 ;
-        RECT 4.745 1.670 5.035 1.715 ;
-        RECT 4.100 1.715 5.035 1.740 ;
-        RECT 4.025 1.740 5.035 1.855 ;
-        RECT 4.745 1.855 5.035 1.900 ;
-        RECT 4.025 1.855 4.315 1.970 ;
-        RECT 2.105 3.120 2.395 3.165 ;
-        RECT 2.105 3.165 3.280 3.235 ;
-        RECT 1.460 3.235 3.280 3.305 ;
-        RECT 1.460 3.305 2.395 3.350 ;
-        RECT 1.460 3.350 2.320 3.375 ;
-        RECT 3.140 3.305 3.280 3.585 ;
-        RECT 1.460 3.375 1.600 3.610 ;
-        RECT 3.140 3.585 4.240 3.610 ;
-        RECT 3.140 3.610 4.315 3.725 ;
-        RECT 1.385 3.610 1.675 3.840 ;
-        RECT 4.025 3.725 4.315 3.840 ;
-        RECT 1.385 4.380 1.675 4.610 ;
-        RECT 1.460 4.610 1.600 4.915 ;
-        RECT 2.585 4.800 2.875 4.915 ;
-        RECT 1.460 4.915 2.875 5.030 ;
-        RECT 1.460 5.030 2.800 5.055 ;
+        RECT 5.130 0.890 5.450 1.150 ;
+        RECT 2.105 3.285 2.395 3.330 ;
+        RECT 1.460 3.330 2.395 3.470 ;
+        RECT 2.105 3.470 2.395 3.515 ;
+        RECT 1.460 3.470 1.600 3.625 ;
+        RECT 1.385 3.625 1.675 3.670 ;
+        RECT 2.180 3.515 2.320 3.670 ;
+        RECT 4.025 3.625 4.315 3.670 ;
+        RECT 2.180 3.670 4.315 3.810 ;
+        RECT 0.500 3.670 1.675 3.810 ;
+        RECT 1.385 3.810 1.675 3.855 ;
+        RECT 4.025 3.810 4.315 3.855 ;
+        RECT 0.500 3.810 0.640 4.350 ;
+        RECT 0.500 4.350 1.120 4.490 ;
+        RECT 0.980 4.490 1.120 4.690 ;
+        RECT 2.825 4.645 3.115 4.690 ;
+        RECT 0.980 4.690 3.115 4.830 ;
+        RECT 2.825 4.830 3.115 4.875 ;
     END
   END Q_F
   PIN VPWR
@@ -153,152 +135,130 @@ MACRO dr_platch_1
   END VGND
   OBS
       LAYER li1 ;
-        RECT 0.245 0.280 0.415 0.610 ;
-        RECT 1.685 0.280 1.855 0.610 ;
-        RECT 3.125 0.280 3.295 0.610 ;
         RECT 0.000 -0.085 6.900 0.085 ;
         RECT 0.725 0.085 0.895 0.610 ;
         RECT 2.645 0.085 2.815 0.610 ;
         RECT 4.565 0.085 4.735 0.610 ;
-        RECT 5.525 0.280 5.695 0.440 ;
-        RECT 5.525 0.440 5.935 0.610 ;
-        RECT 0.485 0.780 0.655 1.110 ;
-        RECT 4.325 0.780 4.495 1.110 ;
-        RECT 1.205 0.440 1.375 0.780 ;
-        RECT 0.965 0.780 1.375 0.960 ;
-        RECT 0.965 0.960 1.135 1.310 ;
-        RECT 1.445 1.200 1.615 1.530 ;
-        RECT 3.365 1.270 3.535 1.600 ;
-        RECT 0.245 2.110 0.415 2.440 ;
-        RECT 3.125 2.110 3.295 2.440 ;
-        RECT 5.765 2.050 5.935 2.110 ;
-        RECT 5.525 2.110 5.935 2.290 ;
-        RECT 5.525 2.290 5.695 2.440 ;
+        RECT 0.245 0.255 0.415 0.765 ;
+        RECT 1.685 0.255 1.855 0.765 ;
+        RECT 3.125 0.255 3.535 0.610 ;
+        RECT 3.365 0.610 3.535 0.765 ;
+        RECT 0.405 0.935 0.895 1.105 ;
+        RECT 1.365 0.935 2.335 1.105 ;
+        RECT 4.325 0.855 4.495 1.185 ;
+        RECT 0.245 1.275 1.215 1.445 ;
+        RECT 3.285 1.275 4.015 1.445 ;
+        RECT 0.245 1.955 0.415 2.465 ;
+        RECT 3.125 1.955 3.295 2.465 ;
+        RECT 5.525 0.255 5.935 0.610 ;
+        RECT 5.765 0.610 5.935 2.110 ;
+        RECT 5.525 2.110 5.935 2.465 ;
         RECT 1.205 1.830 1.375 2.500 ;
-        RECT 1.925 0.930 2.095 1.830 ;
-        RECT 1.925 1.830 2.335 2.010 ;
-        RECT 2.165 2.010 2.335 2.500 ;
+        RECT 2.165 1.615 2.335 2.500 ;
         RECT 0.725 2.110 0.895 2.635 ;
         RECT 0.000 2.635 1.035 2.805 ;
         RECT 5.045 2.110 5.215 2.635 ;
         RECT 4.905 2.635 5.355 2.805 ;
         RECT 1.545 2.635 1.995 2.805 ;
         RECT 1.685 2.805 1.855 3.330 ;
-        RECT 3.605 3.000 3.775 3.330 ;
         RECT 5.865 2.635 6.900 2.805 ;
         RECT 6.005 2.805 6.175 3.330 ;
-        RECT 6.485 3.000 6.655 3.330 ;
-        RECT 1.205 3.000 1.375 3.150 ;
-        RECT 0.965 3.150 1.375 3.330 ;
-        RECT 0.965 3.330 1.135 3.390 ;
+        RECT 3.605 2.975 3.775 3.485 ;
+        RECT 6.485 2.975 6.655 3.485 ;
         RECT 3.605 1.830 3.775 2.635 ;
         RECT 2.985 2.635 3.915 2.805 ;
         RECT 3.125 2.805 3.295 3.610 ;
         RECT 5.525 2.940 5.695 3.610 ;
-        RECT 3.365 3.840 3.535 4.170 ;
-        RECT 5.285 3.910 5.455 4.240 ;
-        RECT 4.565 2.940 4.735 3.430 ;
-        RECT 4.565 3.430 4.975 3.610 ;
-        RECT 4.805 3.610 4.975 4.510 ;
-        RECT 2.405 4.330 2.575 4.660 ;
-        RECT 6.245 4.330 6.415 4.660 ;
-        RECT 5.765 4.130 5.935 4.480 ;
-        RECT 5.525 4.480 5.935 4.660 ;
-        RECT 5.525 4.660 5.695 5.000 ;
-        RECT 0.965 4.830 1.375 5.000 ;
-        RECT 1.205 5.000 1.375 5.160 ;
-        RECT 3.605 4.830 3.775 5.160 ;
-        RECT 5.045 4.830 5.215 5.160 ;
-        RECT 6.485 4.830 6.655 5.160 ;
+        RECT 4.565 2.940 4.735 3.825 ;
+        RECT 2.885 3.995 3.615 4.165 ;
+        RECT 5.685 3.995 6.655 4.165 ;
+        RECT 4.565 4.335 5.535 4.505 ;
+        RECT 6.005 4.335 6.495 4.505 ;
+        RECT 2.405 4.255 2.575 4.585 ;
+        RECT 0.965 2.975 1.375 3.330 ;
+        RECT 0.965 3.330 1.135 4.830 ;
+        RECT 0.965 4.830 1.375 5.185 ;
+        RECT 3.365 4.675 3.535 4.830 ;
+        RECT 3.365 4.830 3.775 5.185 ;
+        RECT 5.045 4.675 5.215 5.185 ;
+        RECT 6.485 4.675 6.655 5.185 ;
         RECT 2.165 4.830 2.335 5.355 ;
         RECT 4.085 4.830 4.255 5.355 ;
         RECT 6.005 4.830 6.175 5.355 ;
         RECT 0.000 5.355 6.900 5.525 ;
       LAYER met1 ;
-        RECT 0.260 0.385 1.360 0.410 ;
-        RECT 0.185 0.410 1.435 0.525 ;
-        RECT 0.185 0.525 0.475 0.640 ;
-        RECT 1.145 0.525 1.435 0.640 ;
-        RECT 1.625 0.410 1.915 0.455 ;
-        RECT 3.065 0.410 3.355 0.455 ;
-        RECT 1.625 0.455 3.520 0.595 ;
-        RECT 1.625 0.595 1.915 0.640 ;
-        RECT 3.065 0.595 3.520 0.640 ;
-        RECT 1.700 0.640 1.840 0.805 ;
-        RECT 0.500 0.805 1.840 0.830 ;
-        RECT 3.380 0.640 3.520 0.875 ;
-        RECT 4.265 0.830 4.555 0.875 ;
-        RECT 0.425 0.830 1.840 0.900 ;
-        RECT 0.425 0.900 2.155 0.945 ;
-        RECT 3.380 0.875 4.555 1.015 ;
-        RECT 0.425 0.945 0.715 1.060 ;
-        RECT 4.265 1.015 4.555 1.060 ;
-        RECT 1.700 0.945 2.155 1.085 ;
-        RECT 1.865 1.085 2.155 1.130 ;
-        RECT 5.705 0.410 5.995 0.640 ;
-        RECT 1.385 1.250 1.675 1.295 ;
-        RECT 5.780 0.640 5.920 1.295 ;
-        RECT 1.385 1.295 3.520 1.320 ;
-        RECT 1.385 1.320 3.595 1.365 ;
-        RECT 4.820 1.295 5.920 1.365 ;
-        RECT 1.385 1.365 5.920 1.435 ;
-        RECT 1.385 1.435 1.675 1.480 ;
-        RECT 3.305 1.435 4.960 1.505 ;
-        RECT 3.305 1.505 3.595 1.550 ;
-        RECT 5.780 1.435 5.920 2.020 ;
-        RECT 5.705 2.020 5.995 2.250 ;
-        RECT 0.905 1.110 1.195 1.340 ;
-        RECT 0.905 1.340 1.120 1.365 ;
-        RECT 0.260 1.365 1.120 1.505 ;
-        RECT 0.260 1.505 0.400 2.090 ;
-        RECT 0.185 2.090 0.475 2.320 ;
-        RECT 1.145 1.950 1.435 1.995 ;
-        RECT 1.145 1.995 3.280 2.090 ;
-        RECT 1.145 2.090 3.355 2.135 ;
-        RECT 1.145 2.135 1.435 2.180 ;
-        RECT 3.065 2.135 3.355 2.320 ;
-        RECT 3.545 3.120 3.835 3.305 ;
-        RECT 5.465 3.260 5.755 3.305 ;
-        RECT 3.545 3.305 5.755 3.350 ;
-        RECT 3.620 3.350 5.755 3.445 ;
-        RECT 5.465 3.445 5.755 3.490 ;
-        RECT 6.425 3.120 6.715 3.350 ;
-        RECT 6.500 3.350 6.640 3.935 ;
-        RECT 5.780 3.935 6.640 4.075 ;
-        RECT 5.780 4.075 5.995 4.100 ;
-        RECT 5.705 4.100 5.995 4.330 ;
-        RECT 0.905 3.190 1.195 3.420 ;
-        RECT 3.305 3.890 3.595 3.935 ;
-        RECT 0.980 3.420 1.120 4.005 ;
-        RECT 1.940 3.935 3.595 4.005 ;
-        RECT 5.225 3.960 5.515 4.005 ;
-        RECT 0.980 4.005 5.515 4.075 ;
-        RECT 3.305 4.075 5.515 4.120 ;
-        RECT 0.980 4.075 2.080 4.145 ;
-        RECT 3.380 4.120 5.515 4.145 ;
-        RECT 5.225 4.145 5.515 4.190 ;
-        RECT 0.980 4.145 1.120 4.800 ;
-        RECT 0.905 4.800 1.195 5.030 ;
-        RECT 4.745 4.310 5.035 4.355 ;
-        RECT 2.345 4.380 2.635 4.425 ;
-        RECT 4.745 4.355 5.200 4.495 ;
-        RECT 6.185 4.380 6.475 4.495 ;
-        RECT 4.745 4.495 6.475 4.540 ;
-        RECT 2.345 4.425 3.520 4.565 ;
-        RECT 2.345 4.565 2.635 4.610 ;
-        RECT 5.060 4.540 6.475 4.610 ;
-        RECT 5.060 4.610 6.400 4.635 ;
-        RECT 3.380 4.565 3.520 4.800 ;
-        RECT 5.060 4.635 5.200 4.800 ;
-        RECT 3.380 4.800 3.835 4.845 ;
-        RECT 4.985 4.800 5.275 4.845 ;
-        RECT 3.380 4.845 5.275 4.985 ;
-        RECT 3.545 4.985 3.835 5.030 ;
-        RECT 4.985 4.985 5.275 5.030 ;
-        RECT 5.465 4.800 5.755 4.915 ;
-        RECT 6.425 4.800 6.715 4.915 ;
-        RECT 5.465 4.915 6.715 5.030 ;
-        RECT 5.540 5.030 6.640 5.055 ;
+        RECT 2.105 0.905 2.395 0.950 ;
+        RECT 2.105 0.950 2.560 1.135 ;
+        RECT 2.420 1.135 2.560 1.290 ;
+        RECT 3.305 1.245 3.595 1.290 ;
+        RECT 2.420 1.290 3.595 1.430 ;
+        RECT 3.305 1.430 3.595 1.475 ;
+        RECT 3.785 1.245 4.075 1.290 ;
+        RECT 5.705 1.245 5.995 1.290 ;
+        RECT 3.785 1.290 5.995 1.430 ;
+        RECT 3.785 1.430 4.075 1.475 ;
+        RECT 5.705 1.430 5.995 1.475 ;
+        RECT 1.625 0.565 1.915 0.610 ;
+        RECT 3.305 0.565 3.595 0.610 ;
+        RECT 0.740 0.610 3.595 0.750 ;
+        RECT 1.625 0.750 1.915 0.795 ;
+        RECT 3.305 0.750 3.595 0.795 ;
+        RECT 0.740 0.750 0.880 0.905 ;
+        RECT 3.380 0.795 3.520 0.950 ;
+        RECT 4.265 0.905 4.555 0.950 ;
+        RECT 3.380 0.950 4.555 1.090 ;
+        RECT 0.665 0.905 0.955 1.135 ;
+        RECT 4.265 1.090 4.555 1.135 ;
+        RECT 0.740 1.135 0.880 1.630 ;
+        RECT 2.105 1.585 2.395 1.630 ;
+        RECT 0.740 1.630 2.395 1.770 ;
+        RECT 2.105 1.770 2.395 1.815 ;
+        RECT 0.185 0.565 0.475 0.795 ;
+        RECT 0.260 0.795 0.400 1.245 ;
+        RECT 0.185 1.245 0.475 1.475 ;
+        RECT 0.260 1.475 0.400 1.925 ;
+        RECT 0.185 1.925 0.475 2.155 ;
+        RECT 1.145 1.925 1.435 1.970 ;
+        RECT 3.065 1.925 3.355 1.970 ;
+        RECT 1.145 1.970 3.355 2.110 ;
+        RECT 1.145 2.110 1.435 2.155 ;
+        RECT 3.065 2.110 3.355 2.155 ;
+        RECT 3.545 3.285 3.835 3.330 ;
+        RECT 5.465 3.285 5.755 3.330 ;
+        RECT 3.545 3.330 5.755 3.470 ;
+        RECT 3.545 3.470 3.835 3.515 ;
+        RECT 5.465 3.470 5.755 3.515 ;
+        RECT 0.905 3.965 1.195 4.010 ;
+        RECT 2.825 3.965 3.115 4.010 ;
+        RECT 0.905 4.010 3.115 4.150 ;
+        RECT 0.905 4.150 1.195 4.195 ;
+        RECT 2.825 4.150 3.115 4.195 ;
+        RECT 3.305 3.965 3.595 4.010 ;
+        RECT 3.305 4.010 4.480 4.150 ;
+        RECT 3.305 4.150 3.595 4.195 ;
+        RECT 4.340 4.150 4.480 4.305 ;
+        RECT 4.340 4.305 4.795 4.490 ;
+        RECT 4.505 4.490 4.795 4.535 ;
+        RECT 4.505 3.625 4.795 3.670 ;
+        RECT 4.505 3.670 6.160 3.810 ;
+        RECT 4.505 3.810 4.795 3.855 ;
+        RECT 6.020 3.810 6.160 4.305 ;
+        RECT 2.345 4.305 2.635 4.350 ;
+        RECT 2.345 4.350 3.520 4.490 ;
+        RECT 2.345 4.490 2.635 4.535 ;
+        RECT 5.945 4.305 6.235 4.535 ;
+        RECT 3.380 4.490 3.520 4.645 ;
+        RECT 3.305 4.645 3.595 4.690 ;
+        RECT 4.985 4.645 5.275 4.690 ;
+        RECT 6.020 4.535 6.160 4.690 ;
+        RECT 3.305 4.690 6.160 4.830 ;
+        RECT 3.305 4.830 3.595 4.875 ;
+        RECT 4.985 4.830 5.275 4.875 ;
+        RECT 6.425 3.285 6.715 3.515 ;
+        RECT 6.500 3.515 6.640 3.965 ;
+        RECT 6.425 3.965 6.715 4.195 ;
+        RECT 6.500 4.195 6.640 4.645 ;
+        RECT 6.425 4.645 6.715 4.875 ;
   END
 END dr_platch_1
 END LIBRARY

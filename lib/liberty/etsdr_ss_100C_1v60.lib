@@ -48,40 +48,40 @@ library ("etsdr_ss_100C_1v60") {
     index_1 ("0.02, 0.05, 0.1, 0.2, 0.4");
     index_2 ("0.0005, 0.001, 0.002, 0.0035, 0.005");
   }
-  lu_table_template (constraint_data_0p1766) {
+  lu_table_template (constraint_data_0p1918) {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
     index_1 ("0.02, 0.05, 0.1, 0.2, 0.4");
-    index_2 ("0.1766");
+    index_2 ("0.1918");
   }
-  lu_table_template (constraint_data_0p3305) {
+  lu_table_template (constraint_data_0p3404) {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
     index_1 ("0.02, 0.05, 0.1, 0.2, 0.4");
-    index_2 ("0.3305");
+    index_2 ("0.3404");
   }
   power_lut_template (clock_power) {
     variable_1 : input_transition_time;
     index_1 ("0.02, 0.05, 0.1, 0.2, 0.4");
   }
   cell ("dr_nlatch_1") {
-    area : 40.0384;
-    cell_leakage_power : 0.0530119;
+    area : 42.5408;
+    cell_leakage_power : 0.0539852;
     leakage_power () {
       when : "!CLK & !D_T & D_F";
-      value : 0.0517434;
+      value : 0.053653;
     }
     leakage_power () {
       when : "!CLK & D_T & !D_F";
-      value : 0.051746;
+      value : 0.0537265;
     }
     leakage_power () {
       when : "CLK & !D_T & D_F";
-      value : 0.0542782;
+      value : 0.0542816;
     }
     leakage_power () {
       when : "CLK & D_T & !D_F";
-      value : 0.05428;
+      value : 0.0542796;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -100,12 +100,12 @@ library ("etsdr_ss_100C_1v60") {
       clock : true;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.0088213;
-      rise_capacitance : 0.00862323;
-      fall_capacitance : 0.00901938;
+      capacitance : 0.00707686;
+      rise_capacitance : 0.00692487;
+      fall_capacitance : 0.00722884;
       internal_power () {
         fall_power (clock_power) {
-          values ("0.023437, 0.0230398, 0.02304, 0.02272, 0.02264");
+          values ("0.0232799, 0.0231195, 0.0228, 0.0226399, 0.0224");
         }
         rise_power (clock_power) {
           values ("0, 0, 0, 0, 0");
@@ -116,43 +116,43 @@ library ("etsdr_ss_100C_1v60") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.000619172;
-      rise_capacitance : 0.000596814;
-      fall_capacitance : 0.00064153;
+      capacitance : 0.000650046;
+      rise_capacitance : 0.000627216;
+      fall_capacitance : 0.000672876;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_data_0p3305) {
-          values ("-0.92041",\
-            "-0.936035",\
-            "-0.954785",\
-            "-0.98291",\
-            "-1.03291");
+        rise_constraint (constraint_data_0p3404) {
+          values ("-0.96875",\
+            "-0.985",\
+            "-1.00562",\
+            "-1.04",\
+            "-1.10188");
         }
-        fall_constraint (constraint_data_0p3305) {
-          values ("-0.919678",\
-            "-0.936553",\
-            "-0.954678",\
-            "-0.984678",\
-            "-1.03468");
+        fall_constraint (constraint_data_0p3404) {
+          values ("-0.969482",\
+            "-0.983857",\
+            "-1.00511",\
+            "-1.03886",\
+            "-1.10198");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (constraint_data_0p3305) {
-          values ("0.962158",\
-            "0.978408",\
-            "0.997783",\
-            "1.02778",\
-            "1.08278");
+        rise_constraint (constraint_data_0p3404) {
+          values ("1.02075",\
+            "1.03638",\
+            "1.057",\
+            "1.09388",\
+            "1.15763");
         }
-        fall_constraint (constraint_data_0p3305) {
-          values ("0.959961",\
-            "0.976211",\
-            "0.995586",\
-            "1.02559",\
-            "1.07809");
+        fall_constraint (constraint_data_0p3404) {
+          values ("1.02002",\
+            "1.03564",\
+            "1.05564",\
+            "1.09189",\
+            "1.15502");
         }
       }
     }
@@ -160,43 +160,43 @@ library ("etsdr_ss_100C_1v60") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.000619109;
-      rise_capacitance : 0.000596692;
-      fall_capacitance : 0.000641527;
+      capacitance : 0.000650027;
+      rise_capacitance : 0.000627185;
+      fall_capacitance : 0.000672869;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_data_0p3305) {
-          values ("-0.919678",\
-            "-0.936553",\
-            "-0.954678",\
-            "-0.984678",\
-            "-1.03468");
+        rise_constraint (constraint_data_0p3404) {
+          values ("-0.969482",\
+            "-0.983857",\
+            "-1.00511",\
+            "-1.03886",\
+            "-1.10198");
         }
-        fall_constraint (constraint_data_0p3305) {
-          values ("-0.92041",\
-            "-0.936035",\
-            "-0.954785",\
-            "-0.98291",\
-            "-1.03291");
+        fall_constraint (constraint_data_0p3404) {
+          values ("-0.96875",\
+            "-0.985",\
+            "-1.00562",\
+            "-1.04",\
+            "-1.10188");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (constraint_data_0p3305) {
-          values ("0.959961",\
-            "0.976211",\
-            "0.995586",\
-            "1.02559",\
-            "1.07809");
+        rise_constraint (constraint_data_0p3404) {
+          values ("1.02002",\
+            "1.03564",\
+            "1.05564",\
+            "1.09189",\
+            "1.15502");
         }
-        fall_constraint (constraint_data_0p3305) {
-          values ("0.962158",\
-            "0.978408",\
-            "0.997783",\
-            "1.02778",\
-            "1.08278");
+        fall_constraint (constraint_data_0p3404) {
+          values ("1.02075",\
+            "1.03638",\
+            "1.057",\
+            "1.09388",\
+            "1.15763");
         }
       }
     }
@@ -210,49 +210,49 @@ library ("etsdr_ss_100C_1v60") {
         related_pin : "CLK";
         timing_type : rising_edge;
         cell_rise (delay_0p5_1_2_3p5_5) {
-          values ("0.95831, 0.969295, 0.988788, 1.0179, 1.04676",\
-            "0.975265, 0.986149, 1.00589, 1.03573, 1.06346",\
-            "0.993587, 1.00476, 1.02589, 1.05548, 1.08396",\
-            "1.02293, 1.03385, 1.05554, 1.08524, 1.11343",\
-            "1.07871, 1.08867, 1.11085, 1.13901, 1.16899");
+          values ("1.02276, 1.033, 1.05154, 1.07987, 1.10753",\
+            "1.03803, 1.04721, 1.06693, 1.09562, 1.12261",\
+            "1.05816, 1.06844, 1.08682, 1.11569, 1.14305",\
+            "1.09356, 1.10258, 1.12286, 1.1507, 1.1793",\
+            "1.15813, 1.16789, 1.18722, 1.21598, 1.2431");
         }
         rise_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.177246, 0.187974, 0.211108, 0.243624, 0.27563",\
-            "0.177555, 0.187918, 0.211092, 0.242942, 0.276392",\
-            "0.177113, 0.187487, 0.210503, 0.24289, 0.277364",\
-            "0.178387, 0.188249, 0.209926, 0.242521, 0.276423",\
-            "0.176747, 0.187456, 0.208886, 0.243481, 0.275664");
+          values ("0.196408, 0.205734, 0.228646, 0.262563, 0.297655",\
+            "0.193982, 0.207398, 0.229429, 0.262541, 0.297671",\
+            "0.196371, 0.205287, 0.229356, 0.264548, 0.297587",\
+            "0.196366, 0.206946, 0.229491, 0.262803, 0.298236",\
+            "0.195496, 0.206517, 0.229971, 0.263514, 0.297409");
         }
         cell_fall (delay_0p5_1_2_3p5_5) {
-          values ("0.105262, 0.112767, 0.127706, 0.15052, 0.173311",\
-            "0.119558, 0.127531, 0.142876, 0.165912, 0.188817",\
-            "0.140799, 0.148393, 0.16438, 0.187513, 0.210418",\
-            "0.180416, 0.188135, 0.203706, 0.226868, 0.250434",\
-            "0.242379, 0.252532, 0.271871, 0.29897, 0.324538");
+          values ("0.0979207, 0.105209, 0.120072, 0.142366, 0.164533",\
+            "0.112655, 0.119981, 0.135031, 0.157515, 0.180407",\
+            "0.133878, 0.14171, 0.157015, 0.179854, 0.202534",\
+            "0.174571, 0.18211, 0.197684, 0.220613, 0.243711",\
+            "0.239154, 0.248798, 0.267703, 0.294628, 0.319681");
         }
         fall_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.109458, 0.120679, 0.141779, 0.174109, 0.206373",\
-            "0.111127, 0.122252, 0.143081, 0.175407, 0.207712",\
-            "0.111592, 0.12236, 0.144162, 0.176755, 0.209308",\
-            "0.11954, 0.129006, 0.148943, 0.178944, 0.210753",\
-            "0.148532, 0.158064, 0.173637, 0.20089, 0.228503");
+          values ("0.119907, 0.130881, 0.151605, 0.183241, 0.215923",\
+            "0.121979, 0.132883, 0.153715, 0.185715, 0.217076",\
+            "0.123884, 0.134195, 0.155537, 0.187547, 0.22003",\
+            "0.134667, 0.143423, 0.163013, 0.192643, 0.223859",\
+            "0.168699, 0.177986, 0.192117, 0.216828, 0.244287");
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (energy_0p5_1_2_3p5_5) {
-          values ("0.0419211, 0.0422406, 0.0428807, 0.0422405, 0.0432005",\
-            "0.04352, 0.04384, 0.04448, 0.04384, 0.0448",\
-            "0.04352, 0.04384, 0.04288, 0.04384, 0.0432",\
-            "0.04192, 0.04224, 0.04288, 0.04224, 0.0432",\
-            "0.04192, 0.04064, 0.04128, 0.04224, 0.0416");
+          values ("0.04832, 0.04864, 0.0476808, 0.04864, 0.048",\
+            "0.04832, 0.04864, 0.04768, 0.04864, 0.048",\
+            "0.04832, 0.04704, 0.04768, 0.04864, 0.048",\
+            "0.04832, 0.04864, 0.04928, 0.04864, 0.0480001",\
+            "0.04832, 0.04704, 0.04768, 0.04864, 0.048");
         }
         fall_power (energy_0p5_1_2_3p5_5) {
-          values ("0.0448, 0.0448, 0.0432, 0.0432, 0.0432553",\
-            "0.0448, 0.0448, 0.0448, 0.0448, 0.0432",\
-            "0.0432, 0.0448, 0.0432, 0.0432, 0.0448",\
-            "0.0432, 0.0432, 0.0448, 0.0432, 0.0448",\
-            "0.0432, 0.0416, 0.0416, 0.0432, 0.0416");
+          values ("0.048, 0.0496, 0.0496, 0.048, 0.0496",\
+            "0.0496, 0.048, 0.0496, 0.048, 0.0496",\
+            "0.0496, 0.048, 0.0496, 0.048, 0.048",\
+            "0.048, 0.0464026, 0.048, 0.0496, 0.048",\
+            "0.048, 0.048, 0.048, 0.048, 0.048");
         }
       }
     }
@@ -266,71 +266,71 @@ library ("etsdr_ss_100C_1v60") {
         related_pin : "CLK";
         timing_type : rising_edge;
         cell_rise (delay_0p5_1_2_3p5_5) {
-          values ("0.960571, 0.971383, 0.990672, 1.0202, 1.04869",\
-            "0.977065, 0.987575, 1.0072, 1.03718, 1.06541",\
-            "0.996897, 1.00727, 1.02765, 1.05648, 1.08593",\
-            "1.02654, 1.03788, 1.05775, 1.08757, 1.11626",\
-            "1.08126, 1.09225, 1.11308, 1.1434, 1.17151");
+          values ("1.02356, 1.0331, 1.05264, 1.08103, 1.10772",\
+            "1.03941, 1.0483, 1.06838, 1.09633, 1.12408",\
+            "1.05923, 1.06918, 1.08789, 1.11629, 1.14373",\
+            "1.09566, 1.10551, 1.12492, 1.1537, 1.18035",\
+            "1.15961, 1.16826, 1.18919, 1.21641, 1.2443");
         }
         rise_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.177948, 0.187509, 0.209797, 0.242766, 0.276166",\
-            "0.176179, 0.18727, 0.209766, 0.242957, 0.274517",\
-            "0.177065, 0.187251, 0.209225, 0.241784, 0.274794",\
-            "0.17662, 0.187197, 0.210129, 0.242208, 0.274559",\
-            "0.177246, 0.187321, 0.20981, 0.242969, 0.276409");
+          values ("0.194569, 0.206039, 0.22961, 0.261362, 0.296812",\
+            "0.194445, 0.204649, 0.229447, 0.260865, 0.296823",\
+            "0.196903, 0.205318, 0.229482, 0.262233, 0.296676",\
+            "0.196461, 0.204855, 0.229532, 0.260746, 0.297041",\
+            "0.198568, 0.205369, 0.229741, 0.262364, 0.296914");
         }
         cell_fall (delay_0p5_1_2_3p5_5) {
-          values ("0.104739, 0.112509, 0.127489, 0.150211, 0.172984",\
-            "0.1189, 0.126797, 0.142339, 0.165334, 0.188429",\
-            "0.140057, 0.147964, 0.163301, 0.18677, 0.210083",\
-            "0.178666, 0.186485, 0.202204, 0.224963, 0.248715",\
-            "0.240978, 0.250293, 0.269271, 0.2967, 0.320996");
+          values ("0.0975719, 0.105142, 0.119566, 0.141954, 0.164366",\
+            "0.112155, 0.11964, 0.134676, 0.15748, 0.179854",\
+            "0.133633, 0.141172, 0.156292, 0.179062, 0.202097",\
+            "0.173525, 0.181452, 0.196725, 0.219542, 0.242665",\
+            "0.237745, 0.247598, 0.266217, 0.292214, 0.316487");
         }
         fall_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.109121, 0.119755, 0.140752, 0.173205, 0.205357",\
-            "0.110124, 0.121113, 0.142628, 0.17503, 0.206592",\
-            "0.111139, 0.121836, 0.143249, 0.175765, 0.207933",\
-            "0.11926, 0.128945, 0.148104, 0.178923, 0.209735",\
-            "0.151361, 0.159885, 0.173767, 0.200136, 0.228943");
+          values ("0.119811, 0.130178, 0.151113, 0.182545, 0.214968",\
+            "0.121459, 0.131686, 0.153208, 0.184819, 0.216728",\
+            "0.12341, 0.133272, 0.15488, 0.186687, 0.218947",\
+            "0.134508, 0.143817, 0.162999, 0.192263, 0.223048",\
+            "0.171037, 0.17762, 0.191777, 0.217965, 0.244257");
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (energy_0p5_1_2_3p5_5) {
-          values ("0.04352, 0.042244, 0.04448, 0.0422565, 0.0432266",\
-            "0.04352, 0.04224, 0.04288, 0.04384, 0.0432047",\
-            "0.04192, 0.04384, 0.04288, 0.04384, 0.0432",\
-            "0.04192, 0.04224, 0.04288, 0.04384, 0.0432",\
-            "0.04192, 0.04224, 0.04288, 0.04224, 0.0416");
+          values ("0.04832, 0.04704, 0.04928, 0.04864, 0.048",\
+            "0.04832, 0.04864, 0.0476842, 0.04864, 0.048",\
+            "0.04832, 0.04864, 0.04768, 0.04864, 0.0496",\
+            "0.0467212, 0.04864, 0.04768, 0.04864, 0.048",\
+            "0.04672, 0.04704, 0.04768, 0.04704, 0.048");
         }
         fall_power (energy_0p5_1_2_3p5_5) {
-          values ("0.0416007, 0.0448, 0.0432005, 0.0432, 0.0432",\
-            "0.0448, 0.0432, 0.0432006, 0.0448, 0.0432",\
-            "0.0448, 0.0432, 0.0448, 0.0448, 0.0448",\
-            "0.0416, 0.0416, 0.0448, 0.0432, 0.0448",\
-            "0.0432, 0.0416, 0.0432, 0.0416, 0.0432");
+          values ("0.048, 0.0496, 0.0496004, 0.0496, 0.0480004",\
+            "0.0496, 0.0496, 0.0496, 0.048, 0.048",\
+            "0.0496, 0.048, 0.048, 0.0496, 0.0496",\
+            "0.048, 0.048, 0.0496, 0.048, 0.0496",\
+            "0.0496, 0.048, 0.048, 0.0496, 0.048");
         }
       }
     }
   }
   cell ("dr_platch_1") {
     area : 37.5360;
-    cell_leakage_power : 0.0565391;
+    cell_leakage_power : 0.0556074;
     leakage_power () {
       when : "!CLK & !D_T & D_F";
-      value : 0.0572062;
+      value : 0.0571992;
     }
     leakage_power () {
       when : "!CLK & D_T & !D_F";
-      value : 0.0572053;
+      value : 0.0571999;
     }
     leakage_power () {
       when : "CLK & !D_T & D_F";
-      value : 0.0558827;
+      value : 0.0540672;
     }
     leakage_power () {
       when : "CLK & D_T & !D_F";
-      value : 0.0558623;
+      value : 0.0539634;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -349,12 +349,12 @@ library ("etsdr_ss_100C_1v60") {
       clock : true;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00502599;
-      rise_capacitance : 0.00480468;
-      fall_capacitance : 0.00524729;
+      capacitance : 0.00508177;
+      rise_capacitance : 0.0047942;
+      fall_capacitance : 0.00536934;
       internal_power () {
         rise_power (clock_power) {
-          values ("0.00632859, 0.00622427, 0.00608265, 0.00597961, 0.00636077");
+          values ("0.00571277, 0.00561633, 0.005496, 0.00547205, 0.00635984");
         }
         fall_power (clock_power) {
           values ("0, 0, 0, 0, 0");
@@ -365,43 +365,43 @@ library ("etsdr_ss_100C_1v60") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.000749341;
-      rise_capacitance : 0.000750822;
-      fall_capacitance : 0.00074786;
+      capacitance : 0.000825133;
+      rise_capacitance : 0.000825921;
+      fall_capacitance : 0.000824345;
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
-        rise_constraint (constraint_data_0p1766) {
-          values ("-1.07715",\
-            "-1.0959",\
-            "-1.11715",\
-            "-1.15715",\
-            "-1.23027");
+        rise_constraint (constraint_data_0p1918) {
+          values ("-1.11597",\
+            "-1.13347",\
+            "-1.15597",\
+            "-1.19284",\
+            "-1.26534");
         }
-        fall_constraint (constraint_data_0p1766) {
-          values ("-1.07861",\
-            "-1.09674",\
-            "-1.11924",\
-            "-1.15861",\
-            "-1.23236");
+        fall_constraint (constraint_data_0p1918) {
+          values ("-1.11743",\
+            "-1.13618",\
+            "-1.15868",\
+            "-1.19681",\
+            "-1.27243");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_falling;
-        rise_constraint (constraint_data_0p1766) {
-          values ("1.2207",\
-            "1.23883",\
-            "1.26195",\
-            "1.30258",\
-            "1.37695");
+        rise_constraint (constraint_data_0p1918) {
+          values ("1.26392",\
+            "1.28204",\
+            "1.30517",\
+            "1.34454",\
+            "1.41954");
         }
-        fall_constraint (constraint_data_0p1766) {
-          values ("1.22144",\
-            "1.23894",\
-            "1.26144",\
-            "1.29956",\
-            "1.37519");
+        fall_constraint (constraint_data_0p1918) {
+          values ("1.26318",\
+            "1.28131",\
+            "1.30318",\
+            "1.34131",\
+            "1.41631");
         }
       }
     }
@@ -409,43 +409,43 @@ library ("etsdr_ss_100C_1v60") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.000749629;
-      rise_capacitance : 0.000750831;
-      fall_capacitance : 0.000748427;
+      capacitance : 0.000825361;
+      rise_capacitance : 0.000825929;
+      fall_capacitance : 0.000824793;
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
-        rise_constraint (constraint_data_0p1766) {
-          values ("-1.07861",\
-            "-1.09674",\
-            "-1.11924",\
-            "-1.15861",\
-            "-1.23236");
+        rise_constraint (constraint_data_0p1918) {
+          values ("-1.11743",\
+            "-1.13618",\
+            "-1.15868",\
+            "-1.19681",\
+            "-1.27243");
         }
-        fall_constraint (constraint_data_0p1766) {
-          values ("-1.07715",\
-            "-1.0959",\
-            "-1.11715",\
-            "-1.15715",\
-            "-1.23027");
+        fall_constraint (constraint_data_0p1918) {
+          values ("-1.11597",\
+            "-1.13347",\
+            "-1.15597",\
+            "-1.19284",\
+            "-1.26534");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_falling;
-        rise_constraint (constraint_data_0p1766) {
-          values ("1.22144",\
-            "1.23894",\
-            "1.26144",\
-            "1.29956",\
-            "1.37519");
+        rise_constraint (constraint_data_0p1918) {
+          values ("1.26318",\
+            "1.28131",\
+            "1.30318",\
+            "1.34131",\
+            "1.41631");
         }
-        fall_constraint (constraint_data_0p1766) {
-          values ("1.2207",\
-            "1.23883",\
-            "1.26195",\
-            "1.30258",\
-            "1.37695");
+        fall_constraint (constraint_data_0p1918) {
+          values ("1.26392",\
+            "1.28204",\
+            "1.30517",\
+            "1.34454",\
+            "1.41954");
         }
       }
     }
@@ -459,49 +459,49 @@ library ("etsdr_ss_100C_1v60") {
         related_pin : "CLK";
         timing_type : falling_edge;
         cell_rise (delay_0p5_1_2_3p5_5) {
-          values ("0.247569, 0.265898, 0.302463, 0.357178, 0.410345",\
-            "0.264849, 0.282974, 0.31954, 0.374144, 0.4279",\
-            "0.286729, 0.30506, 0.342114, 0.397098, 0.451941",\
-            "0.326862, 0.345836, 0.383119, 0.438114, 0.492171",\
-            "0.402344, 0.421951, 0.459344, 0.514185, 0.569329");
+          values ("0.260572, 0.278953, 0.315492, 0.36968, 0.423787",\
+            "0.277319, 0.295852, 0.33238, 0.387045, 0.441365",\
+            "0.299291, 0.31783, 0.354692, 0.409704, 0.464127",\
+            "0.338297, 0.356865, 0.39398, 0.449348, 0.503489",\
+            "0.415169, 0.434552, 0.471201, 0.526376, 0.58137");
         }
         rise_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.354197, 0.380262, 0.43149, 0.507666, 0.581522",\
-            "0.354511, 0.379989, 0.432216, 0.507614, 0.581566",\
-            "0.353885, 0.38047, 0.431716, 0.507665, 0.58149",\
-            "0.353452, 0.379603, 0.43176, 0.507668, 0.581499",\
-            "0.364333, 0.388014, 0.436483, 0.508856, 0.580773");
+          values ("0.369349, 0.395627, 0.447673, 0.524285, 0.598464",\
+            "0.369468, 0.395846, 0.447694, 0.524356, 0.598558",\
+            "0.369324, 0.39587, 0.448329, 0.524478, 0.598634",\
+            "0.368492, 0.395192, 0.447512, 0.524078, 0.598519",\
+            "0.377053, 0.401436, 0.450964, 0.5245, 0.597654");
         }
         cell_fall (delay_0p5_1_2_3p5_5) {
-          values ("1.2439, 1.25454, 1.2751, 1.30228, 1.32734",\
-            "1.26234, 1.2734, 1.29293, 1.32073, 1.34648",\
-            "1.28585, 1.29671, 1.31793, 1.34483, 1.37059",\
-            "1.32681, 1.33756, 1.35815, 1.38564, 1.41111",\
-            "1.40117, 1.41322, 1.43167, 1.46132, 1.48517");
+          values ("1.28941, 1.29978, 1.31925, 1.34638, 1.37023",\
+            "1.30672, 1.31823, 1.33799, 1.36451, 1.38823",\
+            "1.33108, 1.34149, 1.36057, 1.38826, 1.41205",\
+            "1.37118, 1.38147, 1.40185, 1.42898, 1.45282",\
+            "1.44587, 1.45691, 1.47416, 1.50305, 1.52707");
         }
         fall_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.209433, 0.21621, 0.229314, 0.245448, 0.261849",\
-            "0.210055, 0.215377, 0.228804, 0.246565, 0.262401",\
-            "0.210937, 0.216417, 0.22761, 0.245958, 0.261041",\
-            "0.20908, 0.214804, 0.229243, 0.245218, 0.26341",\
-            "0.208589, 0.215215, 0.227638, 0.245219, 0.261464");
+          values ("0.214837, 0.220025, 0.232471, 0.250203, 0.266442",\
+            "0.21333, 0.221711, 0.233765, 0.251164, 0.264804",\
+            "0.214883, 0.220028, 0.233406, 0.249918, 0.264571",\
+            "0.214902, 0.221232, 0.233364, 0.250706, 0.264956",\
+            "0.215807, 0.221961, 0.232496, 0.250072, 0.264687");
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (energy_0p5_1_2_3p5_5) {
-          values ("0.0627199, 0.0627199, 0.0627199, 0.06272, 0.0628799",\
-            "0.06272, 0.06288, 0.06288, 0.0630398, 0.0630399",\
-            "0.06288, 0.06288, 0.06288, 0.06304, 0.06288",\
-            "0.06272, 0.06288, 0.06272, 0.06288, 0.06288",\
-            "0.0624, 0.06224, 0.06208, 0.0616, 0.06096");
+          values ("0.0647999, 0.0646399, 0.0647999, 0.0647999, 0.0649599",\
+            "0.0649599, 0.0649599, 0.0648, 0.06496, 0.0649599",\
+            "0.0648, 0.0648, 0.0648, 0.06496, 0.06496",\
+            "0.0648, 0.0648, 0.0648, 0.06464, 0.06464",\
+            "0.06384, 0.064, 0.06352, 0.06272, 0.06176");
         }
         fall_power (energy_0p5_1_2_3p5_5) {
-          values ("0.0639988, 0.063999, 0.0638388, 0.0638395, 0.0639988",\
-            "0.064, 0.064, 0.0639998, 0.064, 0.0641585",\
-            "0.06416, 0.06416, 0.06416, 0.064, 0.06416",\
-            "0.064, 0.064, 0.0641598, 0.064, 0.0639999",\
-            "0.06352, 0.06352, 0.06352, 0.06336, 0.06304");
+          values ("0.0660784, 0.0660779, 0.0659184, 0.0659186, 0.0660771",\
+            "0.0660796, 0.0660777, 0.0660792, 0.0660795, 0.0660797",\
+            "0.06608, 0.06608, 0.06608, 0.06624, 0.06608",\
+            "0.0660798, 0.0660798, 0.06592, 0.0659199, 0.0659199",\
+            "0.0652799, 0.06528, 0.06496, 0.0648, 0.06448");
         }
       }
     }
@@ -515,49 +515,49 @@ library ("etsdr_ss_100C_1v60") {
         related_pin : "CLK";
         timing_type : falling_edge;
         cell_rise (delay_0p5_1_2_3p5_5) {
-          values ("0.248357, 0.266512, 0.302742, 0.357192, 0.411225",\
-            "0.265644, 0.28432, 0.32083, 0.375331, 0.429015",\
-            "0.289195, 0.307084, 0.344106, 0.398572, 0.452854",\
-            "0.329887, 0.348414, 0.384998, 0.43967, 0.493997",\
-            "0.407602, 0.424802, 0.461886, 0.517146, 0.571925");
+          values ("0.261066, 0.279092, 0.31597, 0.369828, 0.424185",\
+            "0.278439, 0.296709, 0.333109, 0.387877, 0.441829",\
+            "0.300941, 0.319519, 0.356769, 0.410969, 0.465103",\
+            "0.341922, 0.359993, 0.397273, 0.451823, 0.506347",\
+            "0.418188, 0.436599, 0.474428, 0.528532, 0.583264");
         }
         rise_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.354837, 0.380623, 0.432172, 0.507946, 0.581931",\
-            "0.354603, 0.381087, 0.432665, 0.508288, 0.58191",\
-            "0.354506, 0.380907, 0.43255, 0.508174, 0.582059",\
-            "0.354122, 0.380427, 0.432126, 0.508069, 0.581838",\
-            "0.363641, 0.388247, 0.436862, 0.509179, 0.58131");
+          values ("0.36957, 0.396265, 0.448111, 0.52477, 0.598964",\
+            "0.369904, 0.396384, 0.448418, 0.525009, 0.599151",\
+            "0.370141, 0.396573, 0.448654, 0.524914, 0.599144",\
+            "0.369259, 0.395907, 0.448307, 0.524914, 0.599056",\
+            "0.376928, 0.401973, 0.450653, 0.525057, 0.598178");
         }
         cell_fall (delay_0p5_1_2_3p5_5) {
-          values ("1.24435, 1.25476, 1.27527, 1.3026, 1.32817",\
-            "1.26166, 1.27304, 1.29315, 1.32103, 1.34532",\
-            "1.28389, 1.29497, 1.31674, 1.34322, 1.36847",\
-            "1.32424, 1.33544, 1.35535, 1.38333, 1.40864",\
-            "1.39816, 1.40891, 1.43033, 1.45685, 1.4825");
+          values ("1.2895, 1.29905, 1.32018, 1.34642, 1.37032",\
+            "1.30569, 1.31718, 1.33723, 1.36432, 1.38871",\
+            "1.32801, 1.33865, 1.35917, 1.386, 1.41018",\
+            "1.36714, 1.37828, 1.39873, 1.42532, 1.44954",\
+            "1.44307, 1.45378, 1.47361, 1.50035, 1.52455");
         }
         fall_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.209455, 0.217538, 0.228494, 0.245935, 0.262217",\
-            "0.209701, 0.216402, 0.228397, 0.245861, 0.260501",\
-            "0.210079, 0.216909, 0.227566, 0.245444, 0.262218",\
-            "0.209386, 0.216092, 0.229125, 0.246289, 0.260964",\
-            "0.209688, 0.216225, 0.229807, 0.246008, 0.260203");
+          values ("0.216, 0.222721, 0.233671, 0.250036, 0.26617",\
+            "0.215241, 0.22237, 0.232323, 0.248492, 0.265521",\
+            "0.215248, 0.222734, 0.233513, 0.251068, 0.266231",\
+            "0.214812, 0.222291, 0.233723, 0.250295, 0.26415",\
+            "0.21582, 0.22054, 0.233412, 0.250338, 0.264919");
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (energy_0p5_1_2_3p5_5) {
-          values ("0.0627188, 0.0627191, 0.0628784, 0.0628792, 0.0628795",\
-            "0.06272, 0.0628783, 0.0628796, 0.0630388, 0.0630392",\
-            "0.06288, 0.06288, 0.06288, 0.06288, 0.06304",\
-            "0.06272, 0.0628796, 0.0628799, 0.0628799, 0.0628798",\
-            "0.0624, 0.0624, 0.06224, 0.06176, 0.06112");
+          values ("0.0647984, 0.0646391, 0.0647993, 0.0647983, 0.0649548",\
+            "0.0647996, 0.0647995, 0.0647997, 0.0649594, 0.0649594",\
+            "0.0648, 0.06496, 0.06496, 0.06496, 0.06496",\
+            "0.0647998, 0.0647999, 0.0647999, 0.06464, 0.06448",\
+            "0.0639999, 0.06384, 0.06352, 0.06272, 0.0615999");
         }
         fall_power (energy_0p5_1_2_3p5_5) {
-          values ("0.0639999, 0.0638399, 0.0639998, 0.0639999, 0.0639999",\
-            "0.064, 0.0639999, 0.0641599, 0.0641599, 0.064",\
-            "0.06416, 0.06416, 0.06416, 0.064, 0.06416",\
-            "0.064, 0.064, 0.06416, 0.064, 0.064",\
-            "0.06368, 0.06368, 0.06352, 0.0632, 0.0632");
+          values ("0.0660798, 0.06592, 0.0660799, 0.0659199, 0.0660798",\
+            "0.06608, 0.06608, 0.0662399, 0.06608, 0.06608",\
+            "0.06608, 0.06608, 0.06608, 0.06624, 0.06608",\
+            "0.06608, 0.06608, 0.06592, 0.06592, 0.06592",\
+            "0.06512, 0.06512, 0.06496, 0.0648, 0.06448");
         }
       }
     }

@@ -48,40 +48,40 @@ library ("etsdr_tt_025C_1v80") {
     index_1 ("0.02, 0.05, 0.1, 0.2, 0.4");
     index_2 ("0.0005, 0.001, 0.002, 0.0035, 0.005");
   }
-  lu_table_template (constraint_data_0p1110) {
+  lu_table_template (constraint_data_0p1217) {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
     index_1 ("0.02, 0.05, 0.1, 0.2, 0.4");
-    index_2 ("0.111");
+    index_2 ("0.1217");
   }
-  lu_table_template (constraint_data_0p2213) {
+  lu_table_template (constraint_data_0p2292) {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
     index_1 ("0.02, 0.05, 0.1, 0.2, 0.4");
-    index_2 ("0.2213");
+    index_2 ("0.2292");
   }
   power_lut_template (clock_power) {
     variable_1 : input_transition_time;
     index_1 ("0.02, 0.05, 0.1, 0.2, 0.4");
   }
   cell ("dr_nlatch_1") {
-    area : 40.0384;
-    cell_leakage_power : 0.0530378;
+    area : 42.5408;
+    cell_leakage_power : 0.053203;
     leakage_power () {
       when : "!CLK & !D_T & D_F";
-      value : 0.0491475;
+      value : 0.0494705;
     }
     leakage_power () {
       when : "!CLK & D_T & !D_F";
-      value : 0.0491309;
+      value : 0.0494537;
     }
     leakage_power () {
       when : "CLK & !D_T & D_F";
-      value : 0.0569328;
+      value : 0.0569407;
     }
     leakage_power () {
       when : "CLK & D_T & !D_F";
-      value : 0.0569399;
+      value : 0.0569472;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -100,12 +100,12 @@ library ("etsdr_tt_025C_1v80") {
       clock : true;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00946814;
-      rise_capacitance : 0.00977116;
-      fall_capacitance : 0.00916513;
+      capacitance : 0.00751765;
+      rise_capacitance : 0.00765839;
+      fall_capacitance : 0.00737692;
       internal_power () {
         fall_power (clock_power) {
-          values ("0.029654, 0.0293756, 0.0291094, 0.0288101, 0.028593");
+          values ("0.0296996, 0.0290265, 0.02871, 0.0287999, 0.02826");
         }
         rise_power (clock_power) {
           values ("0, 0, 0, 0, 0");
@@ -116,43 +116,43 @@ library ("etsdr_tt_025C_1v80") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.000612505;
-      rise_capacitance : 0.000586043;
-      fall_capacitance : 0.000638966;
+      capacitance : 0.000643813;
+      rise_capacitance : 0.00061725;
+      fall_capacitance : 0.000670375;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_data_0p2213) {
-          values ("-0.513916",\
-            "-0.523291",\
-            "-0.533291",\
-            "-0.548916",\
-            "-0.580791");
+        rise_constraint (constraint_data_0p2292) {
+          values ("-0.541748",\
+            "-0.551123",\
+            "-0.564873",\
+            "-0.587998",\
+            "-0.624873");
         }
-        fall_constraint (constraint_data_0p2213) {
-          values ("-0.514648",\
-            "-0.524023",\
-            "-0.534648",\
-            "-0.550898",\
-            "-0.582773");
+        fall_constraint (constraint_data_0p2292) {
+          values ("-0.54248",\
+            "-0.55248",\
+            "-0.56623",\
+            "-0.58873",\
+            "-0.628105");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (constraint_data_0p2213) {
-          values ("0.539551",\
-            "0.549551",\
-            "0.560801",\
-            "0.578926",\
-            "0.612676");
+        rise_constraint (constraint_data_0p2292) {
+          values ("0.57251",\
+            "0.583135",\
+            "0.59751",\
+            "0.62126",\
+            "0.66126");
         }
-        fall_constraint (constraint_data_0p2213) {
-          values ("0.538086",\
-            "0.548086",\
-            "0.559336",\
-            "0.576836",\
-            "0.608711");
+        fall_constraint (constraint_data_0p2292) {
+          values ("0.571777",\
+            "0.582402",\
+            "0.596152",\
+            "0.619902",\
+            "0.658652");
         }
       }
     }
@@ -160,43 +160,43 @@ library ("etsdr_tt_025C_1v80") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.000612399;
-      rise_capacitance : 0.000585844;
-      fall_capacitance : 0.000638953;
+      capacitance : 0.000643789;
+      rise_capacitance : 0.000617216;
+      fall_capacitance : 0.000670361;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_data_0p2213) {
-          values ("-0.514648",\
-            "-0.524023",\
-            "-0.534648",\
-            "-0.550898",\
-            "-0.582773");
+        rise_constraint (constraint_data_0p2292) {
+          values ("-0.54248",\
+            "-0.55248",\
+            "-0.56623",\
+            "-0.58873",\
+            "-0.628105");
         }
-        fall_constraint (constraint_data_0p2213) {
-          values ("-0.513916",\
-            "-0.523291",\
-            "-0.533291",\
-            "-0.548916",\
-            "-0.580791");
+        fall_constraint (constraint_data_0p2292) {
+          values ("-0.541748",\
+            "-0.551123",\
+            "-0.564873",\
+            "-0.587998",\
+            "-0.624873");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (constraint_data_0p2213) {
-          values ("0.538086",\
-            "0.548086",\
-            "0.559336",\
-            "0.576836",\
-            "0.608711");
+        rise_constraint (constraint_data_0p2292) {
+          values ("0.571777",\
+            "0.582402",\
+            "0.596152",\
+            "0.619902",\
+            "0.658652");
         }
-        fall_constraint (constraint_data_0p2213) {
-          values ("0.539551",\
-            "0.549551",\
-            "0.560801",\
-            "0.578926",\
-            "0.612676");
+        fall_constraint (constraint_data_0p2292) {
+          values ("0.57251",\
+            "0.583135",\
+            "0.59751",\
+            "0.62126",\
+            "0.66126");
         }
       }
     }
@@ -210,49 +210,49 @@ library ("etsdr_tt_025C_1v80") {
         related_pin : "CLK";
         timing_type : rising_edge;
         cell_rise (delay_0p5_1_2_3p5_5) {
-          values ("0.54174, 0.548555, 0.561311, 0.580828, 0.599902",\
-            "0.551784, 0.558634, 0.572212, 0.591616, 0.610238",\
-            "0.562711, 0.569882, 0.583443, 0.602388, 0.621332",\
-            "0.580496, 0.587303, 0.600364, 0.620449, 0.63921",\
-            "0.614179, 0.620814, 0.633816, 0.654035, 0.672659");
+          values ("0.577848, 0.583655, 0.596994, 0.615708, 0.633646",\
+            "0.58778, 0.594224, 0.607152, 0.626099, 0.644187",\
+            "0.601719, 0.608217, 0.621237, 0.640045, 0.658162",\
+            "0.625991, 0.632217, 0.645393, 0.664636, 0.682566",\
+            "0.664698, 0.671529, 0.68485, 0.703501, 0.72196");
         }
         rise_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.117522, 0.124258, 0.140419, 0.163131, 0.186122",\
-            "0.117274, 0.124316, 0.13919, 0.163292, 0.186378",\
-            "0.117447, 0.124694, 0.140892, 0.163041, 0.186384",\
-            "0.117163, 0.124097, 0.140946, 0.163069, 0.186493",\
-            "0.116426, 0.12413, 0.140558, 0.163599, 0.186316");
+          values ("0.130417, 0.136278, 0.153357, 0.177796, 0.202324",\
+            "0.12991, 0.137251, 0.15299, 0.177822, 0.202243",\
+            "0.129845, 0.137134, 0.15407, 0.177466, 0.202274",\
+            "0.130001, 0.137239, 0.153952, 0.178123, 0.201609",\
+            "0.129829, 0.13717, 0.154001, 0.177819, 0.202357");
         }
         cell_fall (delay_0p5_1_2_3p5_5) {
-          values ("0.0621563, 0.0665006, 0.0746849, 0.087305, 0.0999352",\
-            "0.0731191, 0.0774664, 0.0860411, 0.098703, 0.111319",\
-            "0.0897935, 0.0940468, 0.102542, 0.115443, 0.128138",\
-            "0.114366, 0.119886, 0.130363, 0.145175, 0.159352",\
-            "0.14482, 0.152669, 0.166248, 0.185928, 0.203612");
+          values ("0.0585372, 0.0626833, 0.0710564, 0.0833539, 0.0956374",\
+            "0.0698874, 0.07387, 0.0824399, 0.0949841, 0.107406",\
+            "0.0870756, 0.0912354, 0.0996663, 0.11228, 0.124959",\
+            "0.112413, 0.117941, 0.128333, 0.143008, 0.156923",\
+            "0.145172, 0.153299, 0.166589, 0.185637, 0.203542");
         }
         fall_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.0614879, 0.0674031, 0.0790707, 0.0967421, 0.114722",\
-            "0.0617769, 0.067893, 0.0798042, 0.0979769, 0.115891",\
-            "0.0658614, 0.0712636, 0.0824235, 0.0991442, 0.116553",\
-            "0.0823786, 0.0872941, 0.0971622, 0.110566, 0.126552",\
-            "0.110408, 0.116103, 0.127095, 0.143232, 0.157833");
+          values ("0.0676592, 0.0733012, 0.0853963, 0.102908, 0.120445",\
+            "0.0685734, 0.0743961, 0.0864592, 0.10387, 0.121515",\
+            "0.0744441, 0.0795757, 0.0899844, 0.106555, 0.123308",\
+            "0.0931937, 0.0970297, 0.105561, 0.118979, 0.134239",\
+            "0.126096, 0.131354, 0.141387, 0.155281, 0.168831");
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (energy_0p5_1_2_3p5_5) {
-          values ("0.0536402, 0.0538201, 0.0540001, 0.0541802, 0.0543601",\
-            "0.05364, 0.0536401, 0.054, 0.05418, 0.0543601",\
-            "0.05292, 0.0531, 0.05328, 0.05346, 0.05364",\
-            "0.0520202, 0.0522, 0.05238, 0.05256, 0.05274",\
-            "0.0513, 0.0513, 0.05166, 0.05202, 0.05202");
+          values ("0.05958, 0.05976, 0.06012, 0.06066, 0.059403",\
+            "0.05958, 0.05976, 0.0601205, 0.0588605, 0.059403",\
+            "0.05958, 0.05976, 0.06012, 0.06066, 0.0612",\
+            "0.05958, 0.05976, 0.05832, 0.05886, 0.0594",\
+            "0.05778, 0.05796, 0.05832, 0.05886, 0.0594");
         }
         fall_power (energy_0p5_1_2_3p5_5) {
-          values ("0.0552612, 0.0552637, 0.0536423, 0.0538221, 0.0538216",\
-            "0.0552605, 0.0534605, 0.05544, 0.0538205, 0.0538204",\
-            "0.05472, 0.0531, 0.05508, 0.05508, 0.05526",\
-            "0.05202, 0.0520203, 0.05238, 0.05256, 0.0545404",\
-            "0.05292, 0.0513, 0.0513, 0.05346, 0.05184");
+          values ("0.0612, 0.0612, 0.0612, 0.0612, 0.063",\
+            "0.0612048, 0.0612, 0.0612, 0.0594, 0.0594",\
+            "0.0594, 0.063, 0.0612, 0.0594, 0.0594",\
+            "0.0594, 0.0594, 0.0594016, 0.0594, 0.0612",\
+            "0.0612, 0.0594, 0.0594, 0.0594, 0.0594");
         }
       }
     }
@@ -266,71 +266,71 @@ library ("etsdr_tt_025C_1v80") {
         related_pin : "CLK";
         timing_type : rising_edge;
         cell_rise (delay_0p5_1_2_3p5_5) {
-          values ("0.542796, 0.549358, 0.562508, 0.581672, 0.600398",\
-            "0.55287, 0.559967, 0.573113, 0.592655, 0.611239",\
-            "0.563808, 0.571151, 0.58444, 0.603932, 0.622417",\
-            "0.582492, 0.588945, 0.602482, 0.621563, 0.640677",\
-            "0.616101, 0.622652, 0.636362, 0.65633, 0.674407");
+          values ("0.577858, 0.584397, 0.5971, 0.615614, 0.634033",\
+            "0.588419, 0.595154, 0.607798, 0.626566, 0.644614",\
+            "0.603344, 0.609752, 0.622008, 0.641131, 0.659284",\
+            "0.626565, 0.633673, 0.646282, 0.66512, 0.683322",\
+            "0.667326, 0.673651, 0.686876, 0.705027, 0.723583");
         }
         rise_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.115994, 0.12456, 0.13968, 0.163196, 0.186394",\
-            "0.115607, 0.124385, 0.139754, 0.163177, 0.186173",\
-            "0.117131, 0.124094, 0.139607, 0.162753, 0.186421",\
-            "0.116727, 0.124426, 0.139738, 0.163186, 0.186402",\
-            "0.117807, 0.124247, 0.139533, 0.163315, 0.186425");
+          values ("0.129515, 0.13644, 0.152811, 0.177713, 0.201644",\
+            "0.12772, 0.137209, 0.153072, 0.177633, 0.201767",\
+            "0.128364, 0.137142, 0.152798, 0.177672, 0.201793",\
+            "0.128024, 0.136954, 0.152946, 0.177675, 0.201744",\
+            "0.13, 0.136413, 0.152276, 0.176971, 0.201761");
         }
         cell_fall (delay_0p5_1_2_3p5_5) {
-          values ("0.0618846, 0.0661756, 0.0746509, 0.0871543, 0.0996836",\
-            "0.0727926, 0.0769281, 0.0854872, 0.0982817, 0.1109",\
-            "0.0890916, 0.0933044, 0.101896, 0.114553, 0.127371",\
-            "0.113268, 0.118503, 0.129139, 0.14362, 0.157386",\
-            "0.143571, 0.15072, 0.164724, 0.183793, 0.20027");
+          values ("0.0583814, 0.0624401, 0.0706777, 0.0831578, 0.0954726",\
+            "0.0693974, 0.073711, 0.0821145, 0.0945978, 0.107052",\
+            "0.0863574, 0.0905537, 0.0991195, 0.111454, 0.124243",\
+            "0.111778, 0.117245, 0.127587, 0.142373, 0.155481",\
+            "0.144061, 0.150752, 0.165023, 0.183855, 0.201027");
         }
         fall_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.0611624, 0.0671181, 0.078845, 0.0967353, 0.114374",\
-            "0.0614253, 0.0674154, 0.0793282, 0.0974313, 0.115138",\
-            "0.0659777, 0.0714357, 0.0822329, 0.0990075, 0.11602",\
-            "0.0825725, 0.087164, 0.0961613, 0.111166, 0.126452",\
-            "0.110396, 0.116534, 0.127438, 0.143322, 0.158908");
+          values ("0.0674411, 0.0731854, 0.0847909, 0.102421, 0.119909",\
+            "0.0684156, 0.0739746, 0.0858086, 0.103409, 0.121032",\
+            "0.0746802, 0.0797955, 0.0898557, 0.106271, 0.122984",\
+            "0.0924208, 0.0971226, 0.105799, 0.119992, 0.134863",\
+            "0.1272, 0.133415, 0.142483, 0.156182, 0.169829");
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (energy_0p5_1_2_3p5_5) {
-          values ("0.0536412, 0.05382, 0.054002, 0.0541821, 0.0543619",\
-            "0.0536405, 0.0538205, 0.0538235, 0.0541805, 0.05436",\
-            "0.0531, 0.0531, 0.05328, 0.05346, 0.05382",\
-            "0.05202, 0.0522, 0.05238, 0.05274, 0.05292",\
-            "0.0513, 0.05148, 0.05166, 0.05202, 0.05202");
+          values ("0.05958, 0.05976, 0.0601244, 0.06066, 0.0612",\
+            "0.0595848, 0.05976, 0.06012, 0.06066, 0.0594",\
+            "0.05958, 0.05976, 0.06012, 0.05886, 0.0594",\
+            "0.05778, 0.0579617, 0.06012, 0.05886, 0.0594",\
+            "0.05958, 0.05796, 0.05832, 0.05886, 0.0576");
         }
         fall_power (energy_0p5_1_2_3p5_5) {
-          values ("0.0534601, 0.0536403, 0.0554402, 0.0536403, 0.0556202",\
-            "0.0534601, 0.05526, 0.0554401, 0.0554402, 0.0536401",\
-            "0.05454, 0.05472, 0.05328, 0.05526, 0.05526",\
-            "0.0536402, 0.05202, 0.05238, 0.05256, 0.05454",\
-            "0.05292, 0.05292, 0.05148, 0.05328, 0.05184");
+          values ("0.0612, 0.0594, 0.0612, 0.0594, 0.0612005",\
+            "0.0612, 0.063, 0.0594, 0.0612, 0.0594",\
+            "0.0612, 0.0594, 0.0594, 0.0612, 0.0612",\
+            "0.0612, 0.0576003, 0.0594, 0.0612, 0.0594",\
+            "0.0576, 0.0594, 0.0594, 0.0594, 0.0612");
         }
       }
     }
   }
   cell ("dr_platch_1") {
     area : 37.5360;
-    cell_leakage_power : 0.0502951;
+    cell_leakage_power : 0.0498089;
     leakage_power () {
       when : "!CLK & !D_T & D_F";
-      value : 0.0558619;
+      value : 0.055782;
     }
     leakage_power () {
       when : "!CLK & D_T & !D_F";
-      value : 0.0558573;
+      value : 0.055779;
     }
     leakage_power () {
       when : "CLK & !D_T & D_F";
-      value : 0.044706;
+      value : 0.0438462;
     }
     leakage_power () {
       when : "CLK & D_T & !D_F";
-      value : 0.0447554;
+      value : 0.0438283;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -349,12 +349,12 @@ library ("etsdr_tt_025C_1v80") {
       clock : true;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00526827;
-      rise_capacitance : 0.00516225;
-      fall_capacitance : 0.00537429;
+      capacitance : 0.00535614;
+      rise_capacitance : 0.00520749;
+      fall_capacitance : 0.0055048;
       internal_power () {
         rise_power (clock_power) {
-          values ("0.00761477, 0.00743432, 0.007245, 0.00691208, 0.00674967");
+          values ("0.00689477, 0.00666938, 0.006498, 0.00619209, 0.006012");
         }
         fall_power (clock_power) {
           values ("0, 0, 0, 0, 0");
@@ -365,43 +365,43 @@ library ("etsdr_tt_025C_1v80") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.000739839;
-      rise_capacitance : 0.000745546;
-      fall_capacitance : 0.000734131;
+      capacitance : 0.000815491;
+      rise_capacitance : 0.000820644;
+      fall_capacitance : 0.000810339;
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
-        rise_constraint (constraint_data_0p1110) {
-          values ("-0.647217",\
-            "-0.660967",\
-            "-0.680342",\
-            "-0.714717",\
-            "-0.781592");
+        rise_constraint (constraint_data_0p1217) {
+          values ("-0.669189",\
+            "-0.683564",\
+            "-0.701689",\
+            "-0.736689",\
+            "-0.803564");
         }
-        fall_constraint (constraint_data_0p1110) {
-          values ("-0.647217",\
-            "-0.662217",\
-            "-0.681592",\
-            "-0.717217",\
-            "-0.784092");
+        fall_constraint (constraint_data_0p1217) {
+          values ("-0.670654",\
+            "-0.685029",\
+            "-0.703154",\
+            "-0.737529",\
+            "-0.803779");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_falling;
-        rise_constraint (constraint_data_0p1110) {
-          values ("0.732178",\
-            "0.747178",\
-            "0.767178",\
-            "0.802178",\
-            "0.871553");
+        rise_constraint (constraint_data_0p1217) {
+          values ("0.757812",\
+            "0.772188",\
+            "0.792188",\
+            "0.826563",\
+            "0.895313");
         }
-        fall_constraint (constraint_data_0p1110) {
-          values ("0.73291",\
-            "0.74666",\
-            "0.76666",\
-            "0.801035",\
-            "0.869785");
+        fall_constraint (constraint_data_0p1217) {
+          values ("0.757812",\
+            "0.772188",\
+            "0.790937",\
+            "0.825313",\
+            "0.894063");
         }
       }
     }
@@ -409,43 +409,43 @@ library ("etsdr_tt_025C_1v80") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.000739512;
-      rise_capacitance : 0.000745536;
-      fall_capacitance : 0.000733487;
+      capacitance : 0.00081567;
+      rise_capacitance : 0.000820645;
+      fall_capacitance : 0.000810696;
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
-        rise_constraint (constraint_data_0p1110) {
-          values ("-0.647217",\
-            "-0.662217",\
-            "-0.681592",\
-            "-0.717217",\
-            "-0.784092");
+        rise_constraint (constraint_data_0p1217) {
+          values ("-0.670654",\
+            "-0.685029",\
+            "-0.703154",\
+            "-0.737529",\
+            "-0.803779");
         }
-        fall_constraint (constraint_data_0p1110) {
-          values ("-0.647217",\
-            "-0.660967",\
-            "-0.680342",\
-            "-0.714717",\
-            "-0.781592");
+        fall_constraint (constraint_data_0p1217) {
+          values ("-0.669189",\
+            "-0.683564",\
+            "-0.701689",\
+            "-0.736689",\
+            "-0.803564");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_falling;
-        rise_constraint (constraint_data_0p1110) {
-          values ("0.73291",\
-            "0.74666",\
-            "0.76666",\
-            "0.801035",\
-            "0.869785");
+        rise_constraint (constraint_data_0p1217) {
+          values ("0.757812",\
+            "0.772188",\
+            "0.790937",\
+            "0.825313",\
+            "0.894063");
         }
-        fall_constraint (constraint_data_0p1110) {
-          values ("0.732178",\
-            "0.747178",\
-            "0.767178",\
-            "0.802178",\
-            "0.871553");
+        fall_constraint (constraint_data_0p1217) {
+          values ("0.757812",\
+            "0.772188",\
+            "0.792188",\
+            "0.826563",\
+            "0.895313");
         }
       }
     }
@@ -459,49 +459,49 @@ library ("etsdr_tt_025C_1v80") {
         related_pin : "CLK";
         timing_type : falling_edge;
         cell_rise (delay_0p5_1_2_3p5_5) {
-          values ("0.172133, 0.184601, 0.209206, 0.245896, 0.282268",\
-            "0.186106, 0.198486, 0.222954, 0.260018, 0.296548",\
-            "0.205001, 0.217429, 0.242451, 0.279432, 0.316158",\
-            "0.240936, 0.253604, 0.278625, 0.31547, 0.351721",\
-            "0.312095, 0.326563, 0.351212, 0.389362, 0.425922");
+          values ("0.180518, 0.193016, 0.217647, 0.254493, 0.291053",\
+            "0.194352, 0.206863, 0.231805, 0.268497, 0.30525",\
+            "0.213289, 0.225813, 0.250758, 0.287952, 0.324493",\
+            "0.248359, 0.261365, 0.286079, 0.323273, 0.359967",\
+            "0.318709, 0.33321, 0.358676, 0.395996, 0.433332");
         }
         rise_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.254977, 0.27132, 0.303212, 0.350142, 0.396682",\
-            "0.255116, 0.271226, 0.303259, 0.350253, 0.39677",\
-            "0.254871, 0.270954, 0.303203, 0.350255, 0.396729",\
-            "0.256924, 0.272368, 0.303109, 0.349818, 0.396405",\
-            "0.277336, 0.291094, 0.319389, 0.362737, 0.404921");
+          values ("0.266369, 0.28265, 0.314603, 0.361742, 0.408295",\
+            "0.266423, 0.282792, 0.3147, 0.36179, 0.408519",\
+            "0.266371, 0.282581, 0.31462, 0.361724, 0.408417",\
+            "0.267459, 0.283163, 0.314181, 0.361394, 0.408135",\
+            "0.287396, 0.301781, 0.329354, 0.373131, 0.416049");
         }
         cell_fall (delay_0p5_1_2_3p5_5) {
-          values ("0.746104, 0.752893, 0.765253, 0.782643, 0.797707",\
-            "0.760378, 0.767264, 0.779897, 0.79712, 0.812561",\
-            "0.780341, 0.786995, 0.799473, 0.816495, 0.832713",\
-            "0.816061, 0.822965, 0.835314, 0.852565, 0.868096",\
-            "0.884762, 0.891248, 0.904148, 0.921506, 0.936625");
+          values ("0.77204, 0.778705, 0.790775, 0.80717, 0.82224",\
+            "0.786582, 0.793372, 0.805453, 0.822028, 0.83716",\
+            "0.805991, 0.812666, 0.824515, 0.841505, 0.856506",\
+            "0.840573, 0.847253, 0.859751, 0.876396, 0.891155",\
+            "0.909494, 0.916653, 0.92837, 0.94503, 0.960567");
         }
         fall_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.129456, 0.133547, 0.140621, 0.150633, 0.160313",\
-            "0.129605, 0.133447, 0.14054, 0.150753, 0.160676",\
-            "0.128329, 0.133688, 0.140332, 0.150628, 0.160805",\
-            "0.129404, 0.132891, 0.140157, 0.150843, 0.161011",\
-            "0.12876, 0.132989, 0.140072, 0.150783, 0.160969");
+          values ("0.132701, 0.135789, 0.143601, 0.153939, 0.162807",\
+            "0.132373, 0.136161, 0.144156, 0.153868, 0.163682",\
+            "0.132743, 0.135803, 0.143854, 0.153879, 0.163337",\
+            "0.132763, 0.135778, 0.143958, 0.153928, 0.163505",\
+            "0.132853, 0.135877, 0.143906, 0.153291, 0.163912");
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (energy_0p5_1_2_3p5_5) {
-          values ("0.0795598, 0.0795599, 0.0797399, 0.0797399, 0.0799199",\
-            "0.07956, 0.0797399, 0.07992, 0.0800999, 0.0802799",\
-            "0.07974, 0.07974, 0.07992, 0.0801, 0.0801",\
-            "0.07974, 0.07974, 0.07974, 0.07992, 0.07992",\
-            "0.07938, 0.07938, 0.07956, 0.07974, 0.07974");
+          values ("0.0820798, 0.0820799, 0.0822598, 0.0824398, 0.0824398",\
+            "0.08208, 0.0822599, 0.0824399, 0.08244, 0.08262",\
+            "0.08226, 0.08226, 0.08226, 0.08244, 0.08262",\
+            "0.08208, 0.08208, 0.08226, 0.0824399, 0.08244",\
+            "0.08172, 0.08172, 0.08208, 0.08208, 0.08226");
         }
         fall_power (energy_0p5_1_2_3p5_5) {
-          values ("0.0811786, 0.0811786, 0.0811792, 0.0813584, 0.0813579",\
-            "0.08118, 0.08118, 0.0811797, 0.0813594, 0.081359",\
-            "0.08136, 0.08136, 0.08136, 0.08136, 0.08136",\
-            "0.0813597, 0.0813598, 0.0813598, 0.08136, 0.0813599",\
-            "0.081, 0.081, 0.081, 0.081, 0.08118");
+          values ("0.083698, 0.0836984, 0.0838773, 0.0836986, 0.0836983",\
+            "0.0838796, 0.0840589, 0.0838789, 0.08388, 0.08388",\
+            "0.08388, 0.08388, 0.08406, 0.08388, 0.08388",\
+            "0.0836997, 0.0836998, 0.0836998, 0.0837, 0.0836999",\
+            "0.08352, 0.08334, 0.08334, 0.08352, 0.08352");
         }
       }
     }
@@ -515,49 +515,49 @@ library ("etsdr_tt_025C_1v80") {
         related_pin : "CLK";
         timing_type : falling_edge;
         cell_rise (delay_0p5_1_2_3p5_5) {
-          values ("0.172401, 0.184792, 0.209457, 0.246001, 0.282601",\
-            "0.186488, 0.198897, 0.223515, 0.260441, 0.297133",\
-            "0.206334, 0.218845, 0.24349, 0.280341, 0.316933",\
-            "0.242511, 0.255268, 0.279527, 0.316799, 0.353321",\
-            "0.315374, 0.328337, 0.353936, 0.390535, 0.42688");
+          values ("0.180545, 0.193146, 0.217864, 0.254596, 0.290901",\
+            "0.194714, 0.207197, 0.232113, 0.269018, 0.305519",\
+            "0.214349, 0.226545, 0.251599, 0.288423, 0.325061",\
+            "0.24969, 0.262168, 0.286769, 0.323831, 0.360876",\
+            "0.322967, 0.335847, 0.360536, 0.397939, 0.434334");
         }
         rise_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.255229, 0.27142, 0.303127, 0.350126, 0.396537",\
-            "0.255304, 0.27146, 0.303165, 0.350091, 0.396585",\
-            "0.25513, 0.271313, 0.303179, 0.350112, 0.39657",\
-            "0.257173, 0.272763, 0.303144, 0.349733, 0.396353",\
-            "0.277421, 0.29112, 0.319807, 0.362773, 0.404807");
+          values ("0.266694, 0.282777, 0.314618, 0.361609, 0.408272",\
+            "0.266759, 0.282903, 0.314737, 0.36171, 0.408252",\
+            "0.266623, 0.282783, 0.314676, 0.36171, 0.408118",\
+            "0.267467, 0.283307, 0.314179, 0.361293, 0.407939",\
+            "0.287107, 0.300562, 0.329101, 0.372911, 0.415419");
         }
         cell_fall (delay_0p5_1_2_3p5_5) {
-          values ("0.746236, 0.753156, 0.765788, 0.782869, 0.798082",\
-            "0.760567, 0.76744, 0.78003, 0.797325, 0.812654",\
-            "0.779217, 0.786447, 0.799241, 0.81653, 0.831614",\
-            "0.814508, 0.821599, 0.833887, 0.851087, 0.867242",\
-            "0.881977, 0.888807, 0.901444, 0.91849, 0.934233");
+          values ("0.77204, 0.778794, 0.7913, 0.807352, 0.822342",\
+            "0.78635, 0.792814, 0.805521, 0.82178, 0.836472",\
+            "0.805296, 0.812025, 0.825032, 0.841025, 0.855999",\
+            "0.839587, 0.846126, 0.85904, 0.875644, 0.890479",\
+            "0.905906, 0.913064, 0.924598, 0.940751, 0.956081");
         }
         fall_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.129666, 0.133389, 0.140224, 0.151153, 0.160487",\
-            "0.129651, 0.133387, 0.140043, 0.150244, 0.160425",\
-            "0.129657, 0.133167, 0.140327, 0.150305, 0.160421",\
-            "0.129861, 0.13356, 0.140484, 0.151075, 0.160038",\
-            "0.129848, 0.132788, 0.140766, 0.151112, 0.160324");
+          values ("0.132778, 0.135968, 0.143531, 0.153503, 0.16204",\
+            "0.132778, 0.135845, 0.143721, 0.153744, 0.162477",\
+            "0.132892, 0.135839, 0.143752, 0.153787, 0.16317",\
+            "0.132846, 0.136249, 0.143815, 0.153657, 0.163443",\
+            "0.131906, 0.136178, 0.144213, 0.153865, 0.163426");
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (energy_0p5_1_2_3p5_5) {
-          values ("0.0797383, 0.0795588, 0.0797385, 0.0799184, 0.080098",\
-            "0.0797397, 0.0797394, 0.0799187, 0.0800987, 0.0800997",\
-            "0.07974, 0.07992, 0.07992, 0.0801, 0.0801",\
-            "0.0797397, 0.07974, 0.0797399, 0.0799198, 0.0800998",\
-            "0.07938, 0.07938, 0.07956, 0.07974, 0.07974");
+          values ("0.0820785, 0.0820774, 0.0822587, 0.0824387, 0.0826179",\
+            "0.0822596, 0.08226, 0.08226, 0.0824397, 0.0827976",\
+            "0.08226, 0.08244, 0.08244, 0.08244, 0.08262",\
+            "0.08208, 0.08208, 0.0822599, 0.0824399, 0.0824398",\
+            "0.0819, 0.0819, 0.0819, 0.08208, 0.08208");
         }
         fall_power (energy_0p5_1_2_3p5_5) {
-          values ("0.0813597, 0.0811797, 0.0811799, 0.0811799, 0.0813598",\
-            "0.08136, 0.0813599, 0.0811799, 0.0813599, 0.08136",\
-            "0.08136, 0.08136, 0.08136, 0.08136, 0.08136",\
-            "0.08136, 0.08118, 0.08136, 0.08118, 0.08136",\
-            "0.081, 0.081, 0.081, 0.081, 0.081");
+          values ("0.0836999, 0.0836999, 0.0838798, 0.0836999, 0.0836998",\
+            "0.0837, 0.0838797, 0.08388, 0.08388, 0.0838799",\
+            "0.08388, 0.0837, 0.08388, 0.08388, 0.08388",\
+            "0.0837, 0.08388, 0.0837, 0.08388, 0.0837",\
+            "0.08334, 0.08334, 0.08334, 0.08334, 0.08334");
         }
       }
     }
