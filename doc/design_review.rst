@@ -390,8 +390,8 @@ timing views and block balance" and "Review of the router on tracks and the fram
        a filter it would refuse the only N-form placement drawn.
      - high
      - The model holds every unit that the router may use, off-row gate contacts and their stubs included,
-       and leaves out what it can't state exactly (the wiring of devices without a twin, and pin contacts
-       among contacts of their own net), so that it stays a relaxation of the router.
+       and leaves out what it can't state exactly (the wiring of devices without a twin), so that it stays
+       a relaxation of the router.
      - The filter's tests: it proves no committed placement unroutable, it proves a hand-made one
        unroutable, a tiny limit gives undecided, and the routes of dr_platch_1 solve the model.
      - closed

@@ -409,11 +409,10 @@ def load_cell(source, table):
 def filtered(prepared, limit):
     """The proof filter's verdict on a prepared candidate, or None where limit is 0."""
     from . import proof
+    from .router import Router
 
     if not limit:
         return None
-    from .router import Router
-
     return proof.prove_grid(prepared.grid, Router(prepared.grid, prepared.shapes), limit=limit)
 
 

@@ -178,14 +178,13 @@ class Relaxation:
                         self.clause(-x[(a, net)], -self.used[b], same)
 
     def _contacts(self):
-        """Contacts too near each other are never both in use. Pin access places are left out, because
-        the router only checks them after routing."""
+        """Contacts too near each other are never both in use, as the router's crowd of each unit
+        gives them: vias, gate contacts and pin contacts, but a pin contact and the contact at its own
+        grid node."""
         grid = self.grid
         for u in self.held:
-            if grid.units[u].kind not in ("via", "pad"):
-                continue
-            for v in grid.vias_near[u]:
-                if v > u and v in self.held and grid.units[v].kind in ("via", "pad"):
+            for v in grid.crowd[u]:
+                if v > u and v in self.held:
                     self.clause(-self.used[u], -self.used[v])
 
     def _links(self):
