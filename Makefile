@@ -48,12 +48,12 @@ docs: datasheets
 	@mkdir -p doc/datasheets
 	cp $(OUT)/datasheets/*.md doc/datasheets/
 
-# write the pair wiring-capacitance tables into doc/layout.rst from the route records and netlists in $(OUT)
+# write the pair wiring-capacitance tables into doc/layout.rst from the build notes and netlists in $(OUT)
 layout-doc:
 	$(PYTHON) -m etsdr.layout.pairs --build $(OUT) -o doc/layout.rst
 
 # draw the changed circuits in tests/cases/generator and judge them with drc and lvs; not part of CI
-cases: cells
+cases:
 	$(PYTHON) tests/generator_cases.py -o $(OUT)/cases -j 4 -r doc/generator_cases.rst
 
 test:
@@ -66,8 +66,10 @@ signoff:
 block:
 	$(PYTHON) -m etsdr block chain
 
-# search every cell's routes again and compare them with the committed records; not part of CI
+# cut every frame again from its source cell routed whole, route every cell whole, and compare both with
+# the committed frame and route records; not part of CI
 routes:
+	$(PYTHON) -m etsdr frames -j $(JOBS)
 	$(PYTHON) -m etsdr routes -j $(JOBS)
 
 # every held node through 500 ns phases at ss, 1.60 V, 125 C; not part of CI

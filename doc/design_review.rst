@@ -371,17 +371,18 @@ timing views and block balance" and "Review of the router on tracks and the fram
        columns.
      - high
      - The placement search charges each such column as 20 columns of wiring, and charges the square of the
-       nets that pass a column edge of the lower half beyond three. No 14-column placement of dr_nlatch_1
-       routed on tracks, so the cell grew by one column to 17 sites (see the layout guide).
-     - The placement tests, and the table of dr_nlatch_1 written by
-       ``etsdr place dr_nlatch --drive 1 --columns 15 -j 8 --candidates 8``.
+       nets that pass a column edge of the lower half beyond three. The table of dr_nlatch_1 that
+       ``etsdr place dr_nlatch --drive 1 --network-last -j 4`` wrote has no such column and is 13 columns
+       (15 sites) wide.
+     - The placement tests, and that run of ``etsdr place``.
      - closed
    * - 30
      - Route records saved no CI time, because CI routed a recorded cell again.
      - high
-     - Each cell of the library is drawn from its route record in ``etsdr/cells/routes``, which carries
-       digests of the device list, the table and the grid, so a record that no longer fits stops the build.
-       ``make routes`` routes every cell again and compares the records, outside CI.
+     - A route record in ``etsdr/cells/routes`` carries digests of the device list, the table and the grid,
+       so a record that no longer fits stops the build. The latches are now drawn from their frame records
+       (row 33) in about 2 s each, so they need no route record. ``make routes`` routes every cell again and
+       compares any records, outside CI.
      - The record tests (a round trip, stale and garbled records, ``etsdr routes`` on a same and a changed
        record), and the drawing step of every CI run.
      - closed
@@ -404,3 +405,81 @@ timing views and block balance" and "Review of the router on tracks and the fram
        CI. A placement that it neither proves nor solves is reported as undecided and counts as not routed.
      - The CI drawing step, and the filter's verdicts in the output of ``etsdr place``.
      - closed
+
+Review of the frames and the crossings of the centre line
+---------------------------------------------------------
+
+Every cell of a form was placed and routed whole, so a change to a network or a size started the whole
+search again, and the N frame with a dr_xor2 network found no placement under 20 columns that leaves every
+net a way across the centre line. Row 33 is that case. Rows 34 to 39 are findings 24, 25, 27 and 29 to 31 of
+the architecture's design review (sections "Review of the router on tracks and the frames" and "Review of
+the crossings of the centre line").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - State
+   * - 33
+     - Each cell was placed and routed whole: the one-device networks of the latches cost a 14-column
+       search, and three of the four changed circuits were not drawn after about 1,900 to 2,200 s each.
+     - high
+     - The frame of each form and drive is routed once in its source cell (dr_nlatch_1, dr_platch_1) and
+       kept as a frame record in ``etsdr/cells/frames``, cut back to the frame's own devices below the
+       centre line. A cell routes only its network, the joins, the crossings and the pins with the frame's
+       routes fixed, and routes the whole cell only if that fails. Where the frame stands in the middle of
+       the cell, its legs to the centre line are kept too.
+     - The frame tests (cut, prune, shift, the frame in the middle, garbled and stale records, ``etsdr
+       frames``), both latches drawn with their frames kept in every CI run, and ``make cases``.
+     - closed
+   * - 34
+     - Finding 24: the imaged input routes of a network with no function symmetry (dr_and2, dr_nand2, the
+       carries) land on gates of other nets.
+     - critical
+     - Not built yet. The router routes such nets as images, so dr_and2 must not be drawn before the
+       inputs of such a network are routed in the upper half as nets of their own.
+     - The logic check and lvs of dr_and2, once it is drawn.
+     - open
+   * - 35
+     - Finding 25: a frame routed at the latch's width fixes the crossings of CLK at x and W - x, which move
+       with the cell's width.
+     - high
+     - A frame record keeps only the part of each route below the centre line, and each cell routes its
+       crossings again, except where the frame stands in the middle, where the turn maps it as in its source
+       cell.
+     - The frame tests, and the nlatch_extra_nfet generator case.
+     - closed
+   * - 36
+     - Finding 27: A_T and A_F of dr_xor2 are each their own image, so the turn matches neither to the other.
+     - high
+     - Not built yet. The pair rule on extracted wiring judges the pair once dr_xor2 is drawn, and the
+       nframe_xor2 generator case reports it where it draws.
+     - The nframe_xor2 generator case.
+     - open
+   * - 37
+     - Finding 29: a jumper in the gate column next to the end of a pfet diffusion strip breaks poly.4.
+     - high
+     - A jumper sits only in a contact column whose gate columns on both sides hold no gate in any of the
+       four rows, and every poly shape keeps poly.4 from every diffusion.
+     - The jumper tests (a gate beside the slot, a diffusion 5 nm nearer), and drc of dr_nlatch_1 in every
+       CI run, whose CLK crosses by two jumpers (grid columns 6 and 20).
+     - closed
+   * - 38
+     - Finding 30: a jumper's contact low in the band comes too near a gate contact beside it.
+     - medium
+     - The contacts sit at the upper row of the band, and no gate may stand beside a jumper, because an
+       nfet gate's lowest contact would still come nearer than poly.2 allows.
+     - The jumper tests.
+     - closed
+   * - 39
+     - Finding 31: a jumper's column counted as an li1 crossing as well.
+     - medium
+     - The crossing count counts each free slot once, as an li1 crossing or a jumper.
+     - The crossing counts of four hand placements in the jumper tests.
+     - closed
+

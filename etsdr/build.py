@@ -9,6 +9,7 @@ import klayout.db as db
 
 from . import __version__, cells
 from .layout import access, draw
+from .layout.geometry import crossing_counts
 from .views import cdl, lef
 
 VIEWS = ("gds", "cdl", "lef")
@@ -33,12 +34,18 @@ def provenance(circuit=None, drawn=None):
 
 
 def drawing(cell, log):
-    """Route the cell with its placement table, or search one where the table is missing, names other
-    devices than the device list or does not route a changed circuit. A cell of the library never
-    searches, because its committed table must route."""
-    from .layout import place, proof, record
+    """Route the networks beside the frame's record where one serves the cell; else route the whole cell
+    with its placement table, or search one where the table is missing, names other devices than the
+    device list or does not route a changed circuit. A cell of the library never searches, because its
+    committed table must route."""
+    from .layout import frame, place, proof, record
     from .layout.router import RoutingError
 
+    drawn = frame.drawing(cell, log)
+    if drawn is not None:
+        log(f"drawn with the frame kept, from the {drawn.source}")
+        return drawn
+    log("routing the whole cell")
     drawn = record.drawing(cell, log)
     if drawn is not None:
         return drawn
@@ -79,7 +86,7 @@ def drawing(cell, log):
             columns += 1
             continue
         try:
-            chosen, drawn = place.route_candidates(cell.with_placement(None), candidates[:BUILD_CANDIDATES],
+            chosen, drawn = place.narrow_then_wide(cell.with_placement(None), candidates[:BUILD_CANDIDATES],
                                                    log=log, limit=proof.LIMIT)
         except place.NoRoute as error:
             failures.append(str(error))
@@ -137,9 +144,12 @@ def build(cell, out_dir, log=print, circuit=None):
     record = out_dir / "layout" / f"{cell.name}.json"
     record.parent.mkdir(parents=True, exist_ok=True)
     command = f"etsdr build {cell.base} --drive {cell.drive}" + (f" --circuit {circuit}" if circuit else "")
+    needed, offered, by_jumper = crossing_counts(drawn.plan)
     record.write_text(json.dumps({"cell": cell.name, "seed": drawn.seed, "tries": drawn.tries,
                                   "route_seconds": round(drawn.route_seconds, 2), "command": command,
-                                  "drawn_from": drawn.source}, indent=1) + "\n")
+                                  "drawn_from": drawn.source, "columns": drawn.plan.columns,
+                                  "crossings": f"{needed} needed, {offered} offered, {by_jumper} by jumper"},
+                                 indent=1) + "\n")
 
     for view, path in written.items():
         say(f"wrote {path}")

@@ -336,6 +336,7 @@ def run_place(args):
 
     args.candidates = place.CANDIDATES if args.candidates is None else args.candidates
     args.orders = place.ORDERS if args.orders is None else args.orders
+    args.widths = place.WIDTHS if args.widths is None else args.widths
     if args.proof_limit is None:
         from .layout import proof
         args.proof_limit = proof.LIMIT
@@ -343,32 +344,36 @@ def run_place(args):
         raise Stop("--jobs must be at least 1 and --proof-limit at least 0")
     if args.candidates < 1 or args.orders < args.candidates:
         raise Stop("--candidates must be at least 1 and --orders at least --candidates")
+    if args.widths < 1 or (args.tries is not None and args.tries < 1):
+        raise Stop("--widths and --tries must be at least 1")
     cell, path = placing_cell(args)
 
     from .layout import place
 
     # score orders without routing
-    say(f"etsdr place {cell.name}: {args.orders} orders from {args.candidates} starts, seed {args.seed}")
+    say(f"etsdr place {cell.name}: {args.orders} orders from {args.candidates} starts, seed {args.seed}"
+        + (", network last" if args.network_last else ""))
     try:
         candidates = place.search(cell, orders=args.orders, starts=args.candidates, seed=args.seed,
-                                  columns=args.columns, log=say)
+                                  columns=args.columns, log=say, network_last=args.network_last)
     except ValueError as error:
         raise Stop(str(error)) from None
     if not candidates:
         raise Stop(f"plan() accepted none of the {args.orders} orders")
 
-    # route the best ones in turn, leaving out orders that the router would refuse at once
+    # route the open orders, narrowest width first
     open_orders = [candidate for candidate in candidates if not candidate.blocked]
     if not open_orders:
         print(f"etsdr place: {cell.name}: no order leaves a way across the centre line; the best "
               f"({candidates[0].describe()}) might find one with a wider --columns", file=sys.stderr)
         return 1
     try:
-        chosen, _ = place.route_candidates(cell, open_orders[:args.candidates], log=say, jobs=args.jobs,
-                                           limit=args.proof_limit)
+        chosen, _ = place.narrow_then_wide(cell, open_orders, args.candidates, log=say, jobs=args.jobs,
+                                           limit=args.proof_limit, widths=args.widths, tries=args.tries)
     except place.NoRoute as error:
         print(f"etsdr place: {cell.name}: {error}; {path} is unchanged", file=sys.stderr)
         return 1
+    say(f"chosen: {chosen.describe()}, CLK span {chosen.clock_span:g} columns")
 
     text = f"    {cell.drive}: {place.entry_text(chosen.table, 4)},"
     if args.dry_run:
@@ -393,7 +398,13 @@ def add_place(commands):
     place.add_argument("--circuit", metavar="FILE",
                        help="a changed circuit, which also receives the table (default: the cell's module)")
     place.add_argument("--candidates", type=int, default=None, metavar="K",
-                       help="orders routed at most, best first (default 8)")
+                       help="orders routed at most at each width, best first (default 8)")
+    place.add_argument("--widths", type=int, default=None, metavar="W",
+                       help="widths routed at most, narrowest first (default 3)")
+    place.add_argument("--tries", type=int, default=None, metavar="T",
+                       help="orders routed at most over all widths (default K times W)")
+    place.add_argument("--network-last", action="store_true",
+                       help="end the network's row with the network devices, after the frame")
     place.add_argument("--orders", type=int, default=None, metavar="M",
                        help="orders scored without routing (default 4000)")
     place.add_argument("--seed", type=int, default=1, metavar="S", help="seed of the search (default 1)")
@@ -507,6 +518,82 @@ def add_routes(commands):
     routes.set_defaults(run=run_routes)
 
 
+# frames
+
+def cut_frame(key):
+    """Route a frame's source cell whole and cut its frame record: the record, or why not."""
+    from .layout import draw, frame
+    from .layout.router import RoutingError
+
+    form, drive = key
+    cell = cells.get(*frame.SOURCES[key])
+    try:
+        prepared = draw.prepare(cell)
+        drawn = draw.route(cell, prepared=prepared)
+        data = frame.cut(cell, drawn, prepared)
+    except (RoutingError, ValueError) as error:
+        return {"key": key, "error": f"{cell.name}: {error}"}
+    return {"key": key, "record": data, "seconds": drawn.route_seconds}
+
+
+def run_frames(args):
+    from concurrent.futures import ProcessPoolExecutor
+    from contextlib import nullcontext
+
+    from .layout import frame
+
+    names = {frame.name_of(*key): key for key in frame.SOURCES}
+    for name in args.frames:
+        if name not in names:
+            raise Stop(f"unknown frame {name}; the frames are {', '.join(sorted(names))}")
+    keys = [names[name] for name in (args.frames or sorted(names))]
+    folder = Path(args.records) if args.records else frame.FOLDER
+    jobs = max(1, min(args.jobs or os.cpu_count() or 1, len(keys)))
+    say(f"etsdr frames: routing the source cells of {', '.join(frame.name_of(*k) for k in keys)} whole")
+    failures = []
+    with ProcessPoolExecutor(max_workers=jobs) if jobs > 1 else nullcontext() as pool:
+        results = pool.map(cut_frame, keys) if pool else map(cut_frame, keys)
+        for result in results:
+            name = frame.name_of(*result["key"])
+            if "error" in result:
+                say(f"{name}: no record: {result['error']}")
+                failures.append(f"{name} was not cut")
+                continue
+            fresh = result["record"]
+            path = folder / f"{name}.json"
+            try:
+                committed = frame.load(*result["key"], path)
+            except frame.FrameError as error:
+                committed, state = None, f"unreadable ({error})"
+            else:
+                state = "no record" if committed is None else None
+            if committed is not None:
+                keys_differing = [k for k in sorted(fresh) if k != "generated" and fresh[k] != committed.get(k)]
+                state = "same" if not keys_differing else f"differs in {', '.join(keys_differing)}"
+            units = sum(len(items) for items in fresh["routes"].values())
+            say(f"{name}: cut from {fresh['cut_from']} (seed {fresh['seed']}, {result['seconds']:.1f} s), "
+                f"{len(fresh['routes'])} nets and {units} units kept, {state}")
+            if args.write:
+                say(f"wrote {frame.save(fresh, path)}")
+            elif state != "same":
+                failures.append(f"{name} {state}")
+    if failures:
+        print(f"etsdr frames: {'; '.join(failures)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def add_frames(commands):
+    frames = commands.add_parser("frames", help="route the source cell of each frame whole, cut the frame's "
+                                 "record and compare it with the committed one")
+    frames.add_argument("frames", nargs="*", metavar="FRAME", help="frames, as in nform_1 (default: every frame)")
+    frames.add_argument("--write", action="store_true", help="write the record of every frame that was cut")
+    frames.add_argument("-j", "--jobs", type=int, default=None, metavar="N", help="frames cut at once (default: cores)")
+    frames.add_argument("--records", default=None, metavar="DIR",
+                        help="folder of the records (default: the package's etsdr/cells/frames)")
+    frames.set_defaults(run=run_frames)
+
+
 # block
 
 def run_block(args):
@@ -607,6 +694,7 @@ def parser():
     balance.set_defaults(run=run_balance)
 
     add_place(commands)
+    add_frames(commands)
     add_routes(commands)
 
     block = commands.add_parser("block", help="write a block's netlist and run it through OpenROAD-flow-scripts")

@@ -61,7 +61,7 @@ def test_twin_of_another_size_is_no_image():
     module = type("Changed", (), {"devices": staticmethod(lambda drive: devices),
                                   "PLACEMENT": base.module.PLACEMENT, "FORM": "N", "INPUTS": ("D",),
                                   "OUTPUTS": ("Q",), "FUNCTION": {"Q": "D"}})
-    with pytest.raises(ValueError, match="down_T .*only one of them has a twin"):
+    with pytest.raises(ValueError, match="shares a contact with down_T, but only one of them has a twin"):
         template.plan(cells.Cell("dr_nlatch", 1, module))
 
 

@@ -16,7 +16,8 @@ CASES = Path(__file__).resolve().parent / "cases"
 SMALL = CASES / "pairs_small.spice"
 
 RUN = {"cell": "pairs_small", "seed": 3, "tries": 2, "route_seconds": 41.3,
-       "command": "python3 -m etsdr build pairs_small --drive 1 --layout-only -o build", "drawn_from": "router"}
+       "command": "python3 -m etsdr build pairs_small --drive 1 --layout-only -o build", "drawn_from": "router",
+       "columns": 13, "crossings": "3 needed, 3 offered, 1 by jumper"}
 
 
 def small_cell():
@@ -54,7 +55,7 @@ def small_build(tmp_path, record=RUN):
 
 
 def result(name, *figures):
-    return Result(name, [Pair(f"P{n}", t, f) for n, (t, f) in enumerate(figures)], Run(name, 1, 1, 1.0, "draw", "router"))
+    return Result(name, [Pair(f"P{n}", t, f) for n, (t, f) in enumerate(figures)], Run(name, 1, 1, 1.0, "draw", "router", 13, "3 needed, 3 offered, 1 by jumper"))
 
 
 # netlist reader
@@ -230,10 +231,17 @@ def test_page(tmp_path):
     assert len(pairs.generate([small_cell()], build, out, rows, command, log=print)) == 1
 
 
-def test_a_cell_drawn_from_its_route_record_says_so():
-    run = pairs.Run("dr_x_1", 3, 2, 0.4, "etsdr build dr_x --drive 1", "route record etsdr/cells/routes/dr_x_1.json")
+def test_a_cell_drawn_from_a_record_says_so():
+    counts = "3 needed, 3 offered, 1 by jumper"
+    run = pairs.Run("dr_x_1", 3, 2, 0.4, "etsdr build dr_x --drive 1", "frame record etsdr/cells/frames/nform_1.json",
+                    13, counts)
+    text = pairs.sentence(run)
+    print(text)
+    assert "routes of the frame record etsdr/cells/frames/nform_1.json kept" in text and "seed 3" in text
+    assert "13 columns wide" in text and counts in text
+    run = pairs.Run("dr_x_1", 3, 2, 0.4, "etsdr build dr_x --drive 1", "route record etsdr/cells/routes/dr_x_1.json",
+                    13, counts)
     text = pairs.sentence(run)
     print(text)
     assert "from the route record etsdr/cells/routes/dr_x_1.json" in text and "seed 3 after 2 tries" in text
-    assert "The router took" in pairs.sentence(pairs.Run("dr_x_1", 1, 1, 2.5, "draw", "router"))
-
+    assert "The router took" in pairs.sentence(pairs.Run("dr_x_1", 1, 1, 2.5, "draw", "router", 13, counts))

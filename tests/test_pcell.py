@@ -6,7 +6,7 @@ import pytest
 
 import etsdr
 from etsdr import cells, tech
-from etsdr.layout import draw, pcell, record
+from etsdr.layout import draw, frame, pcell, record
 
 DRAWN_BASES = [base for base in cells.SPECIFIED if cells.drawn(base)]
 
@@ -21,6 +21,7 @@ def quick_drawing(monkeypatch):
         box = db.Box(0, 0, 460 * cell.drive, 5440)
         top.shapes(layout.layer(*tech.LAYERS["prBoundary"])).insert(box)
 
+    monkeypatch.setattr(frame, "drawing", lambda cell, log: None)
     monkeypatch.setattr(record, "drawing", lambda cell, log: None)
     monkeypatch.setattr(draw, "route", route)
     monkeypatch.setattr(draw, "write_layout", write_layout)

@@ -125,9 +125,16 @@ def test_a_search_that_never_routes_writes_nothing(tmp_path, monkeypatch, capsys
     router = StandIn()
     assert run_place(path, router, monkeypatch) == 1
     output = capsys.readouterr()
-    assert len(router.tables) == 4, f"routed {len(router.tables)} orders, not the 4 asked for"
     assert "Q_T and CLK" in output.err
     assert path.read_bytes() == before
+
+    # at most 4 orders of each of the 3 narrowest widths, narrowest first
+    cell = cells.from_file(path, 1)
+    found = [c for c in place.search(cell, orders=ORDERS, starts=4, seed=1) if not c.blocked]
+    widths = sorted({c.columns for c in found})[:3]
+    wanted = [c.table for width in widths for c in [c for c in found if c.columns == width][:4]]
+    print(f"routed {len(router.tables)} orders of widths {widths}")
+    assert router.tables == wanted
 
     # the router is never handed an order that its centre line check refuses
     cell = cells.from_file(path, 1)
@@ -253,3 +260,210 @@ def test_a_garbled_table_fails_in_plan(table, words):
     cell = cells.get("dr_platch", 1).with_placement(table)
     with pytest.raises(ValueError, match=words):
         template.plan(cell)
+
+
+# narrowest first
+
+class Listed:
+    """A candidate that only carries a name and a width."""
+
+    def __init__(self, name, columns):
+        self.table = {"n": name, "p": "", "columns": columns}
+        self.columns = columns
+        self.clock_span = 0.0
+
+    def describe(self):
+        return f"{self.table['n']}, {self.columns} columns"
+
+
+class Outcomes:
+    """A stand-in for route_one that answers from a list of outcomes by name, and records the calls."""
+
+    def __init__(self, outcomes):
+        self.outcomes = outcomes
+        self.tried = []
+
+    def __call__(self, source, table, limit=0, cell=None):
+        from etsdr.layout.proof import Proof
+
+        name = table["n"]
+        self.tried.append(name)
+        outcome = self.outcomes.get(name, "not routed")
+        undecided = Proof("undecided", limit, 0.0, 1, 1)
+        if outcome == "refused":
+            return "refused", "proven unroutable", Proof("unroutable", limit, 0.0, 1, 1), 0.0
+        if outcome == "routed":
+            return "routed", type("Routed", (), {"seed": 3, "tries": 1})(), undecided, 0.1
+        return "not routed", f"{name} left CLK open", undecided, 0.1
+
+
+def narrowest(monkeypatch, candidates, outcomes, **limits):
+    router = Outcomes(outcomes)
+    monkeypatch.setattr(place, "route_one", router)
+    lines = []
+    cell = cells.get("dr_platch", 1)
+    try:
+        chosen, _ = place.narrow_then_wide(cell, candidates, log=lines.append, limit=1.0, **limits)
+    except place.NoRoute as error:
+        chosen = error
+    print("\n".join(lines))
+    print(f"tried {router.tried}, chose {chosen if isinstance(chosen, Exception) else chosen.table['n']}")
+    return chosen, router.tried, lines
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_the_narrowest_width_is_routed_first(monkeypatch, reverse):
+    candidates = [Listed("narrow_a", 13), Listed("narrow_b", 13), Listed("wide_a", 15), Listed("wide_b", 15)]
+    if reverse:
+        candidates.reverse()
+    outcomes = {"narrow_a": "refused", "narrow_b": "not routed", "wide_a": "routed", "wide_b": "routed"}
+    chosen, tried, lines = narrowest(monkeypatch, candidates, outcomes, per_width=2)
+    first_wide = "wide_b" if reverse else "wide_a"
+    assert tried == (["narrow_b", "narrow_a"] if reverse else ["narrow_a", "narrow_b"]) + [first_wide]
+    assert chosen.table["n"] == first_wide
+    assert "13 columns: 2 tried, 1 refused by the proof, 1 not routed, 1 undecided by the proof" in lines
+    assert "15 columns: 1 tried, 0 refused by the proof, 0 not routed, 1 undecided by the proof, routed" in lines
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_a_narrow_order_that_routes_wins(monkeypatch, reverse):
+    candidates = [Listed("wide", 15), Listed("narrow", 13)]
+    if reverse:
+        candidates.reverse()
+    chosen, tried, _ = narrowest(monkeypatch, candidates, {"wide": "routed", "narrow": "routed"})
+    assert tried == ["narrow"] and chosen.table["n"] == "narrow"
+
+
+def three_widths():
+    return [Listed("a13", 13), Listed("b13", 13), Listed("a14", 14), Listed("b14", 14), Listed("a15", 15)]
+
+
+def test_the_width_limit(monkeypatch):
+    outcomes = {"a15": "routed"}
+    chosen, tried, _ = narrowest(monkeypatch, three_widths(), outcomes, per_width=2, widths=3)
+    assert chosen.table["n"] == "a15" and len(tried) == 5
+
+    # one width short of the one that routes
+    chosen, tried, lines = narrowest(monkeypatch, three_widths(), outcomes, per_width=2, widths=2)
+    assert isinstance(chosen, place.NoRoute)
+    assert tried == ["a13", "b13", "a14", "b14"]
+    assert "14 columns: 2 tried" in str(chosen) and "a13 left CLK open" in str(chosen)
+    assert any("1 wider widths untried" in line for line in lines)
+
+
+def test_the_limit_on_all_tries(monkeypatch):
+    outcomes = {"a15": "routed"}
+    chosen, tried, _ = narrowest(monkeypatch, three_widths(), outcomes, per_width=2, tries=5)
+    assert chosen.table["n"] == "a15"
+    chosen, tried, lines = narrowest(monkeypatch, three_widths(), outcomes, per_width=2, tries=4)
+    assert isinstance(chosen, place.NoRoute) and len(tried) == 4
+    assert any("stopped before 15 columns" in line for line in lines)
+
+    # the last width gets only what is left of the limit
+    chosen, tried, _ = narrowest(monkeypatch, three_widths(), {"b14": "routed"}, per_width=2, tries=3)
+    assert tried == ["a13", "b13", "a14"] and isinstance(chosen, place.NoRoute)
+
+
+@pytest.mark.parametrize("limits", [{"per_width": 0}, {"widths": 0}, {"tries": 0}])
+def test_a_limit_below_one_is_refused(monkeypatch, limits):
+    print(f"routing with {limits}")
+    monkeypatch.setattr(place, "route_one", Outcomes({}))
+    with pytest.raises(ValueError, match="at least 1"):
+        place.narrow_then_wide(cells.get("dr_platch", 1), three_widths(), **limits)
+
+
+def test_no_candidates_route_nothing():
+    print("routing an empty list")
+    with pytest.raises(place.NoRoute, match="no candidates"):
+        place.narrow_then_wide(cells.get("dr_platch", 1), [])
+
+
+@pytest.mark.parametrize("option", [["--widths", "0"], ["--tries", "0"], ["--widths", "-2"]])
+def test_a_limit_option_below_one_fails(tmp_path, monkeypatch, option):
+    path = circuit_file(tmp_path, "dr_platch")
+    assert run_place(path, StandIn(success=1), monkeypatch, *option) == 2
+
+
+@pytest.mark.parametrize("option", [["--widths", "three"], ["--tries", "1.5"], ["--network-last", "yes"]])
+def test_a_garbled_option_fails(tmp_path, monkeypatch, option):
+    path = circuit_file(tmp_path, "dr_platch")
+    with pytest.raises(SystemExit) as stopped:
+        run_place(path, StandIn(success=1), monkeypatch, *option)
+    assert stopped.value.code == 2
+
+
+# network at the row end
+
+@pytest.mark.parametrize("base, row", [("dr_nlatch", "n"), ("dr_platch", "p")])
+def test_the_network_ends_its_row(base, row):
+    cell = cells.get(base, 1)
+    network = place.network_names(cell)
+    print(f"searching {cell.name} with its network {network} last in the {row} row")
+    assert network == ["net_T"]
+    candidates = place.search(cell, orders=ORDERS, starts=4, seed=1, network_last=True)
+    assert candidates
+    every_plan_passes(cell, candidates[:20])
+    other = "p" if row == "n" else "n"
+    frames = set()
+    for candidate in candidates[:20]:
+        tokens = candidate.table[row].split()
+        assert tokens[-1].rstrip("~") == "net_T", candidate.table
+        assert "net_T" not in candidate.table[other]
+        frames.add(tuple(tokens[:-1]))
+    assert len(frames) > 1, "the frame devices were placed in one order only"
+
+
+@pytest.mark.parametrize("seed", [1, 2, 3])
+def test_the_network_meets_the_foot(seed):
+    import random
+
+    cell = cells.get("dr_nlatch", 1)
+    rows, ends, alone = place.ends_of(cell, place.lower_half(cell, cell.devices()), 0)
+    tails = place.network_tails(cell, rows, ends, alone, random.Random(seed))
+    print(f"seed {seed}: network tails {tails}")
+    assert tails == {"n": [("net_T", True, 0)], "p": []}
+    assert ends["net_T", True][0] == "tail_T"
+
+
+def test_a_cell_without_a_network_cannot_place_it_last(monkeypatch):
+    monkeypatch.setattr(place, "network_names", lambda cell: [])
+    print("searching dr_nlatch_1 with no device gated by an input rail")
+    with pytest.raises(ValueError, match="no network"):
+        place.search(cells.get("dr_nlatch", 1), orders=10, starts=1, network_last=True)
+
+
+def test_the_command_places_the_network_last(tmp_path, monkeypatch):
+    path = circuit_file(tmp_path, "dr_platch")
+    router = StandIn(success=1)
+    assert run_place(path, router, monkeypatch, "--network-last", "--dry-run") == 0
+    assert router.tables[0]["p"].split()[-1].rstrip("~") == "net_T", router.tables[0]
+
+
+# CLK span
+
+TOGETHER = {"n": "hinvn_T en_T~ . net_T~ . foot_T hold_T clk_T~ down_T~ keepn_T norn_T~",
+            "p": ". hinvp_T keepx_T~ keepe_T~ . pre_T~ . up_T~ . norpa_T~ norpb_T~", "columns": 15}
+APART = {"n": "hinvn_T en_T~ . net_T foot_T hold_T . keepn_T norn_T~ . down_T clk_T",
+         "p": ". hinvp_T keepx_T~ keepe_T~ . pre_T~ . norpa_T~ norpb_T~ . up_T~", "columns": 15}
+
+
+def scored(cell, table):
+    twice = {d.name for d in place.lower_half(cell, cell.devices())}
+    return place.score(cell, table, twice)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_clk_side_by_side_ranks_first(monkeypatch, reverse):
+    cell = cells.get("dr_nlatch", 1)
+    together, apart = scored(cell, TOGETHER), scored(cell, APART)
+    print(f"CLK spans {together.clock_span} and {apart.clock_span} columns, "
+          f"wiring {together.wiring} and {apart.wiring}")
+    assert (together.clock_span, apart.clock_span) == (2.0, 9.0)
+    assert together.clock == place.CLOCK_WEIGHT * 2.0
+
+    # the pair differs in its CLK span alone
+    monkeypatch.setattr(place, "CLOCK_WEIGHT", 0.0)
+    assert scored(cell, TOGETHER).score == scored(cell, APART).score
+
+    given = [apart, together] if reverse else [together, apart]
+    assert place.ranked(given) == [together, apart]

@@ -36,9 +36,10 @@ CLOCK_PERIOD_NS = 2.0
 INPUT_DELAY_NS = 0.8
 OUTPUT_DELAY_NS = 0.2
 
-# The dual-rail nets may not be buffered, so the core must be dense enough that no rail outgrows the
-# 5 fF max_capacitance of a drive-1 output after placement. At 35, 36 and 38% some did.
-UTILIZATION = 42
+# The dual-rail nets may not be buffered, so no rail may outgrow the 5 fF max_capacitance of a drive-1
+# output after placement. With the 13-column dr_nlatch_1, one to seven rails did at 40, 42, 43, 44, 45, 48
+# and 50%, and none at 41%, so the margin is thin.
+UTILIZATION = 41
 SEED = 1
 
 # Pins go on the top and bottom edges, on met2. Pins on the side edges are met3, where the detailed

@@ -25,8 +25,8 @@ def devices(drive):
 # exchanged.
 PLACEMENT = {
     1: {
-        "n": "norn_T keepn_T~ down_T clk_T hinvn_T~ . . hold_T~ en_T . foot_T~ net_T~",
-        "p": "norpb_T norpa_T up_T~ . keepx_T~ keepe_T~ pre_T hinvp_T~",
-        "columns": 15,
+        "n": "norn_T keepn_T~ . down_T clk_T en_T~ hold_T hinvn_T~ . foot_T~ net_T~",
+        "p": "norpb_T norpa_T . up_T pre_T~ keepe_T keepx_T hinvp_T~",
+        "columns": 13,
     },
 }

@@ -264,11 +264,28 @@ def centre_crossings(plan):
     return crossing_plan(plan)[0]
 
 
-def crossing_plan(plan):
-    """Nets that must cross the centre line and can't, and those that cross on li1. A net crosses by
-    poly where a pfet gate of the lower half faces the turned gate of the same net, or on li1 through a
-    slot that is free of contacts in both pfet rows; a pair of nets takes two such slots at x and W - x,
-    a net that is its own image the centre slot or two."""
+def jumper_slots(plan):
+    """Slots where a poly jumper may cross the centre line. Neither pfet row may hold diffusion at the
+    slot or a gate in the gate columns beside it, because a jumper beside the end of a diffusion strip
+    comes closer to it than poly.4 allows. Neither nfet row may hold a gate beside it either, because
+    that gate's contact in the band would come closer to the jumper's than poly.2 allows. The upper
+    rows at a slot hold the turned devices of the slot columns - s; devices without a twin are drawn
+    in the lower rows only."""
+    columns = plan.columns
+    lower = plan.placed
+    upper = [item for item in lower if not item.extra]
+
+    def clear(items, slot):
+        return not any((item.row == "p" and item.left <= slot <= item.right) or abs(item.gate_slot - 2 * slot) == 1
+                       for item in items)
+
+    return {slot for slot in range(columns + 1) if clear(lower, slot) and clear(upper, columns - slot)}
+
+
+def crossing_places(plan):
+    """Nets that must cross the centre line, pairs once, the nets that cross by poly, and the slots
+    free of contacts in both pfet rows: those left of the centre, each standing for itself and its
+    turned slot, and the centre slot where it is free."""
     cell = plan.cell
     columns = plan.columns
     lower_nets = set()
@@ -287,11 +304,22 @@ def crossing_plan(plan):
         if facing is not None and cell.image(facing) == net:
             by_poly.update((net, cell.image(net)))
 
-    # li1 through free slots, pairs first
+    # slots free of pfet contacts
     taken = contact_slots(plan, "p")
     free = [s for s in range(columns + 1) if s not in taken and columns - s not in taken]
     pairs = [s for s in free if 2 * s < columns]
     centre = [s for s in free if 2 * s == columns]
+    return crossing, by_poly, pairs, centre
+
+
+def crossing_plan(plan):
+    """Nets that must cross the centre line and can't, and those that cross through a free slot. A net
+    crosses by poly where a pfet gate of the lower half faces the turned gate of the same net, or
+    through a slot that is free of contacts in both pfet rows, on li1 or, where jumper_slots allows
+    it, by a poly jumper. A net that gates only nfets takes a slot too. A pair of nets takes two
+    slots at x and W - x, a net that is its own image the centre slot or two."""
+    cell = plan.cell
+    crossing, by_poly, pairs, centre = crossing_places(plan)
     missing, on_li1 = [], []
     for net in sorted((n for n in crossing if n not in by_poly), key=lambda n: cell.image(n) == n):
         if cell.image(net) == net and centre:
@@ -303,3 +331,16 @@ def crossing_plan(plan):
             continue
         on_li1.append(net)
     return missing, on_li1
+
+
+def crossing_counts(plan):
+    """(needed, offered, by_jumper): the nets that must cross, the crossings that the placement
+    offers (nets that cross by poly, free slot pairs and the free centre slot) and how many of those
+    slots may hold a jumper. A jumper's lower pad takes the li1 way into its column, so a slot counts
+    once, by li1 or by jumper, never twice."""
+    columns = plan.columns
+    crossing, by_poly, pairs, centre = crossing_places(plan)
+    jumpers = jumper_slots(plan)
+    offered = sum(1 for net in crossing if net in by_poly) + len(pairs) + len(centre)
+    by_jumper = sum(1 for s in pairs + centre if s in jumpers and columns - s in jumpers)
+    return len(crossing), offered, by_jumper

@@ -16,7 +16,8 @@ PENDING_PREFIX = "layout:pairs:"
 
 EXTRACT_COMMAND = "signoff extract signoff/etsdr.toml -D out={build} -j N --out {build}/extract --to {build}/extracted"
 
-RUN_KEYS = {"cell": str, "seed": int, "tries": int, "route_seconds": float, "command": str, "drawn_from": str}
+RUN_KEYS = {"cell": str, "seed": int, "tries": int, "route_seconds": float, "command": str, "drawn_from": str,
+            "columns": int, "crossings": str}
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "mil": 25.4e-6, "u": 1e-6, "n": 1e-9,
          "p": 1e-12, "f": 1e-15, "a": 1e-18}
@@ -78,6 +79,8 @@ class Run:
     route_seconds: float
     command: str
     drawn_from: str
+    columns: int
+    crossings: str
 
 
 @dataclass(frozen=True)
@@ -234,10 +237,15 @@ def read_run(build, name):
 
 def sentence(run):
     tries = f"{run.tries} {'try' if run.tries == 1 else 'tries'}"
+    width = f"{run.columns} columns wide, with crossings {run.crossings}"
     if run.drawn_from == "router":
-        return f"Drawn by ``{run.command}`` with seed {run.seed}. The router took {run.route_seconds:.1f} s in {tries}."
-    return (f"Drawn by ``{run.command}`` from the {run.drawn_from}, whose routes were found with seed "
-            f"{run.seed} after {tries}.")
+        return (f"Drawn by ``{run.command}`` with seed {run.seed}, {width}. The router took "
+                f"{run.route_seconds:.1f} s in {tries}.")
+    if run.drawn_from.startswith("frame record "):
+        return (f"Drawn by ``{run.command}`` with the routes of the {run.drawn_from} kept, {width}. The rest "
+                f"was routed with seed {run.seed} in {run.route_seconds:.1f} s after {tries}.")
+    return (f"Drawn by ``{run.command}`` from the {run.drawn_from}, {width}, whose routes were found with "
+            f"seed {run.seed} after {tries}.")
 
 
 def measure(cell, build, log=print):

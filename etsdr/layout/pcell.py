@@ -2,9 +2,13 @@
 import klayout.db as db
 
 from .. import cells
-from . import draw, record
+from . import draw, frame, record
 
 NAME = "etsdr"
+
+
+def quiet(text):
+    return None
 
 
 class CellPCell(db.PCellDeclarationHelper):
@@ -26,7 +30,7 @@ class CellPCell(db.PCellDeclarationHelper):
 
     def produce_impl(self):
         cell = cells.get(self.base, self.drive)
-        drawn = record.drawing(cell, lambda text: None) or draw.route(cell)
+        drawn = frame.drawing(cell, quiet) or record.drawing(cell, quiet) or draw.route(cell)
 
         # Draw at 1 nm and copy, because the target layout can have a database unit of its own.
         scratch = draw.new_layout()

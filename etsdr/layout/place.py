@@ -4,7 +4,7 @@ import math
 import random
 import time
 import types
-from collections import defaultdict
+from collections import Counter, defaultdict
 from dataclasses import dataclass
 
 from ..circuit import swap_net
@@ -27,8 +27,10 @@ LI1_CROSSING = 8.0             # wiring charged, in columns, for a net that cros
 SPLIT_COLUMN = 20.0            # wiring charged, in columns, for a gate column with gates of two nets
 CUT_FREE = 3                   # nets that may pass a column of the lower half at no charge
 CROWDING = 4.0                 # wiring charged, in columns, for the square of each net past CUT_FREE
-CANDIDATES = 8                 # orders routed, best first
+CANDIDATES = 8                 # orders routed at each width, best first
 ORDERS = 4000                  # orders scored
+WIDTHS = 3                     # widths routed, narrowest first
+CLOCK_WEIGHT = 2.0             # wiring charged, in columns, for each column of CLK span in the lower half
 
 
 class NoRoute(RuntimeError):
@@ -42,6 +44,12 @@ class Candidate:
     plan: object
     slots: int = 0             # length of both rows
     blocked: tuple = ()        # nets that find no way across the centre line
+    clock_span: float = 0.0    # columns between the outermost CLK terminals of the lower half
+
+    @property
+    def clock(self):
+        """Wiring charged for the CLK span, in columns."""
+        return CLOCK_WEIGHT * self.clock_span
 
     @property
     def energy(self):
@@ -57,7 +65,9 @@ class Candidate:
         return self.score[3]
 
     def describe(self):
-        text = f"{self.columns} columns, {self.plan.width / 1000:.2f} um, wiring {self.wiring:.1f}"
+        needed, offered, by_jumper = geometry.crossing_counts(self.plan)
+        text = (f"{self.columns} columns, {self.plan.width / 1000:.2f} um, wiring {self.wiring:.1f}, "
+                f"crossings {needed} needed, {offered} offered ({by_jumper} by jumper)")
         if self.blocked:
             text += f", no way across the centre line for {', '.join(self.blocked)}"
         return text
@@ -73,6 +83,48 @@ def lower_half(cell, devices):
         if not (device.name.endswith("_F") and twin is not None and template.turned_device(cell, twin) == device):
             placed.append(device)
     return placed
+
+
+def input_rails(cell):
+    return {f"{name}_{rail}" for name in cell.inputs for rail in "TF"}
+
+
+def network_names(cell):
+    """Lower-half devices gated by an input rail of the cell, in the order of the device list."""
+    rails = input_rails(cell)
+    return [d.name for d in lower_half(cell, cell.devices()) if d.gate in rails]
+
+
+def network_tails(cell, rows, ends, alone, rng):
+    """The network devices that end each row, in a fixed order: the runs that pieces() draws with the
+    search's rng, those with an image ahead of those drawn once. Where only the reversed run begins on
+    a net that a frame device of the row has at one end, the whole tail is reversed, so that the last
+    frame device can share a contact with it."""
+    network = set(network_names(cell))
+    if not network:
+        raise ValueError(f"{cell.name}: no device is gated by an input rail, so no network can end a row")
+    tails = {}
+    for row in ROWS:
+        names = [name for name in rows[row] if name in network]
+        tail = []
+        for once in (False, True):
+            for piece in pieces([name for name in names if (name in alone) == once], ends, rng):
+                tail += piece
+        frame_nets = {net for name in rows[row] if name not in network for net in ends[name, False][:2]}
+        back = turned(tail, ends)
+        if tail and ends[tail[0][:2]][0] not in frame_nets and ends[back[0][:2]][0] in frame_nets:
+            tail = back
+        tails[row] = tail
+    return tails
+
+
+def clock_span(plan):
+    """Columns between the outermost CLK terminals of the lower half, gates and diffusion ends."""
+    points = []
+    for item in plan.placed:
+        ends = ((2 * item.left, item.left_net), (2 * item.right, item.right_net), (item.gate_slot, item.device.gate))
+        points += [x for x, net in ends if net == "CLK"]
+    return (max(points) - min(points)) / 2 if points else 0.0
 
 
 def ends_of(cell, devices, columns):
@@ -122,8 +174,9 @@ def row_tokens(entries, ends, alone):
     return " ".join(tokens)
 
 
-def make_table(state, ends, alone, columns):
-    table = {row: row_tokens(state[row], ends, alone) for row in ROWS}
+def make_table(state, ends, alone, columns, tails=None):
+    tails = tails or {}
+    table = {row: row_tokens(state[row] + tails.get(row, []), ends, alone) for row in ROWS}
     table["columns"] = columns
     return table
 
@@ -180,9 +233,9 @@ def score(cell, table, twice):
     slots = sum(max((p.right for p in plan.placed if p.row == row), default=0) for row in ROWS)
     blocked, on_li1 = geometry.crossing_plan(plan)
     cost = (wiring(plan, twice) + LI1_CROSSING * len(on_li1) + SPLIT_COLUMN * len(geometry.split_columns(plan))
-            + CROWDING * crowding(plan))
+            + CROWDING * crowding(plan) + CLOCK_WEIGHT * clock_span(plan))
     return Candidate(table, (len(blocked), plan.width, plan.columns, round(cost, 3)), plan, slots,
-                     tuple(blocked))
+                     tuple(blocked), clock_span=clock_span(plan))
 
 
 def placement(plan):
@@ -341,13 +394,29 @@ def neighbour(state, rng, ends, alone):
     return state
 
 
-def search(cell, orders=ORDERS, starts=CANDIDATES, seed=1, columns=0, log=None):
+def ranked(candidates, firsts=()):
+    """Open orders first, then narrow ones, and at one width the best of each start (signatures in
+    firsts) ahead of the rest, then by wiring."""
+    firsts = set(firsts)
+    keyed = [(signature(c.plan), c) for c in candidates]
+    keyed.sort(key=lambda item: (item[1].score[:3], item[0] not in firsts, item[1].score))
+    return [candidate for _, candidate in keyed]
+
+
+def search(cell, orders=ORDERS, starts=CANDIDATES, seed=1, columns=0, log=None, network_last=False):
     """Score orders by annealing from several starts and return every distinct order, best first.
-    Every order scored counts against the limit, whether plan() accepts it or not."""
+    Every order scored counts against the limit, whether plan() accepts it or not. With network_last
+    the network devices stay out of the annealing and end their row in the order of network_tails(),
+    after the frame devices, which the annealing orders freely."""
     placed = lower_half(cell, cell.devices())
     rows, ends, alone = ends_of(cell, placed, columns)
     twice = {d.name for d in placed} - alone
     rng = random.Random(seed)
+    tails = None
+    if network_last:
+        tails = network_tails(cell, rows, ends, alone, rng)
+        network = set(network_names(cell))
+        rows = {row: [name for name in rows[row] if name not in network] for row in ROWS}
     seen = {}
     leaders = []
     share = [orders // starts + (k < orders % starts) for k in range(starts)]
@@ -363,13 +432,13 @@ def search(cell, orders=ORDERS, starts=CANDIDATES, seed=1, columns=0, log=None):
         if budget == 0:
             continue
         state = {row: trails(rows[row], ends, alone, rng) for row in ROWS}
-        current = best = keep(score(cell, make_table(state, ends, alone, columns), twice))
+        current = best = keep(score(cell, make_table(state, ends, alone, columns, tails), twice))
 
         # anneal, cooling by the count of orders scored
         for scored in range(1, budget):
             heat = HOT * (COLD / HOT) ** (scored / budget)
             trial_state = neighbour(state, rng, ends, alone)
-            trial = keep(score(cell, make_table(trial_state, ends, alone, columns), twice))
+            trial = keep(score(cell, make_table(trial_state, ends, alone, columns, tails), twice))
             if trial is None:
                 continue
             rise = trial.energy - current.energy if current else 0.0
@@ -384,10 +453,7 @@ def search(cell, orders=ORDERS, starts=CANDIDATES, seed=1, columns=0, log=None):
             found = best.describe() if best else "no order that plan() accepts"
             log(f"start {start + 1} of {starts}: {budget} orders, best {found}")
 
-    # rank open orders first, then narrow ones, and at one width the best of each start ahead of the rest
-    firsts = {signature(c.plan) for c in leaders}
-    ranked = sorted(seen.items(), key=lambda item: (item[1].score[:3], item[0] not in firsts, item[1].score))
-    return [candidate for _, candidate in ranked]
+    return ranked(seen.values(), [signature(c.plan) for c in leaders])
 
 
 def cell_source(cell):
@@ -418,7 +484,7 @@ def filtered(prepared, limit):
 
 def route_one(source, table, limit=0, cell=None):
     """Prove and route one candidate: the outcome, the drawing (in this process) or the routes as unit
-    numbers (in a worker) or the error text, the proof's line and the routing time."""
+    numbers (in a worker) or the error text, the proof (None without one) and the routing time."""
     from . import draw
     from .router import RoutingError
 
@@ -430,25 +496,27 @@ def route_one(source, table, limit=0, cell=None):
         prepared = draw.prepare(cell)
         proven = filtered(prepared, limit)
         if proven is not None and proven.verdict == "unroutable":
-            return "refused", "proven unroutable", proven.describe(), 0.0
+            return "refused", "proven unroutable", proven, 0.0
         started = time.monotonic()
         drawn = draw.route(cell, prepared=prepared)
     except RoutingError as error:
-        return "not routed", str(error), proven and proven.describe(), time.monotonic() - started
+        return "not routed", str(error), proven, time.monotonic() - started
     except ValueError as error:
-        return "cannot be drawn", str(error), proven and proven.describe(), 0.0
+        return "cannot be drawn", str(error), proven, 0.0
     seconds = time.monotonic() - started
     if worker:
-        return "routed", (drawn.routes, drawn.seed, drawn.tries), proven and proven.describe(), seconds
-    return "routed", drawn, proven and proven.describe(), seconds
+        return "routed", (drawn.routes, drawn.seed, drawn.tries), proven, seconds
+    return "routed", drawn, proven, seconds
 
 
-def route_candidates(cell, candidates, log=print, jobs=1, limit=0):
+def route_candidates(cell, candidates, log=print, jobs=1, limit=0, tally=None):
     """Route the candidates and return the first in order that routes, with its drawing. With limit
     above 0 the proof filter runs first on each candidate, with that much deterministic time, and a
     candidate that it proves unroutable is not routed. With jobs above one the candidates are proven
     and routed side by side, one process each, and the first in order still wins, so the result does
-    not depend on jobs."""
+    not depend on jobs. A Counter given as tally counts the candidates tried, each outcome, and the
+    proof's undecided verdicts."""
+    tally = Counter() if tally is None else tally
     from . import draw
 
     failures = []
@@ -465,11 +533,15 @@ def route_candidates(cell, candidates, log=print, jobs=1, limit=0):
         outcomes = (route_one(source, c.table, limit, cell) for c in candidates)
     try:
         for number, (candidate, (state, outcome, proven, seconds)) in enumerate(zip(candidates, outcomes), 1):
-            log(f"try {number} of {len(candidates)}: {candidate.describe()}")
+            log(f"try {number} of {len(candidates)}: {candidate.describe()}, CLK span {candidate.clock_span:g} "
+                f"columns")
             for row in ROWS:
                 log(f"  {row}: {candidate.table[row]}")
             if proven:
-                log(f"  proof filter: {proven}")
+                log(f"  proof filter: {proven.describe()}")
+            tally["tried"] += 1
+            tally[state] += 1
+            tally["undecided"] += proven is not None and proven.verdict == "undecided"
             if state == "refused":
                 refused += 1
                 log("  not routed, because the filter proves it unroutable")
@@ -497,6 +569,57 @@ def route_candidates(cell, candidates, log=print, jobs=1, limit=0):
     raise NoRoute(f"none of the {len(candidates)} candidates routed"
                   + (f" ({refused} proven unroutable)" if refused else "")
                   + f"; the best of them ({candidate.describe()}) left this: {error}")
+
+
+def narrow_then_wide(cell, candidates, per_width=CANDIDATES, log=print, jobs=1, limit=0, widths=WIDTHS,
+                     tries=None):
+    """Route the candidates narrowest first and return the first that routes, with its drawing. The
+    candidates are grouped by columns, keeping their order within a group, and route_candidates() gets
+    the first per_width of each group in turn, for at most widths groups and tries candidates in all
+    (default per_width times widths). NoRoute says what each width gave."""
+    tries = per_width * widths if tries is None else tries
+    if per_width < 1 or widths < 1 or tries < 1:
+        raise ValueError(f"per_width, widths and tries must be at least 1, not {per_width}, {widths} and {tries}")
+    groups = defaultdict(list)
+    for candidate in candidates:
+        groups[candidate.columns].append(candidate)
+    if not groups:
+        raise NoRoute("no candidates to route")
+
+    # route each width in turn
+    order = sorted(groups)
+    counts = []
+    first_error = None
+    left = tries
+    for number, columns in enumerate(order[:widths], 1):
+        if left < 1:
+            log(f"stopped before {columns} columns: {tries} candidates tried, the limit")
+            break
+        group = groups[columns][:min(per_width, left)]
+        log(f"width {number} of at most {min(widths, len(order))}: {columns} columns, "
+            f"routing {len(group)} of its {len(groups[columns])} candidates")
+        tally = Counter()
+        try:
+            return route_candidates(cell, group, log=log, jobs=jobs, limit=limit, tally=tally)
+        except NoRoute as error:
+            first_error = first_error or error
+        finally:
+            left -= tally["tried"]
+            counts.append(f"{columns} columns: {tally_text(tally)}")
+            log(counts[-1])
+    if len(order) > widths:
+        log(f"left {len(order) - widths} wider widths untried, past the limit of {widths}")
+    raise NoRoute(f"no candidate routed ({'; '.join(counts)}); at {order[0]} columns {first_error}")
+
+
+def tally_text(tally):
+    text = (f"{tally['tried']} tried, {tally['refused']} refused by the proof, {tally['not routed']} not routed, "
+            f"{tally['undecided']} undecided by the proof")
+    if tally["cannot be drawn"]:
+        text += f", {tally['cannot be drawn']} cannot be drawn"
+    if tally["routed"]:
+        text += ", routed"
+    return text
 
 
 # module file

@@ -44,6 +44,7 @@ class Relaxation:
         self.held = defaultdict(list)      # unit -> literal numbers of the nets that may hold it
         self.clauses = set()
         self.empty = []                    # goals that no unit can reach
+        self.blocked_fixed = []            # fixed units that their net may not hold
 
         self._pair_nets()
         self._variables()
@@ -54,6 +55,7 @@ class Relaxation:
         for clause in sorted(self.clauses):
             self.model.add_bool_or([self.literal(number) for number in clause])
         self._flows()
+        self._fixed()
 
     # literals
     def literal(self, number):
@@ -258,10 +260,30 @@ class Relaxation:
             for link, flows in carried.items():
                 model.add(sum(flows) <= most * self.variable(link, net))
 
+    def _fixed(self):
+        """The units of a kept frame hold their own nets; one that its net may not hold makes the
+        model infeasible."""
+        for net, units in sorted(self.router.fixed.items()):
+            for u in sorted(units):
+                literal = self.variable(u, net)
+                if literal is None:
+                    self.blocked_fixed.append((u, net))
+                    self.model.add_bool_or([])
+                else:
+                    self.model.add(literal == 1)
+
     def _line_cuts(self, net, goals, places, points):
         """A net with goals wholly on both sides of a row or column, and none reaching across it, holds
-        a point on that row or column, because every step moves by one row or column at most."""
+        a point on that row or column, because every step moves by one row or column at most. A jumper
+        half steps from the gate-contact band to the centre line, so the rows between them are cut only
+        where the net may hold no jumper."""
         grid = self.grid
+        leaps = set()
+        for u in range(grid.routable):
+            unit = grid.units[u]
+            if unit.kind == "jumper" and (u, net) in self.x:
+                low, high = sorted((unit.key[1], grid.middle))
+                leaps.update(range(low + 1, high))
         for axis in (0, 1):
             spans = []
             for goal, units in zip(goals, places):
@@ -274,6 +296,8 @@ class Relaxation:
             for u in points:
                 lines[grid.units[u].key[axis]].append(u)
             for line in range(min(high for _, high in spans) + 1, max(low for low, _ in spans)):
+                if axis == 1 and line in leaps:
+                    continue
                 if not any(low < line < high for low, high in spans):
                     self.model.add_bool_or([self.variable(u, net) for u in lines[line]])
 

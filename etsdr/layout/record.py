@@ -82,13 +82,14 @@ def make(cell, drawn, grid=None):
     }
 
 
-def text(data):
-    """JSON with sorted keys and one unit a line, so that two records diff by unit."""
+def text(data, listed=("routes",)):
+    """JSON with sorted keys and one unit a line under the listed keys, so that two records diff by
+    unit."""
     lines = ["{"]
     keys = sorted(data)
     for number, key in enumerate(keys):
         end = "," if number + 1 < len(keys) else ""
-        if key != "routes":
+        if key not in listed:
             lines.append(f" {json.dumps(key)}: {json.dumps(data[key], sort_keys=True)}{end}")
             continue
         lines.append(f" {json.dumps(key)}: {{")
@@ -107,12 +108,12 @@ def text(data):
     return "\n".join(lines) + "\n"
 
 
-def save(data, path):
+def save(data, path, listed=("routes",)):
     """Write a record beside its place and move it in, so that a failed write leaves the old one."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     scratch = path.with_name(f".{path.name}.tmp")
-    scratch.write_text(text(data))
+    scratch.write_text(text(data, listed))
     os.replace(scratch, path)
     return path
 

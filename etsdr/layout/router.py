@@ -9,7 +9,8 @@ from . import rules as r, template as t
 from .geometry import Rect, box
 from .rules import SPACING, STEP_TO_TRACK, TRACK_OFFSET, TRACK_PITCH
 
-COST = {"li1": 2.0, "met1": 1.0, "via": 2.0, "pad": 1.0, "access": 1.0}
+COST = {"li1": 2.0, "met1": 1.0, "via": 2.0, "pad": 1.0, "access": 1.0,
+        "jumper": 1.5, "poly": 1.0}      # a whole jumper, two halves and its crossing, as dear as two vias
 SEEDS = (1, 2, 3, 4, 5, 6, 7, 8)
 NEGOTIATION = 600
 PATIENCE = 80                  # passes without a new least conflict count before a seed is given up
@@ -21,6 +22,7 @@ FACTOR_CAP = 1e4
 HISTORY = 1.0                  # added to a unit's cost for each pass it ends in conflict
 BEND = 1.0                     # cost of a bend, as much as a step of met1
 CENTRE_PULL = 0.1              # cost of a pin's access place, per grid column from the centre
+CLOCK_PULL = 1.0               # cost of a CLK crossing of the centre line, per grid column from the centre
 CONTACT_STEP = 5               # search step of the lowest and highest gate contact in a column
 
 # li1 halves over a gate contact, with the li.5 end on two facing edges
@@ -77,6 +79,7 @@ class Grid:
             if unit.kind == "edge":
                 self.heading[u] = 1 if unit.key[1] == unit.key[3] else 2
         self._near()
+        self._crowd_jumpers()
         self._match_groups(shapes)
         self.centre = self.unit("node", "li1", ((len(self.xs) - 1) // 2, self.middle))
 
@@ -165,6 +168,7 @@ class Grid:
             if not ids:
                 raise RoutingError(f"gate of {group.net} has no room for a contact")
             self.pads.append(ids)
+        self._add_jumpers(shapes)
 
         # fixed shapes: contacts, gate poly, rails and the cell edge
         self.routable = len(self.units)
@@ -208,6 +212,73 @@ class Grid:
                                           (("li1", stub), ("mcon", box(x_track, y, 85, 85)),
                                            ("met1", box(x_track, y, half_x, half_y)))))
                         self.access_at.setdefault((k, j), []).append(u)
+
+    def _add_jumpers(self, shapes):
+        """Poly jumpers across the centre line, in the contact columns that jumper_slots allows. Each is
+        three units: the lower contact with the strip up to the centre line, the crossing on the centre
+        line, and the strip on to the upper contact. The contacts sit at the upper row of the
+        gate-contact band and its turn, with the pads of a gate contact."""
+        from .geometry import jumper_slots
+
+        self.jumps = set()
+        self.jumper_moves = {}
+        diffs = [rect for rect, _ in shapes.layers.get("diff", [])]
+        if not diffs:
+            raise ValueError(f"{self.plan.cell.name}: the device shapes hold no diffusion to keep jumpers clear of")
+        pdiff = [d for d in diffs if t.NWELL_LOW <= d.y1 and d.y2 <= t.flip(t.NWELL_LOW)]
+        low = max(j for j, y in enumerate(self.ys) if t.NPC_LOW <= y <= t.NPC_HIGH)
+        high = len(self.ys) - 1 - low
+        half = r.LENGTH // 2
+        for slot in sorted(jumper_slots(self.plan)):
+            k = 2 * slot
+            x = self.xs[k]
+            halves = []
+            for j in (low, high):
+                y = self.ys[j]
+                halves.append((("poly", box(x, y, r.PAD_HALF_X, r.PAD_HALF_Y)),
+                               ("poly", Rect(x - half, min(y, t.MIDDLE), x + half, max(y, t.MIDDLE))),
+                               ("licon1", box(x, y, r.LICON // 2, r.LICON // 2)),
+                               ("li1", box(x, y, *PAD_LI[1]))))
+            crossing = (("poly", box(x, t.MIDDLE, half, half)),)
+
+            # keep poly.4 from every diffusion, and licon.14 at the contacts
+            rects = halves[0] + halves[1] + crossing
+            poly = [rect for layer, rect in rects if layer == "poly"]
+            contacts = [rect for layer, rect in rects if layer == "licon1"]
+            if any(overlapping(grown(p, r.POLY_DIFF), d) for p in poly for d in diffs):
+                continue
+            if any(overlapping(grown(c, r.POLY_LICON_NDIFF), d) for c in contacts for d in diffs) or \
+                    any(overlapping(grown(c, r.POLY_LICON_PDIFF), d) for c in contacts for d in pdiff):
+                continue
+
+            lower = self.add(Unit("jumper", "poly", (k, low), halves[0]))
+            cross = self.add(Unit("node", "poly", (k, self.middle), crossing))
+            upper = self.add(Unit("jumper", "poly", (k, high), halves[1]))
+            below = self.unit("node", "li1", (k, low))
+            above = self.unit("node", "li1", (k, high))
+            self.jumper_moves.setdefault(below, []).append((lower, cross, None))
+            self.jumper_moves.setdefault(above, []).append((upper, cross, None))
+            self.jumper_moves[cross] = [(lower, below, None), (upper, above, None)]
+
+            # a half taken as a point, as a fixed route may hold it, steps to both of its ends
+            self.jumper_moves[lower] = [(None, below, None), (None, cross, None)]
+            self.jumper_moves[upper] = [(None, cross, None), (None, above, None)]
+            self.jumps.add(cross)
+        self.jumps = frozenset(self.jumps)
+
+    def _crowd_jumpers(self):
+        """A jumper's contact crowds a gate contact of its own net in the next gate column, because the
+        two licon1 are closer than licon.2 allows."""
+        extra = {}
+        for u in range(self.routable):
+            if self.units[u].kind != "jumper":
+                continue
+            for v in self.vias_near[u]:
+                if self.units[v].kind in ("pad", "jumper"):
+                    extra.setdefault(u, set()).add(v)
+                    extra.setdefault(v, set()).add(u)
+        for u, near in extra.items():
+            self.crowd[u] = self.crowd[u] | near
 
     def _match_groups(self, shapes):
         """The gate group at the turned place of each group, under the cell's net map."""
@@ -300,7 +371,7 @@ class Grid:
         if unit.kind == "access":
             k, j, m, shape = unit.key
             return self.unit("access", "access", (last_k - k, last_j - j, len(self.tracks) - 1 - m, shape))
-        if unit.kind in ("node", "via"):
+        if unit.kind in ("node", "via", "jumper"):
             k, j = unit.key
             return self.unit(unit.kind, unit.layer, (last_k - k, last_j - j))
         if unit.kind == "fixed":
@@ -320,9 +391,11 @@ class Grid:
         unit = self.units[u]
         if unit.kind in ("pad", "access"):
             return [(None, self.unit("node", "li1", unit.key[:2]), None)]
+        if unit.kind == "jumper" or unit.layer == "poly":
+            return list(self.jumper_moves.get(u, ()))
         k, j = unit.key
         layer = unit.layer
-        result = []
+        result = list(self.jumper_moves.get(u, ()))
         for dk, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
             k2, j2 = k + dk, j + dj
             node = self.unit("node", layer, (k2, j2))
@@ -376,7 +449,7 @@ class Goal:
 class Router:
     """Routes every net once for itself and its turned twin, and the devices without a twin after."""
 
-    def __init__(self, grid, shapes):
+    def __init__(self, grid, shapes, fixed=None):
         self.grid = grid
         self.cell = grid.plan.cell
         n = len(grid.units)
@@ -397,6 +470,15 @@ class Router:
         self.centre_k = (len(grid.xs) - 1) // 2
         self.base = self.base_costs()
 
+        # pull the crossings of CLK towards the middle
+        self.clock_pull = {}
+        for k in range(len(grid.xs)):
+            u = grid.unit("node", "li1", (k, grid.middle))
+            if u is not None:
+                self.clock_pull[u] = CLOCK_PULL * abs(k - self.centre_k)
+        for u in grid.jumps:
+            self.clock_pull[u] = CLOCK_PULL * abs(grid.units[u].key[0] - self.centre_k)
+
         # goals of every net: contact strips, gate groups and one access place for each pin
         self.goals = {}
         for term in shapes.terminals:
@@ -416,12 +498,52 @@ class Router:
             upper = any(g.upper for g in image)
             self.goals[pin].append(Goal(spots, lower, upper, "access", not image))
         self.near_terminals = self.reserve()
+        self.fix(fixed or {})
 
         # a unit whose turned place is itself or too near it can't carry one net of a pair
         self.own_image_near = np.zeros(n, dtype=bool)
         for u in range(grid.routable):
             v = grid.turn(u)
             self.own_image_near[u] = v is not None and (v == u or v in grid.close[u])
+
+    def fix(self, fixed):
+        """Hold the routes of a frame record, and their turned images, for good. A net that they join
+        whole is not routed; one that they join in part starts from them and reaches the rest, and a
+        second piece of its fixed route is one more goal."""
+        from .frame import components
+
+        grid = self.grid
+        self.fixed = {}
+        for net, units in fixed.items():
+            self.fixed.setdefault(net, set()).update(units)
+            turned = {grid.turn(u) for u in units}
+            if None in turned:
+                raise RoutingError(f"the fixed route of {net} has no turned image")
+            self.fixed.setdefault(self.cell.image(net), set()).update(turned)
+        for net, units in self.fixed.items():
+            for u in units:
+                self.take(u, net)
+
+        # a net whose fixed route reaches the centre line crosses already
+        self.crossed = {net for net, units in self.fixed.items()
+                        if any(grid.units[u].kind == "node" and self.level(u) == grid.middle for u in units)}
+        self.fixed_sources = {}
+        self.fixed_goals = {}
+        for net, units in fixed.items():
+            goals = [g.units for g in self.goals.get(net, ()) if not g.extra and g.kind != "access"]
+            pieces = components(grid, units, net, goals)
+            points = [frozenset(u for u in piece if grid.units[u].kind not in ("edge", "via")) for piece in pieces]
+            self.fixed_sources[net] = {u: 0.0 for u in points[0]}
+            self.fixed_goals[net] = points[1:]
+
+    def open_goals(self, net, goals):
+        """Goal unit sets that a net's fixed route does not reach, and the sources it starts from."""
+        sources = self.fixed_sources.get(net)
+        if not sources:
+            return [g.units for g in goals], None
+        held = self.fixed.get(net, set())
+        left = [g.units for g in goals if not (g.units & held)] + self.fixed_goals[net]
+        return left, dict(sources)
 
     def access_nodes(self, term):
         grid = self.grid
@@ -453,6 +575,8 @@ class Router:
         for net in sorted(self.goals):
             goals = self.goals[net]
             image = cell.image(net)
+            if self.held_whole(net) or self.held_whole(image):
+                goals = [g for g in goals if g.extra]
             if any(not g.extra for g in goals):
                 if image == net:
                     first.append((0, net, "self"))
@@ -463,6 +587,15 @@ class Router:
             if any(g.extra for g in goals):
                 later.append((3, net, "extra"))
         return [(net, mode) for _, net, mode in sorted(first) + later]
+
+    def held_whole(self, net):
+        """A net of one half that the fixed routes join whole."""
+        if net not in self.fixed_sources or self.cell.image(net) == net:
+            return False
+        goals = [g for g in self.goals.get(net, ()) if not g.extra]
+        if any(g.upper for g in goals) or not goals:
+            return False
+        return not self.open_goals(net, goals)[0]
 
     # ownership
     def take(self, u, net):
@@ -595,13 +728,15 @@ class Router:
                 b = None if v is None or a is None else self.cost(v, image, factor)
                 return None if b is None else a + b
         elif mode == "self":
+            pull = self.clock_pull if net == "CLK" else {}
+
             def price(u):
                 a = self.cost(u, net, factor)
                 v = grid.turn(u)
                 if v is None or a is None:
                     return None
                 b = 0.0 if v == u else self.cost(v, net, factor)
-                return None if b is None else a + b
+                return None if b is None else a + b + pull.get(u, 0.0)
         else:
             def price(u):
                 return self.cost(u, net, factor)
@@ -675,7 +810,8 @@ class Router:
         def anywhere(u):
             return True
 
-        centre_line = frozenset(grid.unit("node", "li1", (k, middle)) for k in range(len(grid.xs)))
+        # crossings: li1 on the centre line and the jumpers across it
+        centre_line = frozenset(grid.unit("node", "li1", (k, middle)) for k in range(len(grid.xs))) | grid.jumps
         price = self.price_of(net, mode, factor)
 
         if mode == "pair":
@@ -687,13 +823,15 @@ class Router:
                 return [(grid.turn(u), image)]
 
             if not crossing:
-                units = self.steiner(net, twin, [g.units for g in goals], below, price)
+                targets, sources = self.open_goals(net, goals)
+                units = self.steiner(net, twin, targets, below, price, sources=sources)
                 return {net: units, image: {grid.turn(u) for u in units}}
 
             # a pair that crosses the centre line: its first net's lower part, then the twin's lower
             # part, which meets the turn of the first at the turned crossing
-            lower = [g.units for g in goals if g.lower]
-            joined = any(g.lower and g.upper for g in goals if g.kind != "access")
+            lower, sources = self.open_goals(net, [g for g in goals if g.lower])
+            twin_lower, twin_sources = self.open_goals(image, [g for g in twins if g.lower])
+            joined = any(g.lower and g.upper for g in goals if g.kind != "access") or net in self.crossed
             price_twin = self.price_of(image, "pair", factor)
 
             def twin_of_twin(u):
@@ -701,13 +839,14 @@ class Router:
 
             crossings = set() if joined else set(centre_line) - {grid.centre}
             while True:
-                first = self.steiner(net, twin, lower + ([frozenset(crossings)] if crossings else []), folded, price)
-                second_targets = [g.units for g in twins if g.lower]
+                first = self.steiner(net, twin, lower + ([frozenset(crossings)] if crossings else []), folded, price,
+                                     sources=sources)
+                second_targets = list(twin_lower)
                 reached = frozenset(grid.turn(u) for u in first if u in centre_line)
                 if not joined:
                     second_targets.append(reached)
                 try:
-                    second = self.steiner(image, twin_of_twin, second_targets, folded, price_twin)
+                    second = self.steiner(image, twin_of_twin, second_targets, folded, price_twin, sources=twin_sources)
                     return {net: first | {grid.turn(u) for u in second},
                             image: second | {grid.turn(u) for u in first}}
                 except RoutingError as error:
@@ -727,10 +866,11 @@ class Router:
                 v = grid.turn(u)
                 return [(v, net)] if v != u else []
 
-            targets = [g.units for g in goals if g.lower]
-            joined = any(self.own_image(g) or (g.lower and g.upper) for g in goals if g.kind != "access")
+            targets, sources = self.open_goals(net, [g for g in goals if g.lower])
+            joined = any(self.own_image(g) or (g.lower and g.upper) for g in goals if g.kind != "access") \
+                or net in self.crossed
             if joined:
-                units = self.steiner(net, twin, targets, folded, price)
+                units = self.steiner(net, twin, targets, folded, price, sources=sources)
                 return {net: units | {grid.turn(u) for u in units}}
 
             # the route and its turn meet at the centre, or at a pair of crossings at x and W - x; a
@@ -741,7 +881,8 @@ class Router:
             crossings = set(centre_line)
             while True:
                 try:
-                    units = self.steiner(net, twin, targets + [frozenset(crossings)], folded, price, follow=follow)
+                    units = self.steiner(net, twin, targets + [frozenset(crossings)], folded, price, sources=sources,
+                                         follow=follow)
                     return {net: units | {grid.turn(u) for u in units}}
                 except RoutingError as error:
                     dropped = {grid.turn(u) for u in error.units if u in centre_line}
@@ -771,7 +912,7 @@ class Router:
 
     def routes(self):
         """Net -> every unit it holds."""
-        result = {}
+        result = {net: set(units) for net, units in self.fixed.items()}
         for claims in self.claims.values():
             for net, claimed in claims.items():
                 result.setdefault(net, set()).update(claimed)

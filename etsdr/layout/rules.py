@@ -17,6 +17,7 @@ MET1_MCON_SIDE = 30            # m1.4
 # poly, licon and diffusion
 LENGTH = 150                   # poly.1a, and the only gate length of the library
 POLY_SPACE = 210               # poly.2
+POLY_DIFF = 75                 # poly.4, field poly to diffusion
 POLY_ENDCAP = 130              # poly.8
 LICON = 170                    # licon.1
 LICON_SPACE = 170              # licon.2

@@ -7,7 +7,7 @@ MACRO dr_nlatch_1
   CLASS CORE ;
   FOREIGN dr_nlatch_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 7.820 BY 5.440 ;
+  SIZE 6.900 BY 5.440 ;
   SYMMETRY X Y ;
   SITE unithddbl ;
   PIN D_T
@@ -15,9 +15,11 @@ MACRO dr_nlatch_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 7.105 1.275 7.715 1.445 ;
+        RECT 6.245 1.195 6.415 1.275 ;
+        RECT 6.245 1.275 6.785 1.445 ;
+        RECT 6.245 1.445 6.415 1.525 ;
       LAYER met1 ;
-        RECT 7.430 1.230 7.750 1.490 ;
+        RECT 6.540 1.200 6.800 1.520 ;
     END
   END D_T
   PIN D_F
@@ -25,9 +27,11 @@ MACRO dr_nlatch_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.105 3.995 0.715 4.165 ;
+        RECT 0.485 3.915 0.655 3.995 ;
+        RECT 0.115 3.995 0.655 4.165 ;
+        RECT 0.485 4.165 0.655 4.245 ;
       LAYER met1 ;
-        RECT 0.070 3.950 0.390 4.210 ;
+        RECT 0.100 3.920 0.360 4.240 ;
     END
   END D_F
   PIN CLK
@@ -35,35 +39,35 @@ MACRO dr_nlatch_1
     USE CLOCK ;
     PORT
       LAYER li1 ;
-        RECT 1.825 0.935 2.195 1.105 ;
-        RECT 6.625 0.845 6.955 0.935 ;
-        RECT 6.465 0.935 6.955 1.015 ;
-        RECT 6.465 1.015 6.875 1.105 ;
-        RECT 3.745 1.275 4.075 1.445 ;
-        RECT 3.745 3.995 4.075 4.165 ;
-        RECT 5.625 4.335 5.995 4.505 ;
-        RECT 0.945 4.335 1.355 4.425 ;
-        RECT 0.865 4.425 1.355 4.505 ;
-        RECT 0.865 4.505 1.195 4.595 ;
+        RECT 2.805 0.845 3.135 0.935 ;
+        RECT 1.925 0.935 3.145 1.105 ;
+        RECT 1.925 1.105 2.095 1.275 ;
+        RECT 1.605 1.275 2.095 1.445 ;
+        RECT 5.045 0.935 6.015 1.105 ;
+        RECT 5.045 1.105 5.215 1.275 ;
+        RECT 4.965 1.275 5.295 1.445 ;
+        RECT 1.605 3.995 1.935 4.165 ;
+        RECT 1.685 4.165 1.855 4.335 ;
+        RECT 0.885 4.335 1.855 4.505 ;
+        RECT 4.805 3.995 5.295 4.165 ;
+        RECT 4.805 4.165 4.975 4.335 ;
+        RECT 3.755 4.335 4.975 4.505 ;
+        RECT 3.765 4.505 4.095 4.595 ;
       LAYER met1 ;
-        RECT 1.910 0.890 2.230 0.905 ;
-        RECT 1.845 0.905 2.230 0.950 ;
-        RECT 6.405 0.905 6.695 0.950 ;
-        RECT 1.845 0.950 6.695 1.090 ;
-        RECT 1.845 1.090 2.230 1.135 ;
-        RECT 6.405 1.090 6.695 1.135 ;
-        RECT 1.910 1.135 2.230 1.150 ;
-        RECT 3.840 1.090 3.980 1.245 ;
-        RECT 3.765 1.245 4.055 1.475 ;
-        RECT 3.765 3.965 4.055 4.195 ;
-        RECT 5.590 4.290 5.910 4.305 ;
-        RECT 1.125 4.305 1.415 4.350 ;
-        RECT 3.840 4.195 3.980 4.350 ;
-        RECT 5.590 4.305 5.975 4.350 ;
-        RECT 1.125 4.350 5.975 4.490 ;
-        RECT 1.125 4.490 1.415 4.535 ;
-        RECT 5.590 4.490 5.975 4.535 ;
-        RECT 5.590 4.535 5.910 4.550 ;
+        RECT 2.830 0.890 3.150 0.905 ;
+        RECT 2.825 0.905 3.150 0.950 ;
+        RECT 4.985 0.905 5.275 0.950 ;
+        RECT 2.825 0.950 5.275 1.090 ;
+        RECT 2.825 1.090 3.150 1.135 ;
+        RECT 4.985 1.090 5.275 1.135 ;
+        RECT 2.830 1.135 3.150 1.150 ;
+        RECT 3.750 4.290 4.070 4.305 ;
+        RECT 1.625 4.305 1.915 4.350 ;
+        RECT 3.750 4.305 4.075 4.350 ;
+        RECT 1.625 4.350 4.075 4.490 ;
+        RECT 1.625 4.490 1.915 4.535 ;
+        RECT 3.750 4.490 4.075 4.535 ;
+        RECT 3.750 4.535 4.070 4.550 ;
     END
   END CLK
   PIN Q_T
@@ -71,24 +75,30 @@ MACRO dr_nlatch_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.185 0.255 1.355 0.935 ;
-        RECT 0.385 0.935 1.355 1.105 ;
-        RECT 1.665 1.615 1.835 2.500 ;
-        RECT 6.945 1.955 7.115 3.655 ;
-        RECT 6.565 3.655 7.115 3.825 ;
-        RECT 6.705 3.825 6.875 4.165 ;
+        RECT 1.205 0.255 2.335 0.425 ;
+        RECT 2.165 0.425 2.335 0.610 ;
+        RECT 1.205 0.425 1.375 0.935 ;
+        RECT 0.405 0.935 1.615 1.105 ;
+        RECT 1.925 1.615 2.095 1.830 ;
+        RECT 1.925 1.830 2.335 2.125 ;
+        RECT 2.165 2.125 2.335 2.500 ;
+        RECT 6.005 1.955 6.175 3.640 ;
+        RECT 5.765 3.640 6.175 3.655 ;
+        RECT 5.635 3.655 6.175 3.825 ;
+        RECT 5.765 3.825 5.935 3.970 ;
       LAYER met1 ;
-        RECT 1.125 0.905 1.415 0.950 ;
-        RECT 1.125 0.950 1.580 1.135 ;
-        RECT 1.440 1.135 1.580 1.290 ;
-        RECT 1.440 1.290 1.820 1.430 ;
-        RECT 1.680 1.430 1.820 1.585 ;
-        RECT 1.605 1.585 1.895 1.815 ;
-        RECT 1.680 1.815 1.820 1.970 ;
-        RECT 6.885 1.925 7.175 1.970 ;
-        RECT 1.680 1.970 7.175 2.110 ;
-        RECT 6.885 2.110 7.175 2.155 ;
-        RECT 6.540 3.580 6.800 3.900 ;
+        RECT 1.385 0.905 1.675 1.135 ;
+        RECT 1.460 1.135 1.600 1.290 ;
+        RECT 1.460 1.290 2.080 1.430 ;
+        RECT 1.940 1.430 2.080 1.585 ;
+        RECT 1.865 1.585 2.155 1.630 ;
+        RECT 1.865 1.630 2.560 1.770 ;
+        RECT 1.865 1.770 2.155 1.815 ;
+        RECT 2.420 1.770 2.560 1.970 ;
+        RECT 5.945 1.925 6.235 1.970 ;
+        RECT 2.420 1.970 6.235 2.110 ;
+        RECT 5.945 2.110 6.235 2.155 ;
+        RECT 5.590 3.610 5.910 3.870 ;
     END
   END Q_T
   PIN Q_F
@@ -96,24 +106,30 @@ MACRO dr_nlatch_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.945 1.275 1.115 1.615 ;
-        RECT 0.705 1.615 1.255 1.785 ;
-        RECT 0.705 1.785 0.875 3.485 ;
-        RECT 5.985 2.940 6.155 3.825 ;
-        RECT 6.465 4.335 7.435 4.505 ;
-        RECT 6.465 4.505 6.635 5.185 ;
+        RECT 0.965 1.470 1.135 1.615 ;
+        RECT 0.725 1.615 1.265 1.785 ;
+        RECT 0.725 1.785 1.135 1.800 ;
+        RECT 0.725 1.800 0.895 3.485 ;
+        RECT 4.565 2.940 4.735 3.315 ;
+        RECT 4.565 3.315 4.975 3.610 ;
+        RECT 4.805 3.610 4.975 3.825 ;
+        RECT 5.285 4.335 6.495 4.505 ;
+        RECT 4.565 4.830 4.735 5.015 ;
+        RECT 5.525 4.505 5.695 5.015 ;
+        RECT 4.565 5.015 5.695 5.185 ;
       LAYER met1 ;
-        RECT 1.020 1.540 1.280 1.860 ;
-        RECT 0.645 3.285 0.935 3.330 ;
-        RECT 0.645 3.330 6.140 3.470 ;
-        RECT 0.645 3.470 0.935 3.515 ;
-        RECT 6.000 3.470 6.140 3.625 ;
-        RECT 5.925 3.625 6.215 3.855 ;
-        RECT 6.000 3.855 6.140 4.010 ;
-        RECT 6.000 4.010 6.380 4.150 ;
-        RECT 6.240 4.150 6.380 4.305 ;
-        RECT 6.240 4.305 6.695 4.490 ;
-        RECT 6.405 4.490 6.695 4.535 ;
+        RECT 0.990 1.570 1.310 1.830 ;
+        RECT 0.665 3.285 0.955 3.330 ;
+        RECT 0.665 3.330 4.480 3.470 ;
+        RECT 0.665 3.470 0.955 3.515 ;
+        RECT 4.340 3.470 4.480 3.670 ;
+        RECT 4.745 3.625 5.035 3.670 ;
+        RECT 4.340 3.670 5.035 3.810 ;
+        RECT 4.745 3.810 5.035 3.855 ;
+        RECT 4.820 3.855 4.960 4.010 ;
+        RECT 4.820 4.010 5.440 4.150 ;
+        RECT 5.300 4.150 5.440 4.305 ;
+        RECT 5.225 4.305 5.515 4.535 ;
     END
   END Q_F
   PIN VPWR
@@ -122,7 +138,7 @@ MACRO dr_nlatch_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 7.820 2.960 ;
+        RECT 0.000 2.480 6.900 2.960 ;
     END
   END VPWR
   PIN VGND
@@ -131,156 +147,112 @@ MACRO dr_nlatch_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 7.820 0.240 ;
-        RECT 0.000 5.200 7.820 5.680 ;
+        RECT 0.000 -0.240 6.900 0.240 ;
+        RECT 0.000 5.200 6.900 5.680 ;
     END
   END VGND
   OBS
       LAYER li1 ;
-        RECT 0.000 -0.085 7.820 0.085 ;
-        RECT 0.705 0.085 0.875 0.610 ;
-        RECT 2.145 0.085 2.315 0.610 ;
-        RECT 4.545 0.085 4.715 0.610 ;
-        RECT 5.505 0.085 5.675 0.610 ;
-        RECT 0.225 0.255 0.395 0.765 ;
-        RECT 5.025 0.255 5.195 0.765 ;
-        RECT 5.985 0.255 6.635 0.425 ;
-        RECT 6.465 0.425 6.635 0.610 ;
-        RECT 5.985 0.425 6.155 0.765 ;
-        RECT 7.425 0.255 7.595 0.765 ;
-        RECT 2.625 0.255 3.035 0.610 ;
-        RECT 2.865 0.610 3.035 1.785 ;
-        RECT 3.345 0.595 4.235 0.720 ;
-        RECT 3.265 0.720 4.235 0.765 ;
-        RECT 3.265 0.765 3.595 0.890 ;
-        RECT 4.065 0.765 4.235 0.935 ;
-        RECT 4.065 0.935 5.515 1.105 ;
-        RECT 5.265 1.105 5.435 1.785 ;
-        RECT 1.345 1.275 2.315 1.445 ;
-        RECT 2.145 1.445 2.315 1.470 ;
-        RECT 2.145 1.470 2.555 1.785 ;
-        RECT 2.385 1.785 2.555 1.800 ;
-        RECT 3.345 1.275 3.515 1.615 ;
-        RECT 4.305 1.275 4.475 1.615 ;
-        RECT 3.345 1.615 4.475 1.785 ;
-        RECT 4.305 1.785 4.475 1.800 ;
-        RECT 3.585 1.785 3.755 2.465 ;
-        RECT 4.705 1.550 5.035 1.720 ;
-        RECT 4.785 1.720 4.955 2.110 ;
-        RECT 4.545 2.110 4.955 2.465 ;
-        RECT 1.185 2.110 1.355 2.635 ;
-        RECT 1.045 2.635 1.495 2.805 ;
-        RECT 2.625 2.110 2.795 2.635 ;
-        RECT 4.065 2.110 4.235 2.635 ;
-        RECT 2.005 2.635 5.815 2.805 ;
-        RECT 3.585 2.805 3.755 3.330 ;
-        RECT 5.025 2.805 5.195 3.330 ;
-        RECT 6.325 2.635 6.775 2.805 ;
-        RECT 6.465 2.805 6.635 3.330 ;
-        RECT 0.225 1.955 0.395 3.485 ;
-        RECT 7.425 1.955 7.595 3.485 ;
-        RECT 2.865 2.975 3.275 3.330 ;
-        RECT 2.865 3.330 3.035 3.720 ;
-        RECT 2.785 3.720 3.115 3.890 ;
-        RECT 3.345 3.640 3.515 3.655 ;
-        RECT 4.065 2.975 4.235 3.655 ;
-        RECT 3.345 3.655 4.475 3.825 ;
-        RECT 3.345 3.825 3.515 4.165 ;
-        RECT 4.305 3.825 4.475 4.165 ;
-        RECT 5.265 3.640 5.435 3.655 ;
-        RECT 5.265 3.655 5.675 3.970 ;
-        RECT 5.505 3.970 5.675 3.995 ;
-        RECT 5.505 3.995 6.475 4.165 ;
-        RECT 2.385 3.655 2.555 4.335 ;
-        RECT 2.305 4.335 3.755 4.505 ;
-        RECT 3.585 4.505 3.755 4.675 ;
-        RECT 4.225 4.550 4.555 4.675 ;
-        RECT 3.585 4.675 4.555 4.720 ;
-        RECT 3.585 4.720 4.475 4.845 ;
-        RECT 0.225 4.675 0.395 5.185 ;
-        RECT 1.185 4.830 1.355 5.015 ;
-        RECT 1.665 4.675 1.835 5.015 ;
-        RECT 1.185 5.015 1.835 5.185 ;
-        RECT 2.625 4.675 2.795 5.185 ;
-        RECT 4.785 3.655 4.955 4.830 ;
-        RECT 4.785 4.830 5.195 5.185 ;
-        RECT 7.425 4.675 7.595 5.185 ;
-        RECT 2.145 4.830 2.315 5.355 ;
-        RECT 3.105 4.830 3.275 5.355 ;
-        RECT 5.505 4.830 5.675 5.355 ;
-        RECT 6.945 4.830 7.115 5.355 ;
-        RECT 0.000 5.355 7.820 5.525 ;
+        RECT 0.000 -0.085 6.900 0.085 ;
+        RECT 0.725 0.085 0.895 0.610 ;
+        RECT 3.125 0.085 3.295 0.610 ;
+        RECT 4.085 0.085 4.255 0.610 ;
+        RECT 0.245 0.255 0.415 0.765 ;
+        RECT 3.605 0.255 3.775 0.765 ;
+        RECT 5.525 0.255 5.695 0.765 ;
+        RECT 6.485 0.255 6.655 0.765 ;
+        RECT 3.285 1.275 3.615 1.445 ;
+        RECT 4.245 1.275 4.735 1.445 ;
+        RECT 0.245 1.275 0.415 2.465 ;
+        RECT 2.325 1.275 3.055 1.445 ;
+        RECT 2.885 1.445 3.055 1.615 ;
+        RECT 2.885 1.615 3.295 1.785 ;
+        RECT 3.125 1.785 3.295 2.465 ;
+        RECT 4.565 0.255 4.735 0.935 ;
+        RECT 3.765 0.935 4.735 1.105 ;
+        RECT 3.845 1.105 4.015 1.615 ;
+        RECT 3.845 1.615 4.735 1.785 ;
+        RECT 4.565 1.785 4.735 2.465 ;
+        RECT 1.205 2.110 1.375 2.635 ;
+        RECT 1.065 2.635 1.995 2.805 ;
+        RECT 2.645 2.110 2.815 2.635 ;
+        RECT 4.085 2.110 4.255 2.635 ;
+        RECT 2.505 2.635 4.395 2.805 ;
+        RECT 2.645 2.805 2.815 3.330 ;
+        RECT 4.085 2.805 4.255 3.330 ;
+        RECT 4.905 2.635 5.835 2.805 ;
+        RECT 5.525 2.805 5.695 3.330 ;
+        RECT 2.165 3.995 2.655 4.165 ;
+        RECT 3.285 3.995 3.615 4.165 ;
+        RECT 3.605 2.975 3.775 3.655 ;
+        RECT 3.605 3.655 4.015 3.825 ;
+        RECT 3.845 3.825 4.015 3.995 ;
+        RECT 3.845 3.995 4.575 4.165 ;
+        RECT 6.485 2.975 6.655 4.165 ;
+        RECT 0.245 4.675 0.415 5.185 ;
+        RECT 1.205 4.675 1.375 5.185 ;
+        RECT 2.165 2.975 2.335 3.655 ;
+        RECT 2.165 3.655 3.055 3.825 ;
+        RECT 2.885 3.825 3.055 4.335 ;
+        RECT 2.165 4.335 3.135 4.505 ;
+        RECT 2.165 4.505 2.335 5.185 ;
+        RECT 3.125 4.675 3.295 5.185 ;
+        RECT 6.485 4.675 6.655 5.185 ;
+        RECT 2.645 4.830 2.815 5.355 ;
+        RECT 3.605 4.830 3.775 5.355 ;
+        RECT 6.005 4.830 6.175 5.355 ;
+        RECT 0.000 5.355 6.900 5.525 ;
       LAYER met1 ;
-        RECT 4.965 0.565 5.255 0.610 ;
-        RECT 5.925 0.565 6.215 0.610 ;
-        RECT 4.965 0.610 6.215 0.750 ;
-        RECT 4.965 0.750 5.255 0.795 ;
-        RECT 5.925 0.750 6.215 0.795 ;
-        RECT 7.365 0.565 7.655 0.610 ;
-        RECT 6.960 0.610 7.655 0.750 ;
-        RECT 7.365 0.750 7.655 0.795 ;
-        RECT 4.245 1.245 4.535 1.290 ;
-        RECT 6.960 0.750 7.100 1.290 ;
-        RECT 4.245 1.290 7.100 1.430 ;
-        RECT 4.245 1.430 4.535 1.475 ;
-        RECT 3.285 1.245 3.575 1.290 ;
-        RECT 2.400 1.290 3.575 1.430 ;
-        RECT 3.285 1.430 3.575 1.475 ;
-        RECT 2.400 1.430 2.540 1.585 ;
-        RECT 2.325 1.585 2.615 1.815 ;
-        RECT 2.805 1.585 3.095 1.630 ;
-        RECT 4.725 1.585 5.015 1.630 ;
-        RECT 2.805 1.630 5.015 1.770 ;
-        RECT 2.805 1.770 3.095 1.815 ;
-        RECT 4.725 1.770 5.015 1.815 ;
-        RECT 0.165 0.565 0.455 0.610 ;
-        RECT 3.285 0.565 3.575 0.610 ;
-        RECT 0.165 0.610 3.575 0.750 ;
-        RECT 0.165 0.750 0.620 0.795 ;
-        RECT 3.285 0.750 3.575 0.795 ;
-        RECT 0.480 0.795 0.620 1.925 ;
-        RECT 0.165 1.925 0.620 2.110 ;
-        RECT 0.165 2.110 0.455 2.155 ;
-        RECT 5.205 1.585 5.495 1.630 ;
-        RECT 5.205 1.630 7.580 1.770 ;
-        RECT 5.205 1.770 5.495 1.815 ;
-        RECT 7.440 1.770 7.580 1.925 ;
-        RECT 7.365 1.925 7.655 2.155 ;
-        RECT 0.165 3.285 0.455 3.515 ;
-        RECT 0.240 3.515 0.380 3.670 ;
-        RECT 2.325 3.625 2.615 3.670 ;
-        RECT 0.240 3.670 2.615 3.810 ;
-        RECT 2.325 3.810 2.615 3.855 ;
-        RECT 2.805 3.625 3.095 3.670 ;
-        RECT 4.725 3.625 5.015 3.670 ;
-        RECT 2.805 3.670 5.015 3.810 ;
-        RECT 2.805 3.810 3.095 3.855 ;
-        RECT 4.725 3.810 5.015 3.855 ;
-        RECT 5.205 3.625 5.495 3.855 ;
-        RECT 4.245 3.965 4.535 4.010 ;
-        RECT 5.280 3.855 5.420 4.010 ;
-        RECT 4.245 4.010 5.420 4.150 ;
-        RECT 4.245 4.150 4.535 4.195 ;
-        RECT 3.285 3.965 3.575 4.010 ;
-        RECT 0.720 4.010 3.575 4.150 ;
-        RECT 3.285 4.150 3.575 4.195 ;
-        RECT 0.165 4.645 0.455 4.690 ;
-        RECT 0.720 4.150 0.860 4.690 ;
-        RECT 0.165 4.690 0.860 4.830 ;
-        RECT 0.165 4.830 0.455 4.875 ;
-        RECT 1.605 4.645 1.895 4.690 ;
-        RECT 2.565 4.645 2.855 4.690 ;
-        RECT 1.605 4.690 2.855 4.830 ;
-        RECT 1.605 4.830 1.895 4.875 ;
-        RECT 2.565 4.830 2.855 4.875 ;
-        RECT 7.365 3.285 7.655 3.330 ;
-        RECT 7.200 3.330 7.655 3.515 ;
-        RECT 7.200 3.515 7.340 4.645 ;
-        RECT 4.245 4.645 4.535 4.690 ;
-        RECT 7.200 4.645 7.655 4.690 ;
-        RECT 4.245 4.690 7.655 4.830 ;
-        RECT 4.245 4.830 4.535 4.875 ;
-        RECT 7.365 4.830 7.655 4.875 ;
+        RECT 3.545 0.565 3.835 0.610 ;
+        RECT 5.465 0.565 5.755 0.610 ;
+        RECT 3.545 0.610 5.755 0.750 ;
+        RECT 3.545 0.750 3.835 0.795 ;
+        RECT 5.465 0.750 5.755 0.795 ;
+        RECT 0.185 0.565 0.475 0.610 ;
+        RECT 0.185 0.610 2.560 0.750 ;
+        RECT 0.185 0.750 0.475 0.795 ;
+        RECT 0.260 0.795 0.400 1.245 ;
+        RECT 2.420 0.750 2.560 1.290 ;
+        RECT 3.305 1.245 3.595 1.290 ;
+        RECT 2.420 1.290 3.595 1.430 ;
+        RECT 0.185 1.245 0.475 1.475 ;
+        RECT 3.305 1.430 3.595 1.475 ;
+        RECT 6.425 0.565 6.715 0.610 ;
+        RECT 6.020 0.610 6.715 0.750 ;
+        RECT 6.425 0.750 6.715 0.795 ;
+        RECT 4.505 1.245 4.795 1.290 ;
+        RECT 6.020 0.750 6.160 1.290 ;
+        RECT 4.505 1.290 6.160 1.430 ;
+        RECT 4.505 1.430 4.795 1.475 ;
+        RECT 2.825 1.585 3.115 1.630 ;
+        RECT 4.580 1.475 4.720 1.630 ;
+        RECT 2.825 1.630 4.720 1.770 ;
+        RECT 2.825 1.770 3.115 1.815 ;
+        RECT 3.785 3.625 4.075 3.670 ;
+        RECT 2.180 3.670 4.075 3.810 ;
+        RECT 3.785 3.810 4.075 3.855 ;
+        RECT 2.180 3.810 2.320 3.965 ;
+        RECT 2.105 3.965 2.395 4.010 ;
+        RECT 0.740 4.010 2.395 4.150 ;
+        RECT 2.105 4.150 2.395 4.195 ;
+        RECT 0.185 4.645 0.475 4.690 ;
+        RECT 0.740 4.150 0.880 4.690 ;
+        RECT 0.185 4.690 0.880 4.830 ;
+        RECT 0.185 4.830 0.475 4.875 ;
+        RECT 1.145 4.645 1.435 4.690 ;
+        RECT 3.065 4.645 3.355 4.690 ;
+        RECT 1.145 4.690 3.355 4.830 ;
+        RECT 1.145 4.830 1.435 4.875 ;
+        RECT 3.065 4.830 3.355 4.875 ;
+        RECT 3.305 3.965 3.595 4.010 ;
+        RECT 3.305 4.010 4.480 4.150 ;
+        RECT 3.305 4.150 3.595 4.195 ;
+        RECT 6.425 3.965 6.715 4.195 ;
+        RECT 6.500 4.195 6.640 4.645 ;
+        RECT 4.340 4.150 4.480 4.690 ;
+        RECT 6.425 4.645 6.715 4.690 ;
+        RECT 4.340 4.690 6.715 4.830 ;
+        RECT 6.425 4.830 6.715 4.875 ;
   END
 END dr_nlatch_1
 END LIBRARY

@@ -48,11 +48,11 @@ library ("etsdr_ss_100C_1v60") {
     index_1 ("0.02, 0.05, 0.1, 0.2, 0.4");
     index_2 ("0.0005, 0.001, 0.002, 0.0035, 0.005");
   }
-  lu_table_template (constraint_data_0p1918) {
+  lu_table_template (constraint_data_0p1954) {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
     index_1 ("0.02, 0.05, 0.1, 0.2, 0.4");
-    index_2 ("0.1918");
+    index_2 ("0.1954");
   }
   lu_table_template (constraint_data_0p3404) {
     variable_1 : related_pin_transition;
@@ -65,23 +65,23 @@ library ("etsdr_ss_100C_1v60") {
     index_1 ("0.02, 0.05, 0.1, 0.2, 0.4");
   }
   cell ("dr_nlatch_1") {
-    area : 42.5408;
-    cell_leakage_power : 0.0539852;
+    area : 37.5360;
+    cell_leakage_power : 0.0542138;
     leakage_power () {
       when : "!CLK & !D_T & D_F";
-      value : 0.053653;
+      value : 0.0520732;
     }
     leakage_power () {
       when : "!CLK & D_T & !D_F";
-      value : 0.0537265;
+      value : 0.0520836;
     }
     leakage_power () {
       when : "CLK & !D_T & D_F";
-      value : 0.0542816;
+      value : 0.0563501;
     }
     leakage_power () {
       when : "CLK & D_T & !D_F";
-      value : 0.0542796;
+      value : 0.0563485;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -100,12 +100,12 @@ library ("etsdr_ss_100C_1v60") {
       clock : true;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00707686;
-      rise_capacitance : 0.00692487;
-      fall_capacitance : 0.00722884;
+      capacitance : 0.00742267;
+      rise_capacitance : 0.00737411;
+      fall_capacitance : 0.00747124;
       internal_power () {
         fall_power (clock_power) {
-          values ("0.0232799, 0.0231195, 0.0228, 0.0226399, 0.0224");
+          values ("0.0218556, 0.0217389, 0.02156, 0.021248, 0.020984");
         }
         rise_power (clock_power) {
           values ("0, 0, 0, 0, 0");
@@ -116,43 +116,43 @@ library ("etsdr_ss_100C_1v60") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.000650046;
-      rise_capacitance : 0.000627216;
-      fall_capacitance : 0.000672876;
+      capacitance : 0.00063404;
+      rise_capacitance : 0.000611032;
+      fall_capacitance : 0.000657047;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (constraint_data_0p3404) {
-          values ("-0.96875",\
-            "-0.985",\
-            "-1.00562",\
-            "-1.04",\
-            "-1.10188");
+          values ("-0.85083",\
+            "-0.863955",\
+            "-0.883955",\
+            "-0.91833",\
+            "-0.980205");
         }
         fall_constraint (constraint_data_0p3404) {
-          values ("-0.969482",\
-            "-0.983857",\
-            "-1.00511",\
-            "-1.03886",\
-            "-1.10198");
+          values ("-0.850098",\
+            "-0.864473",\
+            "-0.883848",\
+            "-0.920098",\
+            "-0.981973");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (constraint_data_0p3404) {
-          values ("1.02075",\
-            "1.03638",\
-            "1.057",\
-            "1.09388",\
-            "1.15763");
+          values ("0.900635",\
+            "0.91626",\
+            "0.936885",\
+            "0.97376",\
+            "1.04063");
         }
         fall_constraint (constraint_data_0p3404) {
-          values ("1.02002",\
-            "1.03564",\
-            "1.05564",\
-            "1.09189",\
-            "1.15502");
+          values ("0.901367",\
+            "0.915742",\
+            "0.936992",\
+            "0.971367",\
+            "1.03762");
         }
       }
     }
@@ -160,43 +160,43 @@ library ("etsdr_ss_100C_1v60") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.000650027;
-      rise_capacitance : 0.000627185;
-      fall_capacitance : 0.000672869;
+      capacitance : 0.00063411;
+      rise_capacitance : 0.000611168;
+      fall_capacitance : 0.000657053;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (constraint_data_0p3404) {
-          values ("-0.969482",\
-            "-0.983857",\
-            "-1.00511",\
-            "-1.03886",\
-            "-1.10198");
+          values ("-0.850098",\
+            "-0.864473",\
+            "-0.883848",\
+            "-0.920098",\
+            "-0.981973");
         }
         fall_constraint (constraint_data_0p3404) {
-          values ("-0.96875",\
-            "-0.985",\
-            "-1.00562",\
-            "-1.04",\
-            "-1.10188");
+          values ("-0.85083",\
+            "-0.863955",\
+            "-0.883955",\
+            "-0.91833",\
+            "-0.980205");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (constraint_data_0p3404) {
-          values ("1.02002",\
-            "1.03564",\
-            "1.05564",\
-            "1.09189",\
-            "1.15502");
+          values ("0.901367",\
+            "0.915742",\
+            "0.936992",\
+            "0.971367",\
+            "1.03762");
         }
         fall_constraint (constraint_data_0p3404) {
-          values ("1.02075",\
-            "1.03638",\
-            "1.057",\
-            "1.09388",\
-            "1.15763");
+          values ("0.900635",\
+            "0.91626",\
+            "0.936885",\
+            "0.97376",\
+            "1.04063");
         }
       }
     }
@@ -210,49 +210,49 @@ library ("etsdr_ss_100C_1v60") {
         related_pin : "CLK";
         timing_type : rising_edge;
         cell_rise (delay_0p5_1_2_3p5_5) {
-          values ("1.02276, 1.033, 1.05154, 1.07987, 1.10753",\
-            "1.03803, 1.04721, 1.06693, 1.09562, 1.12261",\
-            "1.05816, 1.06844, 1.08682, 1.11569, 1.14305",\
-            "1.09356, 1.10258, 1.12286, 1.1507, 1.1793",\
-            "1.15813, 1.16789, 1.18722, 1.21598, 1.2431");
+          values ("0.907677, 0.917357, 0.936538, 0.964099, 0.991255",\
+            "0.922311, 0.93201, 0.951115, 0.979627, 1.00613",\
+            "0.942323, 0.951866, 0.970901, 1.00046, 1.02729",\
+            "0.976917, 0.989026, 1.00799, 1.03643, 1.06239",\
+            "1.04265, 1.0539, 1.0728, 1.10187, 1.13039");
         }
         rise_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.196408, 0.205734, 0.228646, 0.262563, 0.297655",\
-            "0.193982, 0.207398, 0.229429, 0.262541, 0.297671",\
-            "0.196371, 0.205287, 0.229356, 0.264548, 0.297587",\
-            "0.196366, 0.206946, 0.229491, 0.262803, 0.298236",\
-            "0.195496, 0.206517, 0.229971, 0.263514, 0.297409");
+          values ("0.194509, 0.206761, 0.22637, 0.261142, 0.294737",\
+            "0.193012, 0.205651, 0.227789, 0.261201, 0.295046",\
+            "0.195992, 0.205512, 0.227903, 0.260789, 0.294671",\
+            "0.193971, 0.206825, 0.228913, 0.261367, 0.294669",\
+            "0.193721, 0.206203, 0.228615, 0.260979, 0.293552");
         }
         cell_fall (delay_0p5_1_2_3p5_5) {
-          values ("0.0979207, 0.105209, 0.120072, 0.142366, 0.164533",\
-            "0.112655, 0.119981, 0.135031, 0.157515, 0.180407",\
-            "0.133878, 0.14171, 0.157015, 0.179854, 0.202534",\
-            "0.174571, 0.18211, 0.197684, 0.220613, 0.243711",\
-            "0.239154, 0.248798, 0.267703, 0.294628, 0.319681");
+          values ("0.114531, 0.122602, 0.138133, 0.161052, 0.184274",\
+            "0.129593, 0.137448, 0.153095, 0.176627, 0.199767",\
+            "0.150808, 0.159286, 0.174737, 0.198507, 0.222237",\
+            "0.190718, 0.198793, 0.214655, 0.238404, 0.262311",\
+            "0.256961, 0.266819, 0.285685, 0.311842, 0.3369");
         }
         fall_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.119907, 0.130881, 0.151605, 0.183241, 0.215923",\
-            "0.121979, 0.132883, 0.153715, 0.185715, 0.217076",\
-            "0.123884, 0.134195, 0.155537, 0.187547, 0.22003",\
-            "0.134667, 0.143423, 0.163013, 0.192643, 0.223859",\
-            "0.168699, 0.177986, 0.192117, 0.216828, 0.244287");
+          values ("0.128039, 0.13855, 0.160401, 0.192724, 0.225953",\
+            "0.129106, 0.140227, 0.161988, 0.194437, 0.227045",\
+            "0.130546, 0.141531, 0.163436, 0.196368, 0.229268",\
+            "0.136623, 0.14674, 0.167321, 0.19904, 0.230356",\
+            "0.163354, 0.171831, 0.187987, 0.217028, 0.24539");
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (energy_0p5_1_2_3p5_5) {
-          values ("0.04832, 0.04864, 0.0476808, 0.04864, 0.048",\
-            "0.04832, 0.04864, 0.04768, 0.04864, 0.048",\
-            "0.04832, 0.04704, 0.04768, 0.04864, 0.048",\
-            "0.04832, 0.04864, 0.04928, 0.04864, 0.0480001",\
-            "0.04832, 0.04704, 0.04768, 0.04864, 0.048");
+          values ("0.04128, 0.0412801, 0.0412801, 0.0412801, 0.0412801",\
+            "0.0411201, 0.0411201, 0.04112, 0.0411201, 0.0412801",\
+            "0.04112, 0.04112, 0.04112, 0.04112, 0.04112",\
+            "0.04096, 0.04096, 0.04096, 0.04096, 0.04096",\
+            "0.04064, 0.04064, 0.04064, 0.04064, 0.0408");
         }
         fall_power (energy_0p5_1_2_3p5_5) {
-          values ("0.048, 0.0496, 0.0496, 0.048, 0.0496",\
-            "0.0496, 0.048, 0.0496, 0.048, 0.0496",\
-            "0.0496, 0.048, 0.0496, 0.048, 0.048",\
-            "0.048, 0.0464026, 0.048, 0.0496, 0.048",\
-            "0.048, 0.048, 0.048, 0.048, 0.048");
+          values ("0.0412804, 0.0424005, 0.041121, 0.04112, 0.0409639",\
+            "0.0411205, 0.0424008, 0.0411206, 0.0424004, 0.0424",\
+            "0.04112, 0.0424, 0.04112, 0.04112, 0.0424",\
+            "0.04224, 0.04096, 0.0424, 0.0424, 0.04112",\
+            "0.04064, 0.04208, 0.04192, 0.0408, 0.0408");
         }
       }
     }
@@ -266,49 +266,49 @@ library ("etsdr_ss_100C_1v60") {
         related_pin : "CLK";
         timing_type : rising_edge;
         cell_rise (delay_0p5_1_2_3p5_5) {
-          values ("1.02356, 1.0331, 1.05264, 1.08103, 1.10772",\
-            "1.03941, 1.0483, 1.06838, 1.09633, 1.12408",\
-            "1.05923, 1.06918, 1.08789, 1.11629, 1.14373",\
-            "1.09566, 1.10551, 1.12492, 1.1537, 1.18035",\
-            "1.15961, 1.16826, 1.18919, 1.21641, 1.2443");
+          values ("0.907545, 0.917287, 0.936257, 0.965273, 0.993224",\
+            "0.923021, 0.932408, 0.952196, 0.980638, 1.00785",\
+            "0.942517, 0.952192, 0.972943, 1.00119, 1.02906",\
+            "0.981117, 0.991041, 1.01009, 1.03708, 1.06511",\
+            "1.04497, 1.05547, 1.07511, 1.1034, 1.13137");
         }
         rise_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.194569, 0.206039, 0.22961, 0.261362, 0.296812",\
-            "0.194445, 0.204649, 0.229447, 0.260865, 0.296823",\
-            "0.196903, 0.205318, 0.229482, 0.262233, 0.296676",\
-            "0.196461, 0.204855, 0.229532, 0.260746, 0.297041",\
-            "0.198568, 0.205369, 0.229741, 0.262364, 0.296914");
+          values ("0.193647, 0.206685, 0.22758, 0.261342, 0.293997",\
+            "0.196352, 0.205935, 0.227429, 0.261003, 0.293567",\
+            "0.193687, 0.206504, 0.227443, 0.261525, 0.294004",\
+            "0.196294, 0.206243, 0.227179, 0.261346, 0.294787",\
+            "0.195733, 0.206531, 0.227293, 0.260518, 0.294481");
         }
         cell_fall (delay_0p5_1_2_3p5_5) {
-          values ("0.0975719, 0.105142, 0.119566, 0.141954, 0.164366",\
-            "0.112155, 0.11964, 0.134676, 0.15748, 0.179854",\
-            "0.133633, 0.141172, 0.156292, 0.179062, 0.202097",\
-            "0.173525, 0.181452, 0.196725, 0.219542, 0.242665",\
-            "0.237745, 0.247598, 0.266217, 0.292214, 0.316487");
+          values ("0.114442, 0.122004, 0.137786, 0.160738, 0.183793",\
+            "0.129255, 0.137028, 0.152857, 0.175902, 0.199711",\
+            "0.150425, 0.158326, 0.174252, 0.197707, 0.221311",\
+            "0.188225, 0.196182, 0.212779, 0.236657, 0.259973",\
+            "0.255254, 0.265085, 0.28351, 0.309212, 0.334069");
         }
         fall_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.119811, 0.130178, 0.151113, 0.182545, 0.214968",\
-            "0.121459, 0.131686, 0.153208, 0.184819, 0.216728",\
-            "0.12341, 0.133272, 0.15488, 0.186687, 0.218947",\
-            "0.134508, 0.143817, 0.162999, 0.192263, 0.223048",\
-            "0.171037, 0.17762, 0.191777, 0.217965, 0.244257");
+          values ("0.127405, 0.138042, 0.159543, 0.191839, 0.22461",\
+            "0.12868, 0.139352, 0.161476, 0.193631, 0.226514",\
+            "0.129777, 0.140567, 0.162591, 0.195317, 0.22823",\
+            "0.136777, 0.146872, 0.166958, 0.198064, 0.230203",\
+            "0.164344, 0.173824, 0.189088, 0.217317, 0.246176");
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (energy_0p5_1_2_3p5_5) {
-          values ("0.04832, 0.04704, 0.04928, 0.04864, 0.048",\
-            "0.04832, 0.04864, 0.0476842, 0.04864, 0.048",\
-            "0.04832, 0.04864, 0.04768, 0.04864, 0.0496",\
-            "0.0467212, 0.04864, 0.04768, 0.04864, 0.048",\
-            "0.04672, 0.04704, 0.04768, 0.04704, 0.048");
+          values ("0.0411208, 0.0412804, 0.0411255, 0.0412807, 0.04128",\
+            "0.04112, 0.0411206, 0.0412803, 0.0412805, 0.04128",\
+            "0.04096, 0.04112, 0.04112, 0.04128, 0.04112",\
+            "0.04096, 0.0409602, 0.0409602, 0.04112, 0.0409604",\
+            "0.04064, 0.04064, 0.0408, 0.0408, 0.0408");
         }
         fall_power (energy_0p5_1_2_3p5_5) {
-          values ("0.048, 0.0496, 0.0496004, 0.0496, 0.0480004",\
-            "0.0496, 0.0496, 0.0496, 0.048, 0.048",\
-            "0.0496, 0.048, 0.048, 0.0496, 0.0496",\
-            "0.048, 0.048, 0.0496, 0.048, 0.0496",\
-            "0.0496, 0.048, 0.048, 0.0496, 0.048");
+          values ("0.04256, 0.04256, 0.0411201, 0.0411201, 0.0411201",\
+            "0.0424001, 0.0424001, 0.0424001, 0.0409601, 0.0424",\
+            "0.0424, 0.0424, 0.04224, 0.04112, 0.0424",\
+            "0.04224, 0.04096, 0.04224, 0.04224, 0.0424",\
+            "0.04064, 0.04064, 0.04064, 0.04208, 0.04224");
         }
       }
     }
@@ -371,37 +371,37 @@ library ("etsdr_ss_100C_1v60") {
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
-        rise_constraint (constraint_data_0p1918) {
-          values ("-1.11597",\
-            "-1.13347",\
-            "-1.15597",\
-            "-1.19284",\
-            "-1.26534");
-        }
-        fall_constraint (constraint_data_0p1918) {
+        rise_constraint (constraint_data_0p1954) {
           values ("-1.11743",\
-            "-1.13618",\
-            "-1.15868",\
-            "-1.19681",\
-            "-1.27243");
+            "-1.13493",\
+            "-1.15743",\
+            "-1.19306",\
+            "-1.26681");
+        }
+        fall_constraint (constraint_data_0p1954) {
+          values ("-1.1189",\
+            "-1.13765",\
+            "-1.16015",\
+            "-1.19827",\
+            "-1.2739");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_falling;
-        rise_constraint (constraint_data_0p1918) {
-          values ("1.26392",\
-            "1.28204",\
-            "1.30517",\
-            "1.34454",\
-            "1.41954");
+        rise_constraint (constraint_data_0p1954) {
+          values ("1.26465",\
+            "1.28277",\
+            "1.3059",\
+            "1.3459",\
+            "1.42027");
         }
-        fall_constraint (constraint_data_0p1918) {
-          values ("1.26318",\
-            "1.28131",\
-            "1.30318",\
-            "1.34131",\
-            "1.41631");
+        fall_constraint (constraint_data_0p1954) {
+          values ("1.26538",\
+            "1.28101",\
+            "1.30413",\
+            "1.34288",\
+            "1.41726");
         }
       }
     }
@@ -415,37 +415,37 @@ library ("etsdr_ss_100C_1v60") {
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
-        rise_constraint (constraint_data_0p1918) {
-          values ("-1.11743",\
-            "-1.13618",\
-            "-1.15868",\
-            "-1.19681",\
-            "-1.27243");
+        rise_constraint (constraint_data_0p1954) {
+          values ("-1.1189",\
+            "-1.13765",\
+            "-1.16015",\
+            "-1.19827",\
+            "-1.2739");
         }
-        fall_constraint (constraint_data_0p1918) {
-          values ("-1.11597",\
-            "-1.13347",\
-            "-1.15597",\
-            "-1.19284",\
-            "-1.26534");
+        fall_constraint (constraint_data_0p1954) {
+          values ("-1.11743",\
+            "-1.13493",\
+            "-1.15743",\
+            "-1.19306",\
+            "-1.26681");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_falling;
-        rise_constraint (constraint_data_0p1918) {
-          values ("1.26318",\
-            "1.28131",\
-            "1.30318",\
-            "1.34131",\
-            "1.41631");
+        rise_constraint (constraint_data_0p1954) {
+          values ("1.26538",\
+            "1.28101",\
+            "1.30413",\
+            "1.34288",\
+            "1.41726");
         }
-        fall_constraint (constraint_data_0p1918) {
-          values ("1.26392",\
-            "1.28204",\
-            "1.30517",\
-            "1.34454",\
-            "1.41954");
+        fall_constraint (constraint_data_0p1954) {
+          values ("1.26465",\
+            "1.28277",\
+            "1.3059",\
+            "1.3459",\
+            "1.42027");
         }
       }
     }

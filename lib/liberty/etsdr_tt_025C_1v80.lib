@@ -48,11 +48,11 @@ library ("etsdr_tt_025C_1v80") {
     index_1 ("0.02, 0.05, 0.1, 0.2, 0.4");
     index_2 ("0.0005, 0.001, 0.002, 0.0035, 0.005");
   }
-  lu_table_template (constraint_data_0p1217) {
+  lu_table_template (constraint_data_0p1220) {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
     index_1 ("0.02, 0.05, 0.1, 0.2, 0.4");
-    index_2 ("0.1217");
+    index_2 ("0.122");
   }
   lu_table_template (constraint_data_0p2292) {
     variable_1 : related_pin_transition;
@@ -65,23 +65,23 @@ library ("etsdr_tt_025C_1v80") {
     index_1 ("0.02, 0.05, 0.1, 0.2, 0.4");
   }
   cell ("dr_nlatch_1") {
-    area : 42.5408;
-    cell_leakage_power : 0.053203;
+    area : 37.5360;
+    cell_leakage_power : 0.0536979;
     leakage_power () {
       when : "!CLK & !D_T & D_F";
-      value : 0.0494705;
+      value : 0.0505056;
     }
     leakage_power () {
       when : "!CLK & D_T & !D_F";
-      value : 0.0494537;
+      value : 0.0504768;
     }
     leakage_power () {
       when : "CLK & !D_T & D_F";
-      value : 0.0569407;
+      value : 0.0569032;
     }
     leakage_power () {
       when : "CLK & D_T & !D_F";
-      value : 0.0569472;
+      value : 0.056906;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -100,12 +100,12 @@ library ("etsdr_tt_025C_1v80") {
       clock : true;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00751765;
-      rise_capacitance : 0.00765839;
-      fall_capacitance : 0.00737692;
+      capacitance : 0.00772472;
+      rise_capacitance : 0.00782582;
+      fall_capacitance : 0.00762361;
       internal_power () {
         fall_power (clock_power) {
-          values ("0.0296996, 0.0290265, 0.02871, 0.0287999, 0.02826");
+          values ("0.027978, 0.0277195, 0.02736, 0.02709, 0.02673");
         }
         rise_power (clock_power) {
           values ("0, 0, 0, 0, 0");
@@ -116,43 +116,43 @@ library ("etsdr_tt_025C_1v80") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.000643813;
-      rise_capacitance : 0.00061725;
-      fall_capacitance : 0.000670375;
+      capacitance : 0.000627865;
+      rise_capacitance : 0.000601152;
+      fall_capacitance : 0.000654578;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (constraint_data_0p2292) {
-          values ("-0.541748",\
-            "-0.551123",\
-            "-0.564873",\
-            "-0.587998",\
-            "-0.624873");
+          values ("-0.473633",\
+            "-0.483633",\
+            "-0.497383",\
+            "-0.521133",\
+            "-0.560508");
         }
         fall_constraint (constraint_data_0p2292) {
-          values ("-0.54248",\
-            "-0.55248",\
-            "-0.56623",\
-            "-0.58873",\
-            "-0.628105");
+          values ("-0.473633",\
+            "-0.484258",\
+            "-0.499258",\
+            "-0.521133",\
+            "-0.561133");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (constraint_data_0p2292) {
-          values ("0.57251",\
-            "0.583135",\
-            "0.59751",\
-            "0.62126",\
-            "0.66126");
+          values ("0.505859",\
+            "0.516484",\
+            "0.532109",\
+            "0.556484",\
+            "0.597734");
         }
         fall_constraint (constraint_data_0p2292) {
-          values ("0.571777",\
-            "0.582402",\
-            "0.596152",\
-            "0.619902",\
-            "0.658652");
+          values ("0.505859",\
+            "0.515859",\
+            "0.530234",\
+            "0.555234",\
+            "0.595859");
         }
       }
     }
@@ -160,43 +160,43 @@ library ("etsdr_tt_025C_1v80") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.000643789;
-      rise_capacitance : 0.000617216;
-      fall_capacitance : 0.000670361;
+      capacitance : 0.000627967;
+      rise_capacitance : 0.000601354;
+      fall_capacitance : 0.00065458;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (constraint_data_0p2292) {
-          values ("-0.54248",\
-            "-0.55248",\
-            "-0.56623",\
-            "-0.58873",\
-            "-0.628105");
+          values ("-0.473633",\
+            "-0.484258",\
+            "-0.499258",\
+            "-0.521133",\
+            "-0.561133");
         }
         fall_constraint (constraint_data_0p2292) {
-          values ("-0.541748",\
-            "-0.551123",\
-            "-0.564873",\
-            "-0.587998",\
-            "-0.624873");
+          values ("-0.473633",\
+            "-0.483633",\
+            "-0.497383",\
+            "-0.521133",\
+            "-0.560508");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (constraint_data_0p2292) {
-          values ("0.571777",\
-            "0.582402",\
-            "0.596152",\
-            "0.619902",\
-            "0.658652");
+          values ("0.505859",\
+            "0.515859",\
+            "0.530234",\
+            "0.555234",\
+            "0.595859");
         }
         fall_constraint (constraint_data_0p2292) {
-          values ("0.57251",\
-            "0.583135",\
-            "0.59751",\
-            "0.62126",\
-            "0.66126");
+          values ("0.505859",\
+            "0.516484",\
+            "0.532109",\
+            "0.556484",\
+            "0.597734");
         }
       }
     }
@@ -210,49 +210,49 @@ library ("etsdr_tt_025C_1v80") {
         related_pin : "CLK";
         timing_type : rising_edge;
         cell_rise (delay_0p5_1_2_3p5_5) {
-          values ("0.577848, 0.583655, 0.596994, 0.615708, 0.633646",\
-            "0.58778, 0.594224, 0.607152, 0.626099, 0.644187",\
-            "0.601719, 0.608217, 0.621237, 0.640045, 0.658162",\
-            "0.625991, 0.632217, 0.645393, 0.664636, 0.682566",\
-            "0.664698, 0.671529, 0.68485, 0.703501, 0.72196");
+          values ("0.513357, 0.52005, 0.532562, 0.551753, 0.569794",\
+            "0.523861, 0.530426, 0.542931, 0.561767, 0.580781",\
+            "0.538477, 0.544725, 0.558273, 0.576945, 0.595252",\
+            "0.563029, 0.569927, 0.582653, 0.601769, 0.620564",\
+            "0.603078, 0.609898, 0.623043, 0.642343, 0.661281");
         }
         rise_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.130417, 0.136278, 0.153357, 0.177796, 0.202324",\
-            "0.12991, 0.137251, 0.15299, 0.177822, 0.202243",\
-            "0.129845, 0.137134, 0.15407, 0.177466, 0.202274",\
-            "0.130001, 0.137239, 0.153952, 0.178123, 0.201609",\
-            "0.129829, 0.13717, 0.154001, 0.177819, 0.202357");
+          values ("0.129326, 0.136162, 0.152663, 0.175779, 0.20021",\
+            "0.128252, 0.13615, 0.152577, 0.175803, 0.200351",\
+            "0.129145, 0.13614, 0.152031, 0.175741, 0.200162",\
+            "0.129102, 0.136714, 0.15261, 0.176103, 0.2002",\
+            "0.129031, 0.136408, 0.151941, 0.175715, 0.2002");
         }
         cell_fall (delay_0p5_1_2_3p5_5) {
-          values ("0.0585372, 0.0626833, 0.0710564, 0.0833539, 0.0956374",\
-            "0.0698874, 0.07387, 0.0824399, 0.0949841, 0.107406",\
-            "0.0870756, 0.0912354, 0.0996663, 0.11228, 0.124959",\
-            "0.112413, 0.117941, 0.128333, 0.143008, 0.156923",\
-            "0.145172, 0.153299, 0.166589, 0.185637, 0.203542");
+          values ("0.06741, 0.0715907, 0.080305, 0.0929226, 0.105653",\
+            "0.0785093, 0.0829487, 0.0915295, 0.10456, 0.117567",\
+            "0.0953715, 0.0996621, 0.108447, 0.121533, 0.134485",\
+            "0.121839, 0.127162, 0.137559, 0.152075, 0.165674",\
+            "0.156644, 0.163747, 0.176922, 0.195431, 0.213133");
         }
         fall_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.0676592, 0.0733012, 0.0853963, 0.102908, 0.120445",\
-            "0.0685734, 0.0743961, 0.0864592, 0.10387, 0.121515",\
-            "0.0744441, 0.0795757, 0.0899844, 0.106555, 0.123308",\
-            "0.0931937, 0.0970297, 0.105561, 0.118979, 0.134239",\
-            "0.126096, 0.131354, 0.141387, 0.155281, 0.168831");
+          values ("0.0709447, 0.0768813, 0.089226, 0.106841, 0.124388",\
+            "0.0715769, 0.0778292, 0.0896862, 0.108083, 0.126022",\
+            "0.0746063, 0.0806653, 0.0919605, 0.109232, 0.126513",\
+            "0.0893679, 0.0941976, 0.10372, 0.118931, 0.13462",\
+            "0.117216, 0.123551, 0.133603, 0.15007, 0.165069");
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (energy_0p5_1_2_3p5_5) {
-          values ("0.05958, 0.05976, 0.06012, 0.06066, 0.059403",\
-            "0.05958, 0.05976, 0.0601205, 0.0588605, 0.059403",\
-            "0.05958, 0.05976, 0.06012, 0.06066, 0.0612",\
-            "0.05958, 0.05976, 0.05832, 0.05886, 0.0594",\
-            "0.05778, 0.05796, 0.05832, 0.05886, 0.0594");
+          values ("0.05058, 0.05076, 0.05112, 0.05166, 0.0522",\
+            "0.05058, 0.05076, 0.05112, 0.05166, 0.0504",\
+            "0.05238, 0.05076, 0.05112, 0.05166, 0.0522",\
+            "0.05058, 0.05076, 0.05112, 0.05166, 0.0504",\
+            "0.05058, 0.05076, 0.04932, 0.04986, 0.0504");
         }
         fall_power (energy_0p5_1_2_3p5_5) {
-          values ("0.0612, 0.0612, 0.0612, 0.0612, 0.063",\
-            "0.0612048, 0.0612, 0.0612, 0.0594, 0.0594",\
-            "0.0594, 0.063, 0.0612, 0.0594, 0.0594",\
-            "0.0594, 0.0594, 0.0594016, 0.0594, 0.0612",\
-            "0.0612, 0.0594, 0.0594, 0.0594, 0.0594");
+          values ("0.0522, 0.054, 0.0522, 0.0504, 0.0504",\
+            "0.0522, 0.0504, 0.054, 0.054, 0.0522",\
+            "0.0522, 0.0522, 0.0522, 0.0504, 0.0504",\
+            "0.0522, 0.0522, 0.0504, 0.0504, 0.0504",\
+            "0.0522, 0.0522, 0.0522, 0.0522, 0.0504");
         }
       }
     }
@@ -266,49 +266,49 @@ library ("etsdr_tt_025C_1v80") {
         related_pin : "CLK";
         timing_type : rising_edge;
         cell_rise (delay_0p5_1_2_3p5_5) {
-          values ("0.577858, 0.584397, 0.5971, 0.615614, 0.634033",\
-            "0.588419, 0.595154, 0.607798, 0.626566, 0.644614",\
-            "0.603344, 0.609752, 0.622008, 0.641131, 0.659284",\
-            "0.626565, 0.633673, 0.646282, 0.66512, 0.683322",\
-            "0.667326, 0.673651, 0.686876, 0.705027, 0.723583");
+          values ("0.513855, 0.520608, 0.533643, 0.552215, 0.570905",\
+            "0.525119, 0.531558, 0.543632, 0.563013, 0.581815",\
+            "0.540448, 0.546723, 0.559762, 0.578589, 0.597215",\
+            "0.564991, 0.571343, 0.584313, 0.603113, 0.621737",\
+            "0.60645, 0.612929, 0.625472, 0.644378, 0.663112");
         }
         rise_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.129515, 0.13644, 0.152811, 0.177713, 0.201644",\
-            "0.12772, 0.137209, 0.153072, 0.177633, 0.201767",\
-            "0.128364, 0.137142, 0.152798, 0.177672, 0.201793",\
-            "0.128024, 0.136954, 0.152946, 0.177675, 0.201744",\
-            "0.13, 0.136413, 0.152276, 0.176971, 0.201761");
+          values ("0.128531, 0.136351, 0.152505, 0.176241, 0.200084",\
+            "0.12915, 0.136839, 0.152505, 0.175612, 0.200133",\
+            "0.128942, 0.13693, 0.152329, 0.176189, 0.200247",\
+            "0.128952, 0.136382, 0.152352, 0.1757, 0.200527",\
+            "0.129033, 0.136299, 0.152376, 0.176169, 0.200537");
         }
         cell_fall (delay_0p5_1_2_3p5_5) {
-          values ("0.0583814, 0.0624401, 0.0706777, 0.0831578, 0.0954726",\
-            "0.0693974, 0.073711, 0.0821145, 0.0945978, 0.107052",\
-            "0.0863574, 0.0905537, 0.0991195, 0.111454, 0.124243",\
-            "0.111778, 0.117245, 0.127587, 0.142373, 0.155481",\
-            "0.144061, 0.150752, 0.165023, 0.183855, 0.201027");
+          values ("0.0671527, 0.0713631, 0.0799611, 0.0928124, 0.105417",\
+            "0.0779982, 0.0824831, 0.0912844, 0.104021, 0.11705",\
+            "0.094293, 0.0989227, 0.1076, 0.120292, 0.133368",\
+            "0.120783, 0.126015, 0.135953, 0.151082, 0.164704",\
+            "0.153785, 0.1616, 0.17503, 0.193058, 0.210828");
         }
         fall_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.0674411, 0.0731854, 0.0847909, 0.102421, 0.119909",\
-            "0.0684156, 0.0739746, 0.0858086, 0.103409, 0.121032",\
-            "0.0746802, 0.0797955, 0.0898557, 0.106271, 0.122984",\
-            "0.0924208, 0.0971226, 0.105799, 0.119992, 0.134863",\
-            "0.1272, 0.133415, 0.142483, 0.156182, 0.169829");
+          values ("0.0707096, 0.0765341, 0.0886051, 0.106344, 0.124209",\
+            "0.0713542, 0.0773833, 0.089428, 0.107449, 0.125291",\
+            "0.0749938, 0.0806301, 0.091885, 0.108947, 0.126281",\
+            "0.0897217, 0.0946783, 0.104147, 0.119302, 0.135418",\
+            "0.119759, 0.12431, 0.134524, 0.150649, 0.16443");
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (energy_0p5_1_2_3p5_5) {
-          values ("0.05958, 0.05976, 0.0601244, 0.06066, 0.0612",\
-            "0.0595848, 0.05976, 0.06012, 0.06066, 0.0594",\
-            "0.05958, 0.05976, 0.06012, 0.05886, 0.0594",\
-            "0.05778, 0.0579617, 0.06012, 0.05886, 0.0594",\
-            "0.05958, 0.05796, 0.05832, 0.05886, 0.0576");
+          values ("0.05238, 0.05076, 0.051127, 0.05166, 0.0522",\
+            "0.05058, 0.05256, 0.05112, 0.05166, 0.0504",\
+            "0.05058, 0.05076, 0.05112, 0.05166, 0.0522",\
+            "0.05058, 0.05076, 0.05112, 0.05166, 0.0504",\
+            "0.05058, 0.04896, 0.05112, 0.04986, 0.0504");
         }
         fall_power (energy_0p5_1_2_3p5_5) {
-          values ("0.0612, 0.0594, 0.0612, 0.0594, 0.0612005",\
-            "0.0612, 0.063, 0.0594, 0.0612, 0.0594",\
-            "0.0612, 0.0594, 0.0594, 0.0612, 0.0612",\
-            "0.0612, 0.0576003, 0.0594, 0.0612, 0.0594",\
-            "0.0576, 0.0594, 0.0594, 0.0594, 0.0612");
+          values ("0.0504, 0.0504, 0.054, 0.0504, 0.0504022",\
+            "0.0522, 0.0522, 0.0522, 0.0504005, 0.0522",\
+            "0.0522, 0.0522, 0.0522, 0.0522, 0.0522",\
+            "0.0522, 0.0504, 0.0522008, 0.0504, 0.0522",\
+            "0.0504, 0.0504, 0.0522, 0.0504, 0.0504");
         }
       }
     }
@@ -371,37 +371,37 @@ library ("etsdr_tt_025C_1v80") {
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
-        rise_constraint (constraint_data_0p1217) {
+        rise_constraint (constraint_data_0p1220) {
           values ("-0.669189",\
             "-0.683564",\
             "-0.701689",\
-            "-0.736689",\
+            "-0.737314",\
             "-0.803564");
         }
-        fall_constraint (constraint_data_0p1217) {
-          values ("-0.670654",\
-            "-0.685029",\
-            "-0.703154",\
-            "-0.737529",\
-            "-0.803779");
+        fall_constraint (constraint_data_0p1220) {
+          values ("-0.671387",\
+            "-0.685137",\
+            "-0.703262",\
+            "-0.737637",\
+            "-0.804512");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_falling;
-        rise_constraint (constraint_data_0p1217) {
+        rise_constraint (constraint_data_0p1220) {
+          values ("0.757812",\
+            "0.772188",\
+            "0.792188",\
+            "0.827188",\
+            "0.895938");
+        }
+        fall_constraint (constraint_data_0p1220) {
           values ("0.757812",\
             "0.772188",\
             "0.792188",\
             "0.826563",\
-            "0.895313");
-        }
-        fall_constraint (constraint_data_0p1217) {
-          values ("0.757812",\
-            "0.772188",\
-            "0.790937",\
-            "0.825313",\
-            "0.894063");
+            "0.892813");
         }
       }
     }
@@ -415,37 +415,37 @@ library ("etsdr_tt_025C_1v80") {
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
-        rise_constraint (constraint_data_0p1217) {
-          values ("-0.670654",\
-            "-0.685029",\
-            "-0.703154",\
-            "-0.737529",\
-            "-0.803779");
+        rise_constraint (constraint_data_0p1220) {
+          values ("-0.671387",\
+            "-0.685137",\
+            "-0.703262",\
+            "-0.737637",\
+            "-0.804512");
         }
-        fall_constraint (constraint_data_0p1217) {
+        fall_constraint (constraint_data_0p1220) {
           values ("-0.669189",\
             "-0.683564",\
             "-0.701689",\
-            "-0.736689",\
+            "-0.737314",\
             "-0.803564");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_falling;
-        rise_constraint (constraint_data_0p1217) {
-          values ("0.757812",\
-            "0.772188",\
-            "0.790937",\
-            "0.825313",\
-            "0.894063");
-        }
-        fall_constraint (constraint_data_0p1217) {
+        rise_constraint (constraint_data_0p1220) {
           values ("0.757812",\
             "0.772188",\
             "0.792188",\
             "0.826563",\
-            "0.895313");
+            "0.892813");
+        }
+        fall_constraint (constraint_data_0p1220) {
+          values ("0.757812",\
+            "0.772188",\
+            "0.792188",\
+            "0.827188",\
+            "0.895938");
         }
       }
     }

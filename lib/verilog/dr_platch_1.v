@@ -21,8 +21,8 @@ module dr_platch_1 (D_T, D_F, CLK, Q_T, Q_F);
     (negedge CLK => (Q_T : D_T)) = (0.2508, 0.8245);
     (negedge CLK => (Q_F : D_T)) = (0.2516, 0.8250);
     $setuphold(negedge CLK, posedge D_T, -0.7017, 0.7922, notifier);
-    $setuphold(negedge CLK, negedge D_T, -0.7032, 0.7909, notifier);
-    $setuphold(negedge CLK, posedge D_F, -0.7032, 0.7909, notifier);
+    $setuphold(negedge CLK, negedge D_T, -0.7033, 0.7922, notifier);
+    $setuphold(negedge CLK, posedge D_F, -0.7033, 0.7922, notifier);
     $setuphold(negedge CLK, negedge D_F, -0.7017, 0.7922, notifier);
   endspecify
 endmodule

@@ -4,7 +4,9 @@ Etsdr is a SKY130 library of dual-rail precharge cells, clocked by a single cloc
 
 Each cell is a double-height KLayout PCell on the kit's unithddbl site (0.46 um by 5.44 um), with VGND at the top and bottom edges and VPWR in the middle. The Python package `etsdr` holds each circuit once, as a device list, and draws the layout, the CDL netlist and the LEF abstract from it. The drawing places the devices of the cell's placement table on four rows, nfets and pfets of rail T below VPWR, and draws the upper half as the lower half turned by 180 degrees about the cell's centre, with _T and _F exchanged, so the devices and wiring of rail F are an exact image of rail T's. It routes every net on li1 and met1 on tracks: rows 0.34 um apart with the centre line on a row, and the device columns 0.24 um apart. A route reaches a diffusion contact from any track point over its strip. A gate contact sits in the band between the n and p rows, on one of its two track rows or, with a stub of li1 to the nearest row, at the lowest or highest place that keeps clear of the diffusion, and its li1 runs either along the column or across it. The design rules and track constants are kept in `etsdr.layout.rules`, which the router, the access check and the template all read. A device wider than its row (0.42 um for nfets, 0.64 um for pfets) is drawn as equal fingers that share their diffusion, so an nfet must be 0.42 um or a multiple of it, and a pfet 0.42 to 0.64 um or a multiple of such a width. The CDL keeps such a device whole, because sign-off's LVS merges parallel fingers and compares their summed width. A device whose image is not in the device list, such as a fault planted on one rail, is drawn once, where the table places it. The layout guide in `doc/layout.rst` gives the wiring capacitance of both nets of every pair, which must agree within 1%.
 
-The router is a negotiated router that tries the fixed seeds 1 to 8 in turn, each with a limit by count of negotiation passes. A placement that it can't route may be blocked outright, and an exact model of the same grid in OR-Tools CP-SAT (`etsdr.layout.proof`, one worker, a fixed seed and a limit of 5 s of deterministic time) can prove that. It reports `unroutable` (proven), `undecided` (neither proven nor solved within the limit, which counts as not routed) or `feasible`. The filter runs in `etsdr place` and `make routes`, never on a committed placement in CI. Each cell of the library is drawn from its route record in `etsdr/cells/routes`, which `etsdr routes --write` writes from the router's result. A record carries digests of the device list, the placement table and the routing grid, so a record that no longer fits its cell stops the build with the command that writes it again. `make routes` routes every cell again and compares the records.
+The router is a negotiated router that tries the fixed seeds 1 to 8 in turn, each with a limit by count of negotiation passes. A placement that it can't route may be blocked outright, and an exact model of the same grid in OR-Tools CP-SAT (`etsdr.layout.proof`, one worker, a fixed seed and a limit of 5 s of deterministic time) can prove that. It reports `unroutable` (proven), `undecided` (neither proven nor solved within the limit, which counts as not routed) or `feasible`. The filter runs in `etsdr place`, in `make routes` and on the tries of a cell drawn beside a frame, never on a committed placement in CI.
+
+Every cell of one form and drive shares a frame: the precharge, feet, interlock, output stage and keepers around the evaluation network. The frame is placed and routed once, in its source cell (dr_nlatch_1 for the N form, dr_platch_1 for the P form), and kept as a frame record in `etsdr/cells/frames`, which `etsdr frames --write` cuts from the source cell routed whole. The record holds the frame's rows, with `*` where the network stands, and the lower half of each route cut back to the frame's own devices. A cell is drawn with these routes fixed, and the router adds only the network, its joins to the frame, the crossings of the centre line and the pins, which takes about 2 s for a latch. A cell without a table of its own tries network orders beside the frame, narrowest first, from the narrowest width at which the crossing count admits it and up to two columns wider, each through the proof filter before the router. Only where no try routes is the whole cell placed and routed, and the build says which happened. A network inside its row, as in dr_platch_1, only fits a network of the record's width. A net crosses the VPWR rail by the poly of two facing pfet gates of its own, on li1 through a slot that is free of contacts in both pfet rows, or by a poly jumper in an empty pfet column, with a poly contact at the upper row of the gate-contact band at each end. The placement search counts the crossings that a placement needs and offers and refuses one that lacks them. A route record in `etsdr/cells/routes` can still hold a whole cell's routes where routing takes longer than a PCell may, and `make routes` cuts every frame again and routes every cell whole, and compares both with the records.
 
 Signal pins are on li1. Where a pin's net is wired on met1 inside the cell, the LEF gives that met1 as part of the pin. Every pin reaches at least one point on a met2 track of sky130hd (x = 0.23 + 0.46k um) where a block's router can stack the kit's li1-to-met1 contact and met1-to-met2 via, with their met1 0.14 um clear of every other net's met1 and 0.07 um inside the cell's edge. Because the cell's width is a multiple of the track pitch, the point stays on a track when a block flips the cell. The router picks such a point for every pin and draws the li1 from the pin to the track, the contact and the via's met1 pad there, so that OpenROAD's detailed router finds the pad on a met2 track as its access point. `etsdr build` refuses a cell in which `etsdr.layout.access` finds a pin without such a point.
 
@@ -44,8 +46,9 @@ The delay tables are indexed by the CLK transition (20% to 80%) and the load on 
 | Command | What it does |
 |---|---|
 | `etsdr build CELL --drive N [--corner tt,ss] -o DIR` | draws the cell and its partner latch, extracts them with `signoff extract` inside DIR, characterises the cell and writes GDS, CDL, LEF, Liberty, Verilog and the datasheet into DIR; `--layout-only` stops after GDS, CDL and LEF, and `--circuit FILE` (with `--layout-only`) draws a changed circuit of the cell from a Python file |
-| `etsdr place CELL --drive N [--columns C] [-j J] [--proof-limit S] [--dry-run]` | searches column orders of the lower half with a fixed seed and a limit by count, runs the proof filter on the best ones, routes those that it does not prove unroutable, J side by side, and writes the first in order that routes into the cell's placement table |
+| `etsdr place CELL --drive N [--columns C] [--candidates K] [--widths W] [--tries T] [--network-last] [-j J] [--proof-limit S] [--dry-run]` | searches column orders of the lower half with a fixed seed and a limit by count, then tries them narrowest first: at each of at most W widths it runs the proof filter on the best K orders (`--candidates`), routes those that it does not prove unroutable, J side by side, and stops at the first that routes, which it writes into the cell's placement table; `--network-last` keeps the network devices at the end of their row, as a frame needs |
 | `etsdr routes [CELL_DRIVE ...] [--write] [-j J]` | routes every drawn cell again from its placement table and compares the result with its route record (`same`, `differs`, `stale` or `no record`); it exits with 1 on a difference, a stale record or a cell that does not route, and prints the proof filter's verdict on such a cell; `--write` writes the records |
+| `etsdr frames [FRAME ...] [--write] [-j J] [--records DIR]` | routes the source cell of each frame (nform_1, pform_1) whole, cuts the frame record from it and compares it with the committed one (`same`, `differs in ...` or `no record`); it exits with 1 on a difference or a source cell that does not route; `--write` writes the records |
 | `etsdr char [CELL_DRIVE ...] [--corner tt,ss] [-o DIR]` | characterises cells on DIR/extracted and writes DIR/liberty and DIR/verilog (default: every drawn cell into build) |
 | `etsdr balance CELL_DRIVE [--corner tt,ss] [--load latch,max,both]` | runs the balance bench and prints Q min, Q max, the mean charge of repeat and change cycles, NED, NSD, the target and the verdict; it exits with 1 when a target is missed or a run fails |
 | `etsdr datasheet [CELL_DRIVE ...]` | writes the datasheets into build/datasheets |
@@ -87,4 +90,4 @@ Sign-off runs three benches of the project on every cell at both corners: `balan
 
 `make layout-doc` writes the layout guide `doc/layout.rst` from the build notes in `build/layout` and the netlists in `build/extracted`, and fails when a pair over 1% is not in the pending list. `make cases` draws the changed circuits in `tests/cases/generator` with `etsdr build --circuit`, runs sign-off's drc and lvs on each in a variant run of its own (`etsdr-NAME`), and writes `doc/generator_cases.rst`; it took 27 minutes on 8 cores in its last run, because a case that does not route tries two placements at each of three widths, each with the proof filter and then eight seeds, so it is not part of CI.
 
-`.ci/run` installs the package, checks the tools and `FLOW_HOME`, draws every cell from its source and route record, extracts and characterises it, routes the chain block with `make block`, runs `make test`, then the whole sign-off, compares the committed datasheets with the ones written from that run, checks the pair capacitances against the pending list, and prints the pending list and the time of each step.
+`.ci/run` installs the package, checks the tools and `FLOW_HOME`, draws every cell from its source and frame record, extracts and characterises it, routes the chain block with `make block`, runs `make test`, then the whole sign-off, compares the committed datasheets with the ones written from that run, checks the pair capacitances against the pending list, and prints the pending list and the time of each step.
