@@ -109,7 +109,7 @@ def test_lef_width_garbled_fails(tmp_path, old, new):
 
 def test_log_frame_kept():
     print("reading the log of a cell drawn with the frame kept")
-    summary = runner.read_log((NOTES / "frame_kept.log").read_text(), "dr_nlatch_1")
+    summary = runner.read_log((NOTES / "frame_kept.txt").read_text(), "dr_nlatch_1")
     assert (summary.frame.tried, summary.frame.routed, summary.frame.refused, summary.frame.not_routed) == (1, 1, 0, 0)
     assert not summary.routed_whole and not summary.crossing and not summary.last_error
     assert summary.frame_text() == "frame kept: 1 try, 0 refused by the proof filter, 0 not routed, 1 routed"
@@ -117,7 +117,7 @@ def test_log_frame_kept():
 
 def test_log_not_drawn():
     print("reading the log of a cell drawn neither with the frame kept nor whole")
-    summary = runner.read_log((NOTES / "not_drawn.log").read_text(), "dr_xor2_1")
+    summary = runner.read_log((NOTES / "not_drawn.txt").read_text(), "dr_xor2_1")
     frame, whole = summary.frame, summary.whole
     assert (frame.tried, frame.refused, frame.not_routed, frame.routed) == (3, 1, 2, 0)
     assert summary.routed_whole
@@ -131,7 +131,7 @@ def test_log_not_drawn():
 
 def test_log_without_frame_lines_says_so():
     print("reading a log that has no frame lines")
-    summary = runner.read_log((NOTES / "no_frame_lines.log").read_text(), "dr_platch_1")
+    summary = runner.read_log((NOTES / "no_frame_lines.txt").read_text(), "dr_platch_1")
     assert summary.frame.tried == 0
     assert summary.frame_text() == "no frame lines (the placement table does not hold the frame's rows)"
     assert (summary.whole.tried, summary.whole.routed) == (1, 1)
@@ -248,7 +248,7 @@ def test_page_is_valid():
                         width=8.28, checks={"drc": "pass", "lvs": "pass"},
                         pairs=[runner.pair_verdict("Q", 3.151, 3.152)], version="1.6c", seconds=61.0)
     missed = runner.Case("nframe_xor2", "dr_xor2_1", Path("y"), Path("y.log"), seconds=900.0,
-                         summary=runner.read_log((NOTES / "not_drawn.log").read_text(), "dr_xor2_1"),
+                         summary=runner.read_log((NOTES / "not_drawn.txt").read_text(), "dr_xor2_1"),
                          misses=["not drawn"])
     assert clean.clean and not missed.clean
     text = runner.page([clean, missed], "python3 tests/generator_cases.py -o build/cases -j 4 -r page.rst")
