@@ -12,6 +12,7 @@ from .rules import SPACING
 
 DYNAMIC = {"N": ("X_T", "X_F"), "P": ("Z_T", "Z_F")}
 PROVENANCE_ATTRIBUTE = 1
+FILL_ROUNDS = 4
 
 
 @dataclass
@@ -119,8 +120,10 @@ def add_wiring(shapes, grid, routes):
 
 
 def close_gaps(shapes):
-    """Fill holes and notches inside each net's li1 and met1, which the grid can leave where a route
-    turns back on itself, and make sure that no fill comes near another net."""
+    """Fill holes, notches and corners too near each other inside each net's li1 and met1, which the
+    grid can leave where a route turns back on itself or a pin's pad meets a via's, and make sure that
+    no fill comes near another net. A fill can open a notch of its own, so the check runs again, at
+    most FILL_ROUNDS times."""
     for layer in ("li1", "met1"):
         space = SPACING[layer]
         nets = {net for _, net in shapes.layers.get(layer, []) if net}
@@ -130,9 +133,12 @@ def close_gaps(shapes):
             for polygon in region.each():
                 for hole in range(polygon.holes()):
                     fill.insert(db.Polygon(list(polygon.each_point_hole(hole))))
-            checked = (region + fill).merged().space_check(space, False, db.Metrics.Projection)
-            for pair in checked.each():
-                fill.insert(pair.bbox())
+            for _ in range(FILL_ROUNDS):
+                checked = (region + fill).merged().space_check(space, False, db.Metrics.Euclidian)
+                for pair in checked.each():
+                    fill.insert(pair.bbox())
+            if not (region + fill).merged().space_check(space, False, db.Metrics.Euclidian).is_empty():
+                raise ValueError(f"filling the gaps of {net} on {layer} leaves gaps after {FILL_ROUNDS} rounds")
             fill -= region
             if fill.is_empty():
                 continue

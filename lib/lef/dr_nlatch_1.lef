@@ -82,7 +82,8 @@ MACRO dr_nlatch_1
         RECT 1.925 1.615 2.095 1.830 ;
         RECT 1.925 1.830 2.335 2.125 ;
         RECT 2.165 2.125 2.335 2.500 ;
-        RECT 6.005 1.955 6.175 3.640 ;
+        RECT 6.005 1.955 6.175 3.485 ;
+        RECT 5.935 3.485 6.175 3.640 ;
         RECT 5.765 3.640 6.175 3.655 ;
         RECT 5.635 3.655 6.175 3.825 ;
         RECT 5.765 3.825 5.935 3.970 ;
@@ -109,7 +110,8 @@ MACRO dr_nlatch_1
         RECT 0.965 1.470 1.135 1.615 ;
         RECT 0.725 1.615 1.265 1.785 ;
         RECT 0.725 1.785 1.135 1.800 ;
-        RECT 0.725 1.800 0.895 3.485 ;
+        RECT 0.725 1.800 0.965 1.955 ;
+        RECT 0.725 1.955 0.895 3.485 ;
         RECT 4.565 2.940 4.735 3.315 ;
         RECT 4.565 3.315 4.975 3.610 ;
         RECT 4.805 3.610 4.975 3.825 ;

@@ -48,11 +48,11 @@ library ("etsdr_ss_100C_1v60") {
     index_1 ("0.02, 0.05, 0.1, 0.2, 0.4");
     index_2 ("0.0005, 0.001, 0.002, 0.0035, 0.005");
   }
-  lu_table_template (constraint_data_0p1954) {
+  lu_table_template (constraint_data_0p1955) {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
     index_1 ("0.02, 0.05, 0.1, 0.2, 0.4");
-    index_2 ("0.1954");
+    index_2 ("0.1955");
   }
   lu_table_template (constraint_data_0p3404) {
     variable_1 : related_pin_transition;
@@ -66,22 +66,22 @@ library ("etsdr_ss_100C_1v60") {
   }
   cell ("dr_nlatch_1") {
     area : 37.5360;
-    cell_leakage_power : 0.0542138;
+    cell_leakage_power : 0.0542099;
     leakage_power () {
       when : "!CLK & !D_T & D_F";
-      value : 0.0520732;
+      value : 0.052075;
     }
     leakage_power () {
       when : "!CLK & D_T & !D_F";
-      value : 0.0520836;
+      value : 0.0520636;
     }
     leakage_power () {
       when : "CLK & !D_T & D_F";
-      value : 0.0563501;
+      value : 0.0563506;
     }
     leakage_power () {
       when : "CLK & D_T & !D_F";
-      value : 0.0563485;
+      value : 0.0563503;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -100,12 +100,12 @@ library ("etsdr_ss_100C_1v60") {
       clock : true;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00742267;
-      rise_capacitance : 0.00737411;
-      fall_capacitance : 0.00747124;
+      capacitance : 0.00742355;
+      rise_capacitance : 0.00737551;
+      fall_capacitance : 0.00747158;
       internal_power () {
         fall_power (clock_power) {
-          values ("0.0218556, 0.0217389, 0.02156, 0.021248, 0.020984");
+          values ("0.0218636, 0.0217517, 0.0215289, 0.0213039, 0.020988");
         }
         rise_power (clock_power) {
           values ("0, 0, 0, 0, 0");
@@ -116,9 +116,9 @@ library ("etsdr_ss_100C_1v60") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00063404;
-      rise_capacitance : 0.000611032;
-      fall_capacitance : 0.000657047;
+      capacitance : 0.000634033;
+      rise_capacitance : 0.000611026;
+      fall_capacitance : 0.000657041;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -131,8 +131,8 @@ library ("etsdr_ss_100C_1v60") {
         }
         fall_constraint (constraint_data_0p3404) {
           values ("-0.850098",\
-            "-0.864473",\
-            "-0.883848",\
+            "-0.863848",\
+            "-0.884473",\
             "-0.920098",\
             "-0.981973");
         }
@@ -141,16 +141,16 @@ library ("etsdr_ss_100C_1v60") {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (constraint_data_0p3404) {
-          values ("0.900635",\
-            "0.91626",\
-            "0.936885",\
-            "0.97376",\
-            "1.04063");
+          values ("0.9021",\
+            "0.916475",\
+            "0.9371",\
+            "0.975225",\
+            "1.04022");
         }
         fall_constraint (constraint_data_0p3404) {
           values ("0.901367",\
             "0.915742",\
-            "0.936992",\
+            "0.936367",\
             "0.971367",\
             "1.03762");
         }
@@ -160,16 +160,16 @@ library ("etsdr_ss_100C_1v60") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00063411;
-      rise_capacitance : 0.000611168;
-      fall_capacitance : 0.000657053;
+      capacitance : 0.000634193;
+      rise_capacitance : 0.000611335;
+      fall_capacitance : 0.000657051;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (constraint_data_0p3404) {
           values ("-0.850098",\
-            "-0.864473",\
-            "-0.883848",\
+            "-0.863848",\
+            "-0.884473",\
             "-0.920098",\
             "-0.981973");
         }
@@ -187,16 +187,16 @@ library ("etsdr_ss_100C_1v60") {
         rise_constraint (constraint_data_0p3404) {
           values ("0.901367",\
             "0.915742",\
-            "0.936992",\
+            "0.936367",\
             "0.971367",\
             "1.03762");
         }
         fall_constraint (constraint_data_0p3404) {
-          values ("0.900635",\
-            "0.91626",\
-            "0.936885",\
-            "0.97376",\
-            "1.04063");
+          values ("0.9021",\
+            "0.916475",\
+            "0.9371",\
+            "0.975225",\
+            "1.04022");
         }
       }
     }
@@ -210,49 +210,49 @@ library ("etsdr_ss_100C_1v60") {
         related_pin : "CLK";
         timing_type : rising_edge;
         cell_rise (delay_0p5_1_2_3p5_5) {
-          values ("0.907677, 0.917357, 0.936538, 0.964099, 0.991255",\
-            "0.922311, 0.93201, 0.951115, 0.979627, 1.00613",\
-            "0.942323, 0.951866, 0.970901, 1.00046, 1.02729",\
-            "0.976917, 0.989026, 1.00799, 1.03643, 1.06239",\
-            "1.04265, 1.0539, 1.0728, 1.10187, 1.13039");
+          values ("0.90777, 0.917041, 0.93613, 0.964147, 0.991473",\
+            "0.921879, 0.932248, 0.950837, 0.97974, 1.0069",\
+            "0.942035, 0.952462, 0.971336, 1.00055, 1.02734",\
+            "0.977076, 0.989137, 1.00864, 1.03572, 1.06385",\
+            "1.04284, 1.0547, 1.07277, 1.10265, 1.12877");
         }
         rise_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.194509, 0.206761, 0.22637, 0.261142, 0.294737",\
-            "0.193012, 0.205651, 0.227789, 0.261201, 0.295046",\
-            "0.195992, 0.205512, 0.227903, 0.260789, 0.294671",\
-            "0.193971, 0.206825, 0.228913, 0.261367, 0.294669",\
-            "0.193721, 0.206203, 0.228615, 0.260979, 0.293552");
+          values ("0.194538, 0.206596, 0.228816, 0.261246, 0.294788",\
+            "0.195709, 0.20576, 0.228587, 0.261062, 0.294717",\
+            "0.195081, 0.20583, 0.228611, 0.26083, 0.294714",\
+            "0.193965, 0.206911, 0.228655, 0.261472, 0.294613",\
+            "0.193957, 0.207663, 0.22795, 0.261176, 0.294736");
         }
         cell_fall (delay_0p5_1_2_3p5_5) {
-          values ("0.114531, 0.122602, 0.138133, 0.161052, 0.184274",\
-            "0.129593, 0.137448, 0.153095, 0.176627, 0.199767",\
-            "0.150808, 0.159286, 0.174737, 0.198507, 0.222237",\
-            "0.190718, 0.198793, 0.214655, 0.238404, 0.262311",\
-            "0.256961, 0.266819, 0.285685, 0.311842, 0.3369");
+          values ("0.114902, 0.122574, 0.138154, 0.160907, 0.184118",\
+            "0.129611, 0.137478, 0.153055, 0.176614, 0.199663",\
+            "0.151444, 0.159317, 0.174794, 0.198529, 0.222039",\
+            "0.190546, 0.198919, 0.214562, 0.238505, 0.262416",\
+            "0.256912, 0.267305, 0.286125, 0.311885, 0.337073");
         }
         fall_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.128039, 0.13855, 0.160401, 0.192724, 0.225953",\
-            "0.129106, 0.140227, 0.161988, 0.194437, 0.227045",\
-            "0.130546, 0.141531, 0.163436, 0.196368, 0.229268",\
-            "0.136623, 0.14674, 0.167321, 0.19904, 0.230356",\
-            "0.163354, 0.171831, 0.187987, 0.217028, 0.24539");
+          values ("0.127642, 0.138604, 0.160354, 0.192638, 0.22584",\
+            "0.12906, 0.140289, 0.162026, 0.194765, 0.227859",\
+            "0.131099, 0.141529, 0.163629, 0.196392, 0.22952",\
+            "0.136578, 0.147045, 0.167446, 0.199037, 0.231432",\
+            "0.163432, 0.171376, 0.189196, 0.217246, 0.245067");
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (energy_0p5_1_2_3p5_5) {
           values ("0.04128, 0.0412801, 0.0412801, 0.0412801, 0.0412801",\
-            "0.0411201, 0.0411201, 0.04112, 0.0411201, 0.0412801",\
+            "0.0411201, 0.0411201, 0.0411201, 0.0411201, 0.0411202",\
             "0.04112, 0.04112, 0.04112, 0.04112, 0.04112",\
             "0.04096, 0.04096, 0.04096, 0.04096, 0.04096",\
             "0.04064, 0.04064, 0.04064, 0.04064, 0.0408");
         }
         fall_power (energy_0p5_1_2_3p5_5) {
-          values ("0.0412804, 0.0424005, 0.041121, 0.04112, 0.0409639",\
-            "0.0411205, 0.0424008, 0.0411206, 0.0424004, 0.0424",\
-            "0.04112, 0.0424, 0.04112, 0.04112, 0.0424",\
-            "0.04224, 0.04096, 0.0424, 0.0424, 0.04112",\
-            "0.04064, 0.04208, 0.04192, 0.0408, 0.0408");
+          values ("0.04128, 0.0424005, 0.0424012, 0.0411213, 0.04112",\
+            "0.0424008, 0.0425604, 0.0411206, 0.0411204, 0.04112",\
+            "0.04112, 0.0424, 0.04112, 0.04096, 0.0424",\
+            "0.0408002, 0.0409601, 0.0422402, 0.0424, 0.0409603",\
+            "0.04064, 0.0408, 0.04208, 0.0408, 0.0408");
         }
       }
     }
@@ -266,49 +266,49 @@ library ("etsdr_ss_100C_1v60") {
         related_pin : "CLK";
         timing_type : rising_edge;
         cell_rise (delay_0p5_1_2_3p5_5) {
-          values ("0.907545, 0.917287, 0.936257, 0.965273, 0.993224",\
-            "0.923021, 0.932408, 0.952196, 0.980638, 1.00785",\
-            "0.942517, 0.952192, 0.972943, 1.00119, 1.02906",\
-            "0.981117, 0.991041, 1.01009, 1.03708, 1.06511",\
-            "1.04497, 1.05547, 1.07511, 1.1034, 1.13137");
+          values ("0.907738, 0.918142, 0.936555, 0.965346, 0.991918",\
+            "0.923658, 0.933163, 0.951797, 0.980153, 1.00768",\
+            "0.942135, 0.952216, 0.972932, 1.00106, 1.0289",\
+            "0.9792, 0.990737, 1.01019, 1.03862, 1.06593",\
+            "1.04564, 1.05597, 1.0751, 1.10421, 1.13071");
         }
         rise_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.193647, 0.206685, 0.22758, 0.261342, 0.293997",\
-            "0.196352, 0.205935, 0.227429, 0.261003, 0.293567",\
-            "0.193687, 0.206504, 0.227443, 0.261525, 0.294004",\
-            "0.196294, 0.206243, 0.227179, 0.261346, 0.294787",\
-            "0.195733, 0.206531, 0.227293, 0.260518, 0.294481");
+          values ("0.193496, 0.205944, 0.228001, 0.261561, 0.293973",\
+            "0.195353, 0.205719, 0.227351, 0.260637, 0.29373",\
+            "0.193314, 0.206025, 0.228738, 0.261564, 0.293549",\
+            "0.193088, 0.205397, 0.227556, 0.261405, 0.294078",\
+            "0.196496, 0.206112, 0.227569, 0.260738, 0.294156");
         }
         cell_fall (delay_0p5_1_2_3p5_5) {
-          values ("0.114442, 0.122004, 0.137786, 0.160738, 0.183793",\
-            "0.129255, 0.137028, 0.152857, 0.175902, 0.199711",\
-            "0.150425, 0.158326, 0.174252, 0.197707, 0.221311",\
-            "0.188225, 0.196182, 0.212779, 0.236657, 0.259973",\
-            "0.255254, 0.265085, 0.28351, 0.309212, 0.334069");
+          values ("0.114471, 0.122226, 0.137803, 0.160767, 0.183807",\
+            "0.128935, 0.137083, 0.152885, 0.175932, 0.19956",\
+            "0.150492, 0.158331, 0.174283, 0.197754, 0.221362",\
+            "0.188255, 0.197362, 0.212972, 0.236688, 0.260005",\
+            "0.255006, 0.26545, 0.282763, 0.309248, 0.334111");
         }
         fall_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.127405, 0.138042, 0.159543, 0.191839, 0.22461",\
-            "0.12868, 0.139352, 0.161476, 0.193631, 0.226514",\
-            "0.129777, 0.140567, 0.162591, 0.195317, 0.22823",\
-            "0.136777, 0.146872, 0.166958, 0.198064, 0.230203",\
-            "0.164344, 0.173824, 0.189088, 0.217317, 0.246176");
+          values ("0.127446, 0.137912, 0.159575, 0.191879, 0.224634",\
+            "0.128656, 0.139287, 0.161513, 0.193674, 0.22685",\
+            "0.129747, 0.140637, 0.16263, 0.195369, 0.228289",\
+            "0.136815, 0.14656, 0.16718, 0.1981, 0.230233",\
+            "0.162408, 0.173153, 0.190032, 0.217348, 0.246237");
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (energy_0p5_1_2_3p5_5) {
-          values ("0.0411208, 0.0412804, 0.0411255, 0.0412807, 0.04128",\
-            "0.04112, 0.0411206, 0.0412803, 0.0412805, 0.04128",\
-            "0.04096, 0.04112, 0.04112, 0.04128, 0.04112",\
-            "0.04096, 0.0409602, 0.0409602, 0.04112, 0.0409604",\
+          values ("0.0411208, 0.0412804, 0.0411206, 0.0412812, 0.0411211",\
+            "0.0411208, 0.0411209, 0.04128, 0.04128, 0.0411207",\
+            "0.04112, 0.04112, 0.04112, 0.04128, 0.04128",\
+            "0.04096, 0.0409602, 0.0409602, 0.04112, 0.0409602",\
             "0.04064, 0.04064, 0.0408, 0.0408, 0.0408");
         }
         fall_power (energy_0p5_1_2_3p5_5) {
-          values ("0.04256, 0.04256, 0.0411201, 0.0411201, 0.0411201",\
-            "0.0424001, 0.0424001, 0.0424001, 0.0409601, 0.0424",\
-            "0.0424, 0.0424, 0.04224, 0.04112, 0.0424",\
-            "0.04224, 0.04096, 0.04224, 0.04224, 0.0424",\
-            "0.04064, 0.04064, 0.04064, 0.04208, 0.04224");
+          values ("0.04256, 0.0425601, 0.0411201, 0.0411201, 0.0424001",\
+            "0.0424001, 0.0424001, 0.04256, 0.0409601, 0.0424",\
+            "0.0424, 0.04112, 0.0424, 0.04112, 0.0424",\
+            "0.04224, 0.04224, 0.04096, 0.04224, 0.0424",\
+            "0.04192, 0.04064, 0.04192, 0.04208, 0.04096");
         }
       }
     }
@@ -371,14 +371,14 @@ library ("etsdr_ss_100C_1v60") {
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
-        rise_constraint (constraint_data_0p1954) {
+        rise_constraint (constraint_data_0p1955) {
           values ("-1.11743",\
             "-1.13493",\
             "-1.15743",\
-            "-1.19306",\
+            "-1.19431",\
             "-1.26681");
         }
-        fall_constraint (constraint_data_0p1954) {
+        fall_constraint (constraint_data_0p1955) {
           values ("-1.1189",\
             "-1.13765",\
             "-1.16015",\
@@ -389,14 +389,14 @@ library ("etsdr_ss_100C_1v60") {
       timing () {
         related_pin : "CLK";
         timing_type : hold_falling;
-        rise_constraint (constraint_data_0p1954) {
+        rise_constraint (constraint_data_0p1955) {
           values ("1.26465",\
             "1.28277",\
             "1.3059",\
             "1.3459",\
             "1.42027");
         }
-        fall_constraint (constraint_data_0p1954) {
+        fall_constraint (constraint_data_0p1955) {
           values ("1.26538",\
             "1.28101",\
             "1.30413",\
@@ -415,32 +415,32 @@ library ("etsdr_ss_100C_1v60") {
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
-        rise_constraint (constraint_data_0p1954) {
+        rise_constraint (constraint_data_0p1955) {
           values ("-1.1189",\
             "-1.13765",\
             "-1.16015",\
             "-1.19827",\
             "-1.2739");
         }
-        fall_constraint (constraint_data_0p1954) {
+        fall_constraint (constraint_data_0p1955) {
           values ("-1.11743",\
             "-1.13493",\
             "-1.15743",\
-            "-1.19306",\
+            "-1.19431",\
             "-1.26681");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_falling;
-        rise_constraint (constraint_data_0p1954) {
+        rise_constraint (constraint_data_0p1955) {
           values ("1.26538",\
             "1.28101",\
             "1.30413",\
             "1.34288",\
             "1.41726");
         }
-        fall_constraint (constraint_data_0p1954) {
+        fall_constraint (constraint_data_0p1955) {
           values ("1.26465",\
             "1.28277",\
             "1.3059",\

@@ -48,11 +48,11 @@ library ("etsdr_tt_025C_1v80") {
     index_1 ("0.02, 0.05, 0.1, 0.2, 0.4");
     index_2 ("0.0005, 0.001, 0.002, 0.0035, 0.005");
   }
-  lu_table_template (constraint_data_0p1220) {
+  lu_table_template (constraint_data_0p1221) {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
     index_1 ("0.02, 0.05, 0.1, 0.2, 0.4");
-    index_2 ("0.122");
+    index_2 ("0.1221");
   }
   lu_table_template (constraint_data_0p2292) {
     variable_1 : related_pin_transition;
@@ -66,22 +66,22 @@ library ("etsdr_tt_025C_1v80") {
   }
   cell ("dr_nlatch_1") {
     area : 37.5360;
-    cell_leakage_power : 0.0536979;
+    cell_leakage_power : 0.0537065;
     leakage_power () {
       when : "!CLK & !D_T & D_F";
-      value : 0.0505056;
+      value : 0.0505076;
     }
     leakage_power () {
       when : "!CLK & D_T & !D_F";
-      value : 0.0504768;
+      value : 0.0505075;
     }
     leakage_power () {
       when : "CLK & !D_T & D_F";
-      value : 0.0569032;
+      value : 0.0569039;
     }
     leakage_power () {
       when : "CLK & D_T & !D_F";
-      value : 0.056906;
+      value : 0.0569071;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -100,12 +100,12 @@ library ("etsdr_tt_025C_1v80") {
       clock : true;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00772472;
-      rise_capacitance : 0.00782582;
-      fall_capacitance : 0.00762361;
+      capacitance : 0.00772465;
+      rise_capacitance : 0.00782581;
+      fall_capacitance : 0.00762349;
       internal_power () {
         fall_power (clock_power) {
-          values ("0.027978, 0.0277195, 0.02736, 0.02709, 0.02673");
+          values ("0.027989, 0.0277197, 0.02727, 0.02709, 0.02664");
         }
         rise_power (clock_power) {
           values ("0, 0, 0, 0, 0");
@@ -116,17 +116,17 @@ library ("etsdr_tt_025C_1v80") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.000627865;
-      rise_capacitance : 0.000601152;
-      fall_capacitance : 0.000654578;
+      capacitance : 0.000627867;
+      rise_capacitance : 0.000601154;
+      fall_capacitance : 0.00065458;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (constraint_data_0p2292) {
           values ("-0.473633",\
-            "-0.483633",\
-            "-0.497383",\
-            "-0.521133",\
+            "-0.484258",\
+            "-0.498008",\
+            "-0.521758",\
             "-0.560508");
         }
         fall_constraint (constraint_data_0p2292) {
@@ -142,7 +142,7 @@ library ("etsdr_tt_025C_1v80") {
         timing_type : hold_rising;
         rise_constraint (constraint_data_0p2292) {
           values ("0.505859",\
-            "0.516484",\
+            "0.517109",\
             "0.532109",\
             "0.556484",\
             "0.597734");
@@ -160,8 +160,8 @@ library ("etsdr_tt_025C_1v80") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.000627967;
-      rise_capacitance : 0.000601354;
+      capacitance : 0.000627957;
+      rise_capacitance : 0.000601334;
       fall_capacitance : 0.00065458;
       timing () {
         related_pin : "CLK";
@@ -175,9 +175,9 @@ library ("etsdr_tt_025C_1v80") {
         }
         fall_constraint (constraint_data_0p2292) {
           values ("-0.473633",\
-            "-0.483633",\
-            "-0.497383",\
-            "-0.521133",\
+            "-0.484258",\
+            "-0.498008",\
+            "-0.521758",\
             "-0.560508");
         }
       }
@@ -193,7 +193,7 @@ library ("etsdr_tt_025C_1v80") {
         }
         fall_constraint (constraint_data_0p2292) {
           values ("0.505859",\
-            "0.516484",\
+            "0.517109",\
             "0.532109",\
             "0.556484",\
             "0.597734");
@@ -210,49 +210,49 @@ library ("etsdr_tt_025C_1v80") {
         related_pin : "CLK";
         timing_type : rising_edge;
         cell_rise (delay_0p5_1_2_3p5_5) {
-          values ("0.513357, 0.52005, 0.532562, 0.551753, 0.569794",\
-            "0.523861, 0.530426, 0.542931, 0.561767, 0.580781",\
-            "0.538477, 0.544725, 0.558273, 0.576945, 0.595252",\
-            "0.563029, 0.569927, 0.582653, 0.601769, 0.620564",\
-            "0.603078, 0.609898, 0.623043, 0.642343, 0.661281");
+          values ("0.513295, 0.520243, 0.532818, 0.551221, 0.570378",\
+            "0.524251, 0.53048, 0.543464, 0.562259, 0.580856",\
+            "0.538566, 0.544912, 0.557999, 0.577443, 0.595339",\
+            "0.563104, 0.569736, 0.583118, 0.601972, 0.62001",\
+            "0.603191, 0.609971, 0.623095, 0.642426, 0.661272");
         }
         rise_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.129326, 0.136162, 0.152663, 0.175779, 0.20021",\
-            "0.128252, 0.13615, 0.152577, 0.175803, 0.200351",\
-            "0.129145, 0.13614, 0.152031, 0.175741, 0.200162",\
-            "0.129102, 0.136714, 0.15261, 0.176103, 0.2002",\
-            "0.129031, 0.136408, 0.151941, 0.175715, 0.2002");
+          values ("0.128711, 0.136546, 0.152032, 0.175821, 0.200204",\
+            "0.12893, 0.136188, 0.152364, 0.175788, 0.200061",\
+            "0.129152, 0.136522, 0.152488, 0.17639, 0.200105",\
+            "0.12914, 0.136352, 0.152633, 0.1758, 0.200058",\
+            "0.129057, 0.136432, 0.151975, 0.175683, 0.199883");
         }
         cell_fall (delay_0p5_1_2_3p5_5) {
-          values ("0.06741, 0.0715907, 0.080305, 0.0929226, 0.105653",\
-            "0.0785093, 0.0829487, 0.0915295, 0.10456, 0.117567",\
-            "0.0953715, 0.0996621, 0.108447, 0.121533, 0.134485",\
-            "0.121839, 0.127162, 0.137559, 0.152075, 0.165674",\
-            "0.156644, 0.163747, 0.176922, 0.195431, 0.213133");
+          values ("0.0674182, 0.0716344, 0.0802619, 0.0929643, 0.105751",\
+            "0.0787493, 0.0829864, 0.0916823, 0.104677, 0.117583",\
+            "0.0953555, 0.0998261, 0.108359, 0.12149, 0.134481",\
+            "0.121794, 0.127132, 0.137472, 0.151911, 0.16575",\
+            "0.15667, 0.16371, 0.177227, 0.195487, 0.212865");
         }
         fall_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.0709447, 0.0768813, 0.089226, 0.106841, 0.124388",\
-            "0.0715769, 0.0778292, 0.0896862, 0.108083, 0.126022",\
-            "0.0746063, 0.0806653, 0.0919605, 0.109232, 0.126513",\
-            "0.0893679, 0.0941976, 0.10372, 0.118931, 0.13462",\
-            "0.117216, 0.123551, 0.133603, 0.15007, 0.165069");
+          values ("0.0710314, 0.0768118, 0.0887743, 0.106963, 0.124397",\
+            "0.0719154, 0.0778918, 0.0894493, 0.107811, 0.126044",\
+            "0.074701, 0.0803864, 0.0921277, 0.109111, 0.126699",\
+            "0.0894098, 0.0942419, 0.103702, 0.119083, 0.134697",\
+            "0.117233, 0.123198, 0.134816, 0.15021, 0.164746");
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (energy_0p5_1_2_3p5_5) {
-          values ("0.05058, 0.05076, 0.05112, 0.05166, 0.0522",\
+          values ("0.0505804, 0.05076, 0.05112, 0.05166, 0.0522",\
             "0.05058, 0.05076, 0.05112, 0.05166, 0.0504",\
             "0.05238, 0.05076, 0.05112, 0.05166, 0.0522",\
             "0.05058, 0.05076, 0.05112, 0.05166, 0.0504",\
             "0.05058, 0.05076, 0.04932, 0.04986, 0.0504");
         }
         fall_power (energy_0p5_1_2_3p5_5) {
-          values ("0.0522, 0.054, 0.0522, 0.0504, 0.0504",\
-            "0.0522, 0.0504, 0.054, 0.054, 0.0522",\
-            "0.0522, 0.0522, 0.0522, 0.0504, 0.0504",\
+          values ("0.0522, 0.0522, 0.0522, 0.0522, 0.0522093",\
+            "0.0504, 0.0504, 0.054, 0.054, 0.0522",\
+            "0.0522, 0.0522, 0.0522, 0.0522, 0.054",\
             "0.0522, 0.0522, 0.0504, 0.0504, 0.0504",\
-            "0.0522, 0.0522, 0.0522, 0.0522, 0.0504");
+            "0.0522, 0.0522, 0.0504, 0.0522, 0.0504");
         }
       }
     }
@@ -266,49 +266,49 @@ library ("etsdr_tt_025C_1v80") {
         related_pin : "CLK";
         timing_type : rising_edge;
         cell_rise (delay_0p5_1_2_3p5_5) {
-          values ("0.513855, 0.520608, 0.533643, 0.552215, 0.570905",\
-            "0.525119, 0.531558, 0.543632, 0.563013, 0.581815",\
-            "0.540448, 0.546723, 0.559762, 0.578589, 0.597215",\
-            "0.564991, 0.571343, 0.584313, 0.603113, 0.621737",\
-            "0.60645, 0.612929, 0.625472, 0.644378, 0.663112");
+          values ("0.514372, 0.520685, 0.533532, 0.552418, 0.570715",\
+            "0.524472, 0.531364, 0.543685, 0.563086, 0.581429",\
+            "0.540254, 0.546811, 0.5598, 0.578774, 0.597242",\
+            "0.565046, 0.571414, 0.584026, 0.603338, 0.621658",\
+            "0.606516, 0.613014, 0.625902, 0.644461, 0.662835");
         }
         rise_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.128531, 0.136351, 0.152505, 0.176241, 0.200084",\
-            "0.12915, 0.136839, 0.152505, 0.175612, 0.200133",\
-            "0.128942, 0.13693, 0.152329, 0.176189, 0.200247",\
-            "0.128952, 0.136382, 0.152352, 0.1757, 0.200527",\
-            "0.129033, 0.136299, 0.152376, 0.176169, 0.200537");
+          values ("0.128756, 0.136406, 0.152112, 0.175644, 0.200127",\
+            "0.129067, 0.137035, 0.152498, 0.176012, 0.200574",\
+            "0.129082, 0.136279, 0.152355, 0.176069, 0.200132",\
+            "0.128971, 0.136416, 0.152351, 0.175781, 0.200558",\
+            "0.129064, 0.13633, 0.152303, 0.176208, 0.200556");
         }
         cell_fall (delay_0p5_1_2_3p5_5) {
-          values ("0.0671527, 0.0713631, 0.0799611, 0.0928124, 0.105417",\
-            "0.0779982, 0.0824831, 0.0912844, 0.104021, 0.11705",\
-            "0.094293, 0.0989227, 0.1076, 0.120292, 0.133368",\
-            "0.120783, 0.126015, 0.135953, 0.151082, 0.164704",\
-            "0.153785, 0.1616, 0.17503, 0.193058, 0.210828");
+          values ("0.0671847, 0.0713782, 0.0799784, 0.0928317, 0.105436",\
+            "0.0782435, 0.0824748, 0.0912019, 0.104264, 0.117027",\
+            "0.0943098, 0.0986345, 0.107651, 0.120236, 0.133427",\
+            "0.120936, 0.12601, 0.135591, 0.150681, 0.164126",\
+            "0.153869, 0.161967, 0.175084, 0.193077, 0.210825");
         }
         fall_transition (delay_0p5_1_2_3p5_5) {
-          values ("0.0707096, 0.0765341, 0.0886051, 0.106344, 0.124209",\
-            "0.0713542, 0.0773833, 0.089428, 0.107449, 0.125291",\
-            "0.0749938, 0.0806301, 0.091885, 0.108947, 0.126281",\
-            "0.0897217, 0.0946783, 0.104147, 0.119302, 0.135418",\
-            "0.119759, 0.12431, 0.134524, 0.150649, 0.16443");
+          values ("0.0707654, 0.076588, 0.088627, 0.106358, 0.12424",\
+            "0.0713869, 0.0773725, 0.0895269, 0.10768, 0.125317",\
+            "0.0750135, 0.0805913, 0.0918873, 0.109147, 0.126369",\
+            "0.0900833, 0.094835, 0.104712, 0.11918, 0.135673",\
+            "0.119626, 0.123688, 0.135476, 0.150666, 0.165419");
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (energy_0p5_1_2_3p5_5) {
-          values ("0.05238, 0.05076, 0.051127, 0.05166, 0.0522",\
+          values ("0.05238, 0.0507651, 0.0511247, 0.05166, 0.0522",\
             "0.05058, 0.05256, 0.05112, 0.05166, 0.0504",\
             "0.05058, 0.05076, 0.05112, 0.05166, 0.0522",\
             "0.05058, 0.05076, 0.05112, 0.05166, 0.0504",\
             "0.05058, 0.04896, 0.05112, 0.04986, 0.0504");
         }
         fall_power (energy_0p5_1_2_3p5_5) {
-          values ("0.0504, 0.0504, 0.054, 0.0504, 0.0504022",\
-            "0.0522, 0.0522, 0.0522, 0.0504005, 0.0522",\
-            "0.0522, 0.0522, 0.0522, 0.0522, 0.0522",\
-            "0.0522, 0.0504, 0.0522008, 0.0504, 0.0522",\
-            "0.0504, 0.0504, 0.0522, 0.0504, 0.0504");
+          values ("0.0504, 0.0504, 0.054, 0.0504, 0.0522",\
+            "0.0504, 0.0522, 0.0522004, 0.0522004, 0.0522",\
+            "0.0522, 0.0522, 0.0522, 0.0522, 0.054",\
+            "0.0504, 0.0522, 0.0522, 0.0504, 0.0504",\
+            "0.0504, 0.0522, 0.0522, 0.0504, 0.0522");
         }
       }
     }
@@ -371,14 +371,14 @@ library ("etsdr_tt_025C_1v80") {
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
-        rise_constraint (constraint_data_0p1220) {
+        rise_constraint (constraint_data_0p1221) {
           values ("-0.669189",\
             "-0.683564",\
             "-0.701689",\
             "-0.737314",\
             "-0.803564");
         }
-        fall_constraint (constraint_data_0p1220) {
+        fall_constraint (constraint_data_0p1221) {
           values ("-0.671387",\
             "-0.685137",\
             "-0.703262",\
@@ -389,16 +389,16 @@ library ("etsdr_tt_025C_1v80") {
       timing () {
         related_pin : "CLK";
         timing_type : hold_falling;
-        rise_constraint (constraint_data_0p1220) {
+        rise_constraint (constraint_data_0p1221) {
           values ("0.757812",\
             "0.772188",\
             "0.792188",\
             "0.827188",\
-            "0.895938");
+            "0.895313");
         }
-        fall_constraint (constraint_data_0p1220) {
+        fall_constraint (constraint_data_0p1221) {
           values ("0.757812",\
-            "0.772188",\
+            "0.772813",\
             "0.792188",\
             "0.826563",\
             "0.892813");
@@ -415,14 +415,14 @@ library ("etsdr_tt_025C_1v80") {
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
-        rise_constraint (constraint_data_0p1220) {
+        rise_constraint (constraint_data_0p1221) {
           values ("-0.671387",\
             "-0.685137",\
             "-0.703262",\
             "-0.737637",\
             "-0.804512");
         }
-        fall_constraint (constraint_data_0p1220) {
+        fall_constraint (constraint_data_0p1221) {
           values ("-0.669189",\
             "-0.683564",\
             "-0.701689",\
@@ -433,19 +433,19 @@ library ("etsdr_tt_025C_1v80") {
       timing () {
         related_pin : "CLK";
         timing_type : hold_falling;
-        rise_constraint (constraint_data_0p1220) {
+        rise_constraint (constraint_data_0p1221) {
           values ("0.757812",\
-            "0.772188",\
+            "0.772813",\
             "0.792188",\
             "0.826563",\
             "0.892813");
         }
-        fall_constraint (constraint_data_0p1220) {
+        fall_constraint (constraint_data_0p1221) {
           values ("0.757812",\
             "0.772188",\
             "0.792188",\
             "0.827188",\
-            "0.895938");
+            "0.895313");
         }
       }
     }

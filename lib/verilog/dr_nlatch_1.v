@@ -18,12 +18,12 @@ module dr_nlatch_1 (D_T, D_F, CLK, Q_T, Q_F);
   assign Q_F = ~q;
 
   specify
-    (posedge CLK => (Q_T : D_T)) = (0.5583, 0.1084);
-    (posedge CLK => (Q_F : D_T)) = (0.5598, 0.1076);
-    $setuphold(posedge CLK, posedge D_T, -0.4974, 0.5321, notifier);
+    (posedge CLK => (Q_T : D_T)) = (0.5580, 0.1084);
+    (posedge CLK => (Q_F : D_T)) = (0.5598, 0.1077);
+    $setuphold(posedge CLK, posedge D_T, -0.4980, 0.5321, notifier);
     $setuphold(posedge CLK, negedge D_T, -0.4993, 0.5302, notifier);
     $setuphold(posedge CLK, posedge D_F, -0.4993, 0.5302, notifier);
-    $setuphold(posedge CLK, negedge D_F, -0.4974, 0.5321, notifier);
+    $setuphold(posedge CLK, negedge D_F, -0.4980, 0.5321, notifier);
   endspecify
 endmodule
 `endcelldefine

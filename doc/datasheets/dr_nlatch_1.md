@@ -24,16 +24,16 @@ Delays, setup and hold are taken at a CLK transition of 0.1 ns and 2 fF on each 
 | Area (um2) | 37.54 |  | LEF |
 | CLK to Q_T, rise / fall (ns) | 0.558 / 0.108 | 0.971 / 0.175 | Liberty |
 | CLK to Q_F, rise / fall (ns) | 0.560 / 0.108 | 0.973 / 0.174 | Liberty |
-| Setup of D_T, rise / fall (ns) | -0.497 / -0.499 | -0.884 / -0.884 | Liberty |
-| Hold of D_T, rise / fall (ns) | 0.532 / 0.530 | 0.937 / 0.937 | Liberty |
+| Setup of D_T, rise / fall (ns) | -0.498 / -0.499 | -0.884 / -0.884 | Liberty |
+| Hold of D_T, rise / fall (ns) | 0.532 / 0.530 | 0.937 / 0.936 | Liberty |
 | Energy per cycle from VPWR (fJ) | 85.5 | 68.2 | etsdr char |
 | Leakage (pW) | 53.7 | 54.2 | Liberty |
 | CLK pin capacitance (fF) | 7.72 | 7.42 | Liberty |
 | sky130_fd_sc_hd__dfxtp_1 CLK capacitance (fF) | 1.794 | 1.657 | the kit's Liberty |
 | Clock load, edge to edge (fF) | 7.69 | none (1) | margins_dr_nlatch_1 |
-| NED, one latch as load (%) | 2.04 | none (2) | balance_dr_nlatch_1 |
+| NED, one latch as load (%) | 2.02 | none (2) | balance_dr_nlatch_1 |
 | NSD, one latch as load (%) | 1.02 | none (2) | balance_dr_nlatch_1 |
-| NED, max_capacitance as load (%) | 1.90 | none (3) | balance_max_dr_nlatch_1 |
+| NED, max_capacitance as load (%) | 1.91 | none (3) | balance_max_dr_nlatch_1 |
 | Droop from power-up, inputs at the spacer (%) | 0.16 | none (1) | margins_dr_nlatch_1 |
 | Outputs upset by a 1 fF aggressor | 2 | none (1) | margins_dr_nlatch_1 |
 | Wrong outputs, triangular 4 ns clock | 0 | none (1) | margins_dr_nlatch_1 |
@@ -42,6 +42,6 @@ The Liberty figures come from `etsdr char` on the netlists that `signoff extract
 
 Figures without a value:
 
-1. margins_dr_nlatch_1 at ss_100C_1v60: margins dr_nlatch_1: dr_nlatch_1 at ss_100C_1v60: 6 of 12 outputs are more than 10% of the supply from their rail at the end of the 1 ns evaluation phase (first: Q_F is 1.059 V against 1.6 V at the end of evaluation 1 (D=0)), so the cell is late or wrong and its clock charge is not measured (also measured: clock_cap_ff 7.088, early_droop_pct 0.1448, keeper_upsets 2, keeper_droop_pct 15.97, slow_clock_errors 0)
+1. margins_dr_nlatch_1 at ss_100C_1v60: margins dr_nlatch_1: dr_nlatch_1 at ss_100C_1v60: 6 of 12 outputs are more than 10% of the supply from their rail at the end of the 1 ns evaluation phase (first: Q_F is 1.059 V against 1.6 V at the end of evaluation 1 (D=0)), so the cell is late or wrong and its clock charge is not measured (also measured: clock_cap_ff 7.088, early_droop_pct 0.1447, keeper_upsets 2, keeper_droop_pct 15.96, slow_clock_errors 0)
 2. balance_dr_nlatch_1 at ss_100C_1v60: balance dr_nlatch_1: recording of dr_platch_1, cycle 2 (D=0): Q_T is 1.635 V at 6.450 ns, not within 10% of the low rail; the value is wrong or late
 3. balance_max_dr_nlatch_1 at ss_100C_1v60: balance_max dr_nlatch_1: recording of dr_platch_1, cycle 2 (D=0): Q_T is 1.635 V at 6.450 ns, not within 10% of the low rail; the value is wrong or late
