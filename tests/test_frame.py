@@ -7,8 +7,7 @@ import pytest
 
 from etsdr import cells
 from etsdr.circuit import Device
-from etsdr.layout import image
-from etsdr.layout import draw, frame
+from etsdr.layout import draw, frame, image, proof
 from etsdr.layout.router import Router
 
 CELL = ("dr_nlatch", 1)
@@ -273,3 +272,14 @@ def test_shifted_frame_takes_the_same_units_further_right(latch, extra_case):
                                   for u in items) for net, items in fixed.items()})
         print(f"shift {shift}: {sum(map(len, fixed.values()))} units")
     assert units[0] == units[1]
+
+
+@pytest.mark.parametrize("name", ["dr_nlatch", "dr_platch"])
+def test_proof_filter_accepts_each_latch_with_its_frame_kept(name):
+    cell = cells.get(name, 1)
+    data = frame.load(cell.form, cell.drive)
+    prepared = draw.prepare(cell)
+    router = Router(prepared.grid, prepared.shapes, fixed=frame.fixed_units(data, cell, prepared))
+    verdict = proof.prove_grid(prepared.grid, router)
+    print(f"{cell.name} with {data['frame']} kept: {verdict.describe()}")
+    assert verdict.verdict != "unroutable"

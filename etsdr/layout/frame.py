@@ -450,17 +450,8 @@ def route_kept(cell, data, log=None, limit=0, shift=0):
         error.routed = True
         raise
     drawn = draw.finish(prepared, routes, router.seed, router.tries, time.perf_counter() - start)
-    drawn.source = f"frame record {shown_path(path_of(cell.form, cell.drive))}"
+    drawn.source = f"frame record {record.shown_path(path_of(cell.form, cell.drive))}"
     return drawn
-
-
-def shown_path(path):
-    path = Path(path).resolve()
-    top = FOLDER.parent.parent.parent
-    try:
-        return str(path.relative_to(top))
-    except ValueError:
-        return str(path)
 
 
 def network_orders(cell, data, count=NETWORK_ORDERS, draws=NETWORK_DRAWS):
