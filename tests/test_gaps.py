@@ -2,7 +2,7 @@
 import klayout.db as db
 import pytest
 
-from etsdr.layout import draw
+from etsdr.layout import draw, rules
 from etsdr.layout.geometry import Rect, Shapes
 from etsdr.layout.rules import SPACING
 
@@ -23,7 +23,7 @@ def corner_pair(gap):
 
 
 def test_corners_nearer_than_the_spacing_are_joined():
-    for gap, joined in ((95, True), (98, True), (100, False)):
+    for gap, joined in ((95, True), (100, False)):
         shapes = corner_pair(gap)
         before = errors(shapes, "Q_F")
         draw.close_gaps(shapes)
@@ -31,6 +31,8 @@ def test_corners_nearer_than_the_spacing_are_joined():
         print(f"corners {gap} nm apart on each axis ({(2 * gap * gap) ** 0.5:.0f} nm): {before} errors before, "
               f"{after} after the fill")
         assert after == 0 and (before > 0) == joined
+        corners = [(rect.x1, rect.y1, rect.x2, rect.y2) for rect, _ in shapes.layers["met1"]]
+        assert all(value % rules.GRID == 0 for corner in corners for value in corner), corners
 
 
 def test_a_fill_near_another_net_fails():

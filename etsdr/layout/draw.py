@@ -136,7 +136,7 @@ def close_gaps(shapes):
             for _ in range(FILL_ROUNDS):
                 checked = (region + fill).merged().space_check(space, False, db.Metrics.Euclidian)
                 for pair in checked.each():
-                    fill.insert(pair.bbox())
+                    fill.insert(on_grid(pair.bbox()))
             if not (region + fill).merged().space_check(space, False, db.Metrics.Euclidian).is_empty():
                 raise ValueError(f"filling the gaps of {net} on {layer} leaves gaps after {FILL_ROUNDS} rounds")
             fill -= region
@@ -156,6 +156,13 @@ def close_gaps(shapes):
             for piece in fill.merged().decompose_trapezoids_to_region().each():
                 b = piece.bbox()
                 shapes.add(layer, Rect(b.left, b.bottom, b.right, b.top), net)
+
+
+def on_grid(box):
+    """The box grown to the manufacturing grid, because a corner check gives points between it."""
+    grid = r.GRID
+    return db.Box(box.left // grid * grid, box.bottom // grid * grid,
+                  -(-box.right // grid) * grid, -(-box.top // grid) * grid)
 
 
 def gap_fill(a, b, space):

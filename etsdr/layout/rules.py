@@ -30,7 +30,8 @@ POLY_LICON_PDIFF = 235         # licon.14 with the psdm enclosure of the p diffu
 
 # shapes that the rules give
 LI_HALF = LI_WIDTH // 2
-LI_LENGTH = -(-LI_AREA // LI_WIDTH // 5) * 5     # of a lone li1 bar, on the 5 nm grid
+GRID = 5                      # x.1b, the manufacturing grid
+LI_LENGTH = -(-LI_AREA // LI_WIDTH // GRID) * GRID  # of a lone li1 bar, on the grid
 CONTACT_PADS = ((MCON // 2 + MET1_MCON_END, MCON // 2 + MET1_MCON_SIDE),   # L1M1_PR
                 (MCON // 2 + MET1_MCON_SIDE, MCON // 2 + MET1_MCON_END))   # L1M1_PR_R
 VIA_PADS = ((160, 130), (130, 160))                                        # M1M2_PR, M1M2_PR_R
