@@ -593,8 +593,8 @@ def drawing(cell, log, limit=None):
             log(f"  not routed with the frame kept: {error}")
             routed += getattr(error, "routed", False)
             continue
-        log(f"  routed with the frame kept, seed {drawn.seed} after {drawn.tries} tries "
-            f"in {drawn.route_seconds:.1f} s")
+        tries = f"{drawn.tries} {'try' if drawn.tries == 1 else 'tries'}"
+        log(f"  routed with the frame kept, seed {drawn.seed} after {tries} in {drawn.route_seconds:.1f} s")
         return drawn
     log(f"no try routed with the frame {data['frame']} kept")
     return None
