@@ -283,3 +283,12 @@ def test_proof_filter_accepts_each_latch_with_its_frame_kept(name):
     verdict = proof.prove_grid(prepared.grid, router)
     print(f"{cell.name} with {data['frame']} kept: {verdict.describe()}")
     assert verdict.verdict != "unroutable"
+
+
+@pytest.mark.parametrize("name", ["dr_nlatch", "dr_platch"])
+def test_library_latch_is_drawn_with_its_frame_kept(name):
+    cell = cells.get(name, 1)
+    said = []
+    drawn = frame.drawing(cell, said.append)
+    print("\n".join(said))
+    assert drawn is not None and drawn.source == f"frame record etsdr/cells/frames/{cell.form.lower()}form_1.json"
