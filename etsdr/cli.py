@@ -98,11 +98,15 @@ def run_build(args):
         check_tools("build")
 
     from .build import build
+    from .layout.place import NoRoute
 
     out = Path(args.out)
     say(f"etsdr build {cell.name} into {out}")
     try:
         build(cell, out, log=say, circuit=args.circuit)
+    except NoRoute as error:
+        print(f"etsdr build: {cell.name} was not built: {error}", file=sys.stderr)
+        return 1
     except Exception as error:
         traceback.print_exc()
         print(f"etsdr build: {cell.name} was not built: {error}", file=sys.stderr)

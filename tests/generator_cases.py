@@ -12,7 +12,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from etsdr import cells
+from etsdr.circuit import swap_net
 from etsdr.layout import pairs
+from etsdr.layout.template import turned_device
 from etsdr.layout.pairs import LIMIT_PERCENT, Pair, PairError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -296,6 +298,7 @@ class Case:
     summary: LogSummary = None
     checks: dict = field(default_factory=dict)
     pairs: list = None
+    unjudged: str = ""         # why the pairs are reported but not judged
     misses: list = field(default_factory=list)
     version: str = None
     seconds: float = 0.0
@@ -308,6 +311,8 @@ class Case:
         if self.pairs is None:
             return "not measured"
         over = [pair for pair in self.pairs if pair.over]
+        if self.unjudged:
+            return f"not judged, because {self.unjudged}: {len(over)} of {len(self.pairs)} over {LIMIT_PERCENT:g}%"
         if over:
             return f"{len(over)} of {len(self.pairs)} over {LIMIT_PERCENT:g}%"
         return f"{len(self.pairs)} within {LIMIT_PERCENT:g}%, worst {worst(self.pairs).figures()}"
@@ -386,9 +391,30 @@ def run_case(path, out_root):
             case.pairs = None
             case.misses.append(f"pairs: {error}")
         else:
-            case.misses += [f"pair over {LIMIT_PERCENT:g}%: {pair.figures()}" for pair in case.pairs if pair.over]
+            misses, case.unjudged = pair_misses(cell_object, case.pairs)
+            case.misses += misses
     case.seconds = time.monotonic() - started
     return case
+
+
+def without_twin(cell):
+    """Devices of a circuit whose turned image is not in its device list, as template.plan() finds them."""
+    devices = {d.name: d for d in cell.devices()}
+    alone = []
+    for name, device in sorted(devices.items()):
+        twin = devices.get(swap_net(name))
+        if twin is None or turned_device(cell, twin) != device:
+            alone.append(name)
+    return alone
+
+
+def pair_misses(cell, found):
+    """The pairs over the rule, and why none is judged where a device has no twin: such a device loads
+    one net of its pairs alone, as a planted fault does, so those pairs differ by design."""
+    alone = without_twin(cell)
+    if alone:
+        return [], f"{', '.join(alone)} {'has' if len(alone) == 1 else 'have'} no twin"
+    return [f"pair over {LIMIT_PERCENT:g}%: {pair.figures()}" for pair in found if pair.over], ""
 
 
 def guarded(path, out_root):

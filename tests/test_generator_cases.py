@@ -7,9 +7,11 @@ from pathlib import Path
 import pytest
 from docutils.core import publish_doctree
 
+from etsdr import cells
 from etsdr.layout.pairs import Run
 
 HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
 NOTES = HERE / "cases" / "generator_notes"
 
 spec = importlib.util.spec_from_file_location("generator_cases", HERE / "generator_cases.py")
@@ -258,3 +260,17 @@ def test_page_is_valid():
     # stop on any warning, so a row with a missing cell fails here
     publish_doctree(text, settings_overrides={"report_level": 5, "halt_level": 2})
     assert isinstance(note.run, Run)
+
+
+def test_pairs_of_a_case_with_a_device_without_a_twin_are_reported_not_judged():
+    over = [runner.Pair("X", 3.029, 2.551), runner.Pair("Q", 2.9, 2.9)]
+    extra = cells.from_file(ROOT / "tests" / "cases" / "generator" / "nlatch_extra_nfet.py", 1)
+    print(f"{extra.name} with extra_T: devices without a twin {runner.without_twin(extra)}")
+    misses, reason = runner.pair_misses(extra, over)
+    print(f"  misses {misses}, reason {reason!r}")
+    assert misses == [] and reason == "extra_T has no twin"
+
+    plain = cells.get("dr_nlatch", 1)
+    misses, reason = runner.pair_misses(plain, over)
+    print(f"{plain.name}: misses {misses}")
+    assert reason == "" and len(misses) == 1 and misses[0].startswith("pair over 1%: X")
