@@ -536,11 +536,11 @@ def trials(cell, data, log):
     if narrowest is None:
         log(f"the crossing count admits no network order from {fewest} to {fewest + CROSSING_REACH} columns")
         return middle
-    if narrowest > fewest:
-        log(f"the crossing count admits no network order under {narrowest} columns")
     wider = [trial for width in range(narrowest + 1, narrowest + WIDENING + 1) for trial in at(width)]
     everything = at(narrowest) + middle + wider
     least = min(trial["columns"] for trial, _ in everything)
+    if least > fewest:
+        log(f"the crossing count admits no network order under {least} columns")
     ranked = [item for item in everything if item[0]["columns"] == least] + middle + everything
     found, seen = [], set()
     for trial, shift in ranked:
