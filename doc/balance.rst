@@ -96,9 +96,11 @@ The extracted rows of this study were run on the layout drawn before the upper h
 the lower half, when the two rails of a pair carried different wiring. The turned layout gives both nets of
 every pair the same extracted wiring (see the layout guide). The table gives the figures at tt of the sign-off
 run (``signoff run signoff/etsdr.toml``) on the turned layout, first as drawn when the halves were turned, then
-with the pin contacts on met2 tracks, which lengthen the wiring of every pin net, and last as routed on tracks,
-where dr_nlatch_1 is one column wider (17 sites) and its CLK wiring shorter. At ss no bench gives a figure, as
-before.
+with the pin contacts on met2 tracks, which lengthen the wiring of every pin net, then as routed on tracks,
+where dr_nlatch_1 is one column wider (17 sites) and its CLK wiring shorter, and last as drawn with the frame
+records kept, where dr_nlatch_1 is 13 columns (15 sites) wide and its CLK crosses by two poly jumpers. The
+narrower dr_nlatch_1 draws less charge in every cycle, but the difference between repeat and change cycles
+grew from 0.68 to 0.92 fC, so its NED rose over the target. At ss no bench gives a figure, as before.
 
 .. list-table:: Sign-off benches on the turned layout, tt
    :header-rows: 1
@@ -132,6 +134,13 @@ before.
      - 50.71 / 51.39
      - 7.44 fF
    * - dr_nlatch_1
+     - one latch
+     - frames
+     - 2.02%
+     - 1.02%
+     - 44.76 / 45.68
+     - 7.69 fF
+   * - dr_nlatch_1
      - 5 fF
      - turned
      - 1.42%
@@ -151,6 +160,13 @@ before.
      - 1.28%
      - 0.64%
      - 58.23 / 58.98
+     -
+   * - dr_nlatch_1
+     - 5 fF
+     - frames
+     - 1.91%
+     - 0.96%
+     - 52.24 / 53.25
      -
    * - dr_platch_1
      - one latch
@@ -174,6 +190,13 @@ before.
      - 48.48 / 48.28
      - 5.20 fF
    * - dr_platch_1
+     - one latch
+     - frames
+     - 0.40%
+     - 0.18%
+     - 48.47 / 48.29
+     - 5.20 fF
+   * - dr_platch_1
      - 5 fF
      - turned
      - no figure, Q_T at 0.72 V at the end of evaluation
@@ -191,6 +214,13 @@ before.
      - 5 fF
      - tracks
      - no figure, Q_T at 0.87 V at the end of evaluation
+     -
+     -
+     -
+   * - dr_platch_1
+     - 5 fF
+     - frames
+     - no figure, Q_T at 0.875 V at the end of evaluation
      -
      -
      -
