@@ -88,6 +88,6 @@ Until the multiplier mult4 is routed, the routed block is `chain`, which `make b
 
 Sign-off runs three benches of the project on every cell at both corners: `balance_CELL` and `balance_max_CELL` (the charge of every input transition with one partner latch or max_capacitance as the load) and `margins_CELL` (clock load, early evaluation from power-up, keeper upsets and a slow triangular clock). `make retention` holds every held node through 500 ns phases at ss, 1.60 V and 125 C and writes `build/retention/report.md`; it is not part of CI.
 
-`make layout-doc` writes the layout guide `doc/layout.rst` from the build notes in `build/layout` and the netlists in `build/extracted`, and fails when a pair over 1% is not in the pending list. `make cases` draws the changed circuits in `tests/cases/generator` with `etsdr build --circuit`, judges each by sign-off's drc and lvs with `signoff/cases.toml`, a configuration that lists only the case's cell, extracts a clean case and compares the wiring capacitances of its pairs against 1%, and writes `doc/generator_cases.rst`. A case with a device without a twin, such as a planted fault, has its pairs reported but not judged, because that device loads one net of a pair alone. The last run took CASES_MINUTES minutes on 8 cores, most of it in the nframe_xor2 case, whose tries beside the frame and whole-cell placements each run the proof filter and then up to eight seeds, so `make cases` is not part of CI.
+`make layout-doc` writes the layout guide `doc/layout.rst` from the build notes in `build/layout` and the netlists in `build/extracted`, and fails when a pair over 1% is not in the pending list. `make cases` draws the changed circuits in `tests/cases/generator` with `etsdr build --circuit`, judges each by sign-off's drc and lvs with `signoff/cases.toml`, a configuration that lists only the case's cell, extracts a clean case and compares the wiring capacitances of its pairs against 1%, and writes `doc/generator_cases.rst`. A case with a device without a twin, such as a planted fault, has its pairs reported but not judged, because that device loads one net of a pair alone. The last run took 45 minutes on 8 cores, most of it in the nframe_xor2 case, whose tries beside the frame and whole-cell placements each run the proof filter and then up to eight seeds, so `make cases` is not part of CI.
 
 `.ci/run` installs the package, checks the tools and `FLOW_HOME`, draws every cell from its source and frame record, extracts and characterises it, routes the chain block with `make block`, runs `make test`, then the whole sign-off, compares the committed datasheets with the ones written from that run, checks the pair capacitances against the pending list, and prints the pending list and the time of each step.
