@@ -546,13 +546,15 @@ def run_frames(args):
 
     from .layout import frame
 
+    if args.jobs is not None and args.jobs < 1:
+        raise Stop("-j must be at least 1")
     names = {frame.name_of(*key): key for key in frame.SOURCES}
     for name in args.frames:
         if name not in names:
             raise Stop(f"unknown frame {name}; the frames are {', '.join(sorted(names))}")
     keys = [names[name] for name in (args.frames or sorted(names))]
     folder = Path(args.records) if args.records else frame.FOLDER
-    jobs = max(1, min(args.jobs or os.cpu_count() or 1, len(keys)))
+    jobs = min(args.jobs or os.cpu_count() or 1, len(keys))
     say(f"etsdr frames: routing the source cells of {', '.join(frame.name_of(*k) for k in keys)} whole")
     failures = []
     with ProcessPoolExecutor(max_workers=jobs) if jobs > 1 else nullcontext() as pool:

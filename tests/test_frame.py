@@ -212,6 +212,11 @@ def test_frames_command_compares_with_the_records(etsdr, tmp_path):
     print(done.stdout, done.stderr)
     assert done.returncode != 0 and "unknown frame xform_1" in done.stderr
 
+    print("no jobs")
+    done = etsdr("frames", "nform_1", "-j", "0", cwd=tmp_path)
+    print(done.stdout, done.stderr)
+    assert done.returncode != 0 and "-j must be at least 1" in done.stderr
+
 
 @pytest.fixture(scope="module")
 def extra_case():
