@@ -83,8 +83,8 @@ For example, the schematic dr_platch_1 at ss with 5 fF was run as::
 The bench takes the CDL and the plain netlists as they are. The partner latch always comes from
 ``build/extracted``, and while it is recorded it drives an instance of the netlist under test, so the recorded
 inputs differ a little between the sets. A run takes 15 to 25 s at tt and 7 to 10 s at ss, where it stops in
-the recording. The latch sequence has four counted cycles (1 to 0, 0 to 0, 0 to 1, 1 to 1), so each mean in
-the tables is taken over two cycles.
+the recording. The bench runs a de Bruijn sequence of order three, so the latch sequence has eight counted
+cycles, one for every history of three values, and each mean of repeat or change cycles is taken over four.
 
 Results
 -------

@@ -58,30 +58,45 @@ def stand_in_context(tmp_path, base, corner, *netlists):
 
 # sequence and pieces
 
-@pytest.mark.parametrize("count", [2, 8])
-def test_de_bruijn_holds_every_ordered_pair_once(count):
-    sequence = stimulus.de_bruijn(count)
-    pairs = [(sequence[k - 1], sequence[k]) for k in range(len(sequence))]
-    assert len(sequence) == count ** 2
-    assert sorted(pairs) == sorted(product(range(count), repeat=2))
+@pytest.mark.parametrize("count, order", [(2, 3), (3, 3), (8, 3), (2, 2), (8, 2)])
+def test_de_bruijn_holds_every_history_once(count, order):
+    sequence = stimulus.de_bruijn(count, order)
+    runs = [tuple(sequence[k - j] for j in reversed(range(order))) for k in range(len(sequence))]
+    assert len(sequence) == count ** order
+    assert sorted(runs) == sorted(product(range(count), repeat=order))
 
 
-@pytest.mark.parametrize("count, size, expected", [(2, 64, 1), (8, 64, 1), (8, 16, 4), (8, 10, 7)])
-def test_pieces_count_every_pair_once_after_their_own_dropped_cycles(count, size, expected):
+def test_de_bruijn_of_a_latch_is_the_least_of_order_three():
+    assert stimulus.de_bruijn(2) == [0, 0, 0, 1, 0, 1, 1, 1]
+
+
+@pytest.mark.parametrize("count, order", [(0, 3), (2, 0), (2, 2.0)])
+def test_de_bruijn_refuses_no_symbols_or_a_bad_order(count, order):
+    with pytest.raises(ValueError):
+        stimulus.de_bruijn(count, order)
+
+
+@pytest.mark.parametrize("count, size, expected", [(2, 64, 1), (8, 64, 8), (4, 16, 4), (4, 10, 7), (2, 3, 3)])
+def test_pieces_count_every_history_of_three_once_after_their_own_dropped_cycles(count, size, expected):
     work = stimulus.pieces(count, size)
     assert len(work) == expected
     counted = []
     for piece in work:
         assert len(piece.cycles) - stimulus.DROPPED <= size
         assert piece.pairs()[0][1] == piece.cycles[0]
-        counted += [(before, now) for _, before, now in piece.counted()]
-    assert sorted(counted) == sorted(product(range(count), repeat=2))
+        counted += [tuple(piece.cycles[i - 2:i + 1]) for i, _, _ in piece.counted()]
+    assert sorted(counted) == sorted(product(range(count), repeat=3))
 
 
-def test_pieces_of_a_latch_run_in_one_piece_with_four_counted_cycles():
+def test_pieces_of_a_latch_run_in_one_piece_with_eight_counted_cycles():
     (piece,) = stimulus.pieces(2)
-    assert len(piece.cycles) == 6
-    assert [i for i, _, _ in piece.counted()] == [2, 3, 4, 5]
+    assert len(piece.cycles) == 10
+    assert [i for i, _, _ in piece.counted()] == list(range(2, 10))
+
+
+def test_pieces_refuse_an_order_longer_than_the_dropped_cycles_allow():
+    with pytest.raises(ValueError):
+        stimulus.pieces(2, order=stimulus.DROPPED + 2)
 
 
 @pytest.mark.parametrize("size", [0, -1, 2.5])
@@ -332,14 +347,14 @@ def test_switched_capacitor_fixture(tmp_path):
     figures = balance.measure(context, "max", segments=ideal_segments("P", 1.8))
     print(figures)
 
-    # 2 fF and 3 fF at 1.8 V; the counted values are 0 0 1 1
+    # 2 fF and 3 fF at 1.8 V; the counted values are 0 0 0 1 0 1 1 1
     assert figures["qmin_fc"] == pytest.approx(2 * 1.8, rel=1e-3)
     assert figures["qmax_fc"] == pytest.approx(3 * 1.8, rel=1e-3)
     assert figures["ned_pct"] == pytest.approx(100 / 3, abs=0.05)
     assert figures["nsd_pct"] == pytest.approx(100 * 0.9 / 4.5, abs=0.05)
     assert figures["qmean_repeat_fc"] == pytest.approx(4.5, rel=1e-3)
     assert figures["qmean_change_fc"] == pytest.approx(4.5, rel=1e-3)
-    assert figures["cycles"] == 4
+    assert figures["cycles"] == 8
 
 
 def test_fixture_with_recorded_inputs_latch_load_and_two_pieces(tmp_path):
@@ -350,29 +365,29 @@ def test_fixture_with_recorded_inputs_latch_load_and_two_pieces(tmp_path):
     for (before, now), segment in segments.items():
         assert segment[:, 0] == pytest.approx([1.8 * before, 1.8 * (1 - before)], abs=0.02)
         assert segment[:, -1] == pytest.approx([1.8 * now, 1.8 * (1 - now)], abs=0.02)
-    figures = balance.measure(context, "latch", segments=segments, piece_cycles=2)
+    figures = balance.measure(context, "latch", segments=segments, piece_cycles=4)
     print(figures)
     assert sorted(path.name for path in context.folder.iterdir()) == ["piece0", "piece1"]
     assert figures["qmin_fc"] == pytest.approx(3.6, rel=1e-3)
     assert figures["qmax_fc"] == pytest.approx(5.4, rel=1e-3)
-    assert figures["cycles"] == 4
+    assert figures["cycles"] == 8
 
 
 def test_two_input_stand_in_in_two_pieces(tmp_path):
     need_ngspice()
-    print("running a two-input stand-in over 16 cycles in two pieces, with a recorded partner")
+    print("running a two-input stand-in over 64 cycles in two pieces, with a recorded partner")
     module = SimpleNamespace(FORM="N", INPUTS=("A", "B"), OUTPUTS=("Y",), FUNCTION={"Y": "A ^ B"})
     cell = cells.Cell("dr_xor2", 1, module)
     text = TWO_INPUTS.read_text() + KNOWN_CAP.read_text()
     context = Context(cell, spice.corner("tt_025C_1v80"), ".param vdd=1.8\n", text, tmp_path / "run")
-    figures = balance.measure(context, "latch", piece_cycles=8)
+    figures = balance.measure(context, "latch", piece_cycles=32)
     print(figures)
 
-    # (4 + 2 A + B) fF at 1.8 V, every value four times
+    # (4 + 2 A + B) fF at 1.8 V, every value 16 times
     charges = [(4 + 2 * a + b) * 1.8 for a in (0, 1) for b in (0, 1)]
     mean = sum(charges) / 4
     sigma = math.sqrt(sum((q - mean) ** 2 for q in charges) / 4)
-    assert figures["cycles"] == 16
+    assert figures["cycles"] == 64
     assert figures["qmin_fc"] == pytest.approx(7.2, rel=1e-3)
     assert figures["qmax_fc"] == pytest.approx(12.6, rel=1e-3)
     assert figures["ned_pct"] == pytest.approx(100 * 5.4 / 12.6, abs=0.05)

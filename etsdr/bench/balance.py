@@ -291,7 +291,7 @@ def record(context, folder):
     cell = context.cell
     partner = cells.get(*cells.split(cell.partner))
     vdd = header_vdd(context)
-    piece = stimulus.pieces(2)[0]
+    piece = stimulus.pieces(2, order=2)[0]
     timeline = Timeline(partner.form, len(piece.cycles))
     pairs = piece.pairs()
 

@@ -98,7 +98,7 @@ def pwl(points):
 
 def de_bruijn(count):
     """A sequence over range(count) in which every ordered pair occurs once, as a line, not a ring."""
-    ring = stimulus.de_bruijn(count)
+    ring = stimulus.de_bruijn(count, order=2)
     return ring + ring[:1]
 
 

@@ -8,20 +8,35 @@ EDGE = 50e-12
 LEAD = 0.5e-9           # inputs held before the first cut edge
 STEP = 5e-12            # sample grid of recorded segments
 DROPPED = 2
+ORDER = 3               # every history of three values; DROPPED must be at least ORDER - 1
 PIECE_CYCLES = 64
 DRIVER_DELAY = 200e-12  # value edge of an ideal driver after its spacer edge
 SIMPLIFY_V = 0.5e-3     # greatest error of a simplified PWL source
 
 
-def de_bruijn(count):
-    """Cyclic de Bruijn sequence of order two over range(count), the least in lexical order."""
+def de_bruijn(count, order=ORDER):
+    """Cyclic de Bruijn sequence over range(count) in which every run of order symbols occurs once,
+    the least in lexical order."""
     if count < 1:
         raise ValueError(f"a de Bruijn sequence needs at least one symbol, not {count}")
+    if not isinstance(order, int) or order < 1:
+        raise ValueError(f"the order must be a whole count of symbols, not {order!r}")
+    # Lyndon words in lexical order
     sequence = []
-    for first in range(count):
-        sequence.append(first)
-        for second in range(first + 1, count):
-            sequence += [first, second]
+    word = [0] * (order + 1)
+
+    def extend(t, p):
+        if t > order:
+            if order % p == 0:
+                sequence.extend(word[1:p + 1])
+            return
+        word[t] = word[t - p]
+        extend(t + 1, p)
+        for symbol in range(word[t - p] + 1, count):
+            word[t] = symbol
+            extend(t + 1, t)
+
+    extend(1, 1)
     return sequence
 
 
@@ -47,14 +62,17 @@ class Piece:
         return [(i, *pairs[i]) for i in range(DROPPED, len(self.cycles))]
 
 
-def pieces(count, piece_cycles=PIECE_CYCLES):
+def pieces(count, piece_cycles=PIECE_CYCLES, order=ORDER):
     """The de Bruijn sequence over count symbols, cut into pieces of at most piece_cycles counted cycles.
 
     Each piece starts with the DROPPED symbols that precede it in the cyclic sequence, so the counted
-    cycles of all pieces together hold every ordered pair exactly once."""
+    cycles of all pieces together hold every run of order symbols exactly once, as the last symbol of
+    its run."""
+    if order - 1 > DROPPED:
+        raise ValueError(f"order {order} needs {order - 1} settling cycles, and a piece drops {DROPPED}")
     if not isinstance(piece_cycles, int) or piece_cycles < 1:
         raise ValueError(f"piece size must be a whole count of cycles, not {piece_cycles!r}")
-    cyclic = de_bruijn(count)
+    cyclic = de_bruijn(count, order)
     size = len(cyclic)
     result = []
     for start in range(0, size, piece_cycles):
