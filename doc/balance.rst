@@ -92,138 +92,56 @@ Results
 The NED targets of the specification are 1.5% with one latch as load and 3% with max_capacitance (5 fF on each
 output rail). Charges are in fC.
 
-The extracted rows of this study were run on the layout drawn before the upper half became the turned image of
-the lower half, when the two rails of a pair carried different wiring. The turned layout gives both nets of
-every pair the same extracted wiring (see the layout guide). The table gives the figures at tt of the sign-off
-run (``signoff run signoff/etsdr.toml``) on the turned layout, first as drawn when the halves were turned, then
-with the pin contacts on met2 tracks, which lengthen the wiring of every pin net, then as routed on tracks,
-where dr_nlatch_1 is one column wider (17 sites) and its CLK wiring shorter, and last as drawn with the frame
-records kept, where dr_nlatch_1 is 13 columns (15 sites) wide and its CLK crosses by two poly jumpers. The
-narrower dr_nlatch_1 draws less charge in every cycle, but the difference between repeat and change cycles
-grew from 0.68 to 0.92 fC, so its NED rose over the target. At ss no bench gives a figure, as before.
+The table gives the figures at tt of the sign-off run (``make signoff``) on the latches drawn with their frame
+records kept, with the order-three sequence. Neither latch meets 1.5% with one latch as load. At ss no bench
+gives a figure, because each stops while it records the partner latch, which does not evaluate within the 1 ns
+phase.
 
-.. list-table:: Sign-off benches on the turned layout, tt
+.. list-table:: Sign-off benches, tt
    :header-rows: 1
 
    * - Cell
      - Load
-     - Layout
      - NED
      - NSD
      - Mean, repeat / change cycles
      - CLK pin
    * - dr_nlatch_1
      - one latch
-     - turned
-     - 1.49%
-     - 0.74%
-     - 47.09 / 47.80
-     - 8.09 fF
-   * - dr_nlatch_1
-     - one latch
-     - pin contacts
-     - 1.28%
-     - 0.64%
-     - 47.34 / 47.95
-     - 9.23 fF
-   * - dr_nlatch_1
-     - one latch
-     - tracks
-     - 1.35%
-     - 0.67%
-     - 50.71 / 51.39
-     - 7.44 fF
-   * - dr_nlatch_1
-     - one latch
-     - frames
-     - 2.02%
-     - 1.02%
-     - 44.76 / 45.68
+     - 2.17%
+     - 1.06%
+     - 44.74 / 45.70
      - 7.69 fF
    * - dr_nlatch_1
      - 5 fF
-     - turned
-     - 1.42%
-     - 0.71%
-     - 55.02 / 55.81
-     -
-   * - dr_nlatch_1
-     - 5 fF
-     - pin contacts
-     - 1.26%
-     - 0.63%
-     - 55.11 / 55.81
-     -
-   * - dr_nlatch_1
-     - 5 fF
-     - tracks
-     - 1.28%
-     - 0.64%
-     - 58.23 / 58.98
-     -
-   * - dr_nlatch_1
-     - 5 fF
-     - frames
-     - 1.91%
-     - 0.96%
-     - 52.24 / 53.25
+     - 2.05%
+     - 1.00%
+     - 52.21 / 53.27
      -
    * - dr_platch_1
      - one latch
-     - turned
-     - 0.13%
-     - 0.049%
-     - 48.57 / 48.61
-     - 5.02 fF
-   * - dr_platch_1
-     - one latch
-     - pin contacts
-     - 0.49%
-     - 0.23%
-     - 47.84 / 48.06
-     - 5.20 fF
-   * - dr_platch_1
-     - one latch
-     - tracks
-     - 0.45%
-     - 0.21%
-     - 48.48 / 48.28
-     - 5.20 fF
-   * - dr_platch_1
-     - one latch
-     - frames
-     - 0.40%
-     - 0.18%
-     - 48.47 / 48.29
+     - 1.75%
+     - 0.62%
+     - 48.18 / 48.54
      - 5.20 fF
    * - dr_platch_1
      - 5 fF
-     - turned
-     - no figure, Q_T at 0.72 V at the end of evaluation
+     - no figure, Q_T at 0.77 V at the end of evaluation
      -
      -
      -
-   * - dr_platch_1
-     - 5 fF
-     - pin contacts
-     - no figure, Q_T at 0.64 V at the end of evaluation
-     -
-     -
-     -
-   * - dr_platch_1
-     - 5 fF
-     - tracks
-     - no figure, Q_T at 0.87 V at the end of evaluation
-     -
-     -
-     -
-   * - dr_platch_1
-     - 5 fF
-     - frames
-     - no figure, Q_T at 0.875 V at the end of evaluation
-     -
-     -
-     -
+
+In dr_platch_1 the cycle's charge depends on its own value change and on the previous one. In the window
+charges of the same run at tt (its ``balance.dat``), a repeat after a repeat draws 47.91 fC, a repeat after a
+change 48.45 fC, a change after a repeat 48.34 fC and a change after a change 48.75 fC. A copy of the run's
+deck with ENB added to its probes shows that the evaluation fills the 1 ns phase: ENB is still rising at the
+next rising edge of CLK, and lower after a change than after a repeat, so the part of ENB's charge that falls
+into the next window depends on the previous cycle. The order-two sequence follows every
+change by a repeat and every repeat by a change, so there the two parts always came one of each kind and
+cancelled.
+
+The set tables below and the sections after them were run with the order-two sequence, on the layout drawn
+before the upper half became the turned image of the lower half.
 
 .. list-table:: dr_nlatch_1
    :header-rows: 1

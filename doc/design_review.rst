@@ -483,3 +483,23 @@ the crossings of the centre line").
      - The crossing counts of four hand placements in the jumper tests.
      - closed
 
+
+Review of the balance sequence
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - State
+   * - 40
+     - An order-two sequence hides charge carried into the next cycle: dr_platch_1 showed 0.40%.
+     - high
+     - Order three. dr_platch_1 misses 1.5% (signoff/pending).
+     - The sequence tests; ``make signoff``.
+     - open

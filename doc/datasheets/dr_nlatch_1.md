@@ -31,9 +31,9 @@ Delays, setup and hold are taken at a CLK transition of 0.1 ns and 2 fF on each 
 | CLK pin capacitance (fF) | 7.72 | 7.42 | Liberty |
 | sky130_fd_sc_hd__dfxtp_1 CLK capacitance (fF) | 1.794 | 1.657 | the kit's Liberty |
 | Clock load, edge to edge (fF) | 7.69 | none (1) | margins_dr_nlatch_1 |
-| NED, one latch as load (%) | 2.02 | none (2) | balance_dr_nlatch_1 |
-| NSD, one latch as load (%) | 1.02 | none (2) | balance_dr_nlatch_1 |
-| NED, max_capacitance as load (%) | 1.91 | none (3) | balance_max_dr_nlatch_1 |
+| NED, one latch as load (%) | 2.17 | none (2) | balance_dr_nlatch_1 |
+| NSD, one latch as load (%) | 1.06 | none (2) | balance_dr_nlatch_1 |
+| NED, max_capacitance as load (%) | 2.05 | none (3) | balance_max_dr_nlatch_1 |
 | Droop from power-up, inputs at the spacer (%) | 0.16 | none (1) | margins_dr_nlatch_1 |
 | Outputs upset by a 1 fF aggressor | 2 | none (1) | margins_dr_nlatch_1 |
 | Wrong outputs, triangular 4 ns clock | 0 | none (1) | margins_dr_nlatch_1 |
