@@ -37,9 +37,11 @@ The table lists the cells that are drawn so far. `etsdr list` prints every cell 
 | dr_nlatch_1 | N (evaluates while CLK is high) | D_T, D_F | Q_T, Q_F | Q = D |
 | dr_platch_1 | P (evaluates while CLK is low) | D_T, D_F | Q_T, Q_F | Q = D |
 
+The cells are specified at tt_025C_1v80 and ss_100C_1v60 only, with the 2 ns clock of the balance benches (signoff/pending lists both latches as too slow for it at ss), and they hold their values through 500 ns phases at ss, 1.60 V and 125 C. Other supplies and temperatures are not specified; at ss, 1.60 V and -40 C both latches fail the 4 ns triangular clock.
+
 Every cell also has CLK, VPWR and VGND. Liberty and Verilog model an N-form cell as a flip-flop on the rising edge of CLK and a P-form cell as one on the falling edge, with Q_T as IQ and Q_F as IQN. Each output returns to the spacer in every cycle, which neither model shows.
 
-The delay tables are indexed by the CLK transition (20% to 80%) and the load on the output. They hold the delay with the other rail of the pair at the lightest load, as sign-off compares them. Both rails of a pair are reset before either evaluates, so with equal loads on both rails a cell is slower than its table says. Leave that margin in a block's timing. Setup and hold tables have one dimension, the CLK transition, and a data transition fixed at the output slew of the partner latch that drives the cell in a pipeline. Setup is negative and hold positive, because evaluation starts only once the reset interlock has fired and ends only once an output has switched.
+The delay tables are indexed by the CLK transition (20% to 80%) and the load on the output. They hold the delay with the other rail of the pair at the lightest load, as sign-off compares them. Both rails of a pair are reset before either evaluates, so with equal loads on both rails a cell is slower than its table says. Leave that margin in a block's timing. The cells are specified for CLK transitions up to 0.4 ns, the last index of the tables, and dr_platch_1 fails at the 2 ns clock with slower edges. Setup and hold tables have one dimension, the CLK transition, and a data transition fixed at the output slew of the partner latch that drives the cell in a pipeline. Setup is negative and hold positive, because evaluation starts only once the reset interlock has fired and ends only once an output has switched.
 
 ## Command line
 
