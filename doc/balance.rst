@@ -85,6 +85,8 @@ The bench takes the CDL and the plain netlists as they are. The partner latch al
 inputs differ a little between the sets. A run takes 15 to 25 s at tt and 7 to 10 s at ss, where it stops in
 the recording. The bench runs a de Bruijn sequence of order three, so the latch sequence has eight counted
 cycles, one for every history of three values, and each mean of repeat or change cycles is taken over four.
+The set tables below were run with the earlier order-two sequence, four counted cycles (1 to 0, 0 to 0, 0 to 1,
+1 to 1), so each of their means is taken over two.
 
 Results
 -------
@@ -140,8 +142,8 @@ into the next window depends on the previous cycle. The order-two sequence follo
 change by a repeat and every repeat by a change, so there the two parts always came one of each kind and
 cancelled.
 
-The set tables below and the sections after them were run with the order-two sequence, on the layout drawn
-before the upper half became the turned image of the lower half.
+The set tables below and the sections after them were run on the layout drawn before the upper half became
+the turned image of the lower half.
 
 .. list-table:: dr_nlatch_1
    :header-rows: 1
